@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* fixture.inc  source, load and supply around verity_beat
+* ----------------------------------------------------------------------------
+.include benches/source.inc
+
+xdut pad_p pad_n iref out_p out_n vcc 0 verity_beat
+
+* 100 ohm differential load with 50 fF a side
+rl   out_p out_n 100
+cl_p out_p 0 50f
+cl_n out_n 0 50f

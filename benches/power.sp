@@ -1,0 +1,25 @@
+verity-beat power bench
+* ----------------------------------------------------------------------------
+* power.sp  idle supply power, no RF
+* ----------------------------------------------------------------------------
+.include cells/verity_beat.sp
+.include benches/fixture.inc
+
+* tones off
+.param alo = 0
+.param arf = 0
+
+.control
+set num_threads=1
+save vcc i(vcc)
+
+* Read the idle point at the end of a transient. A failed operating
+* point falls back to a transient without a message and may not settle.
+tran 0.1n 200n
+
+* vcc also feeds the reference current
+let supply_mw = -v(vcc)*i(vcc)*1e3
+meas tran power_mw avg supply_mw from=150n to=200n
+.endc
+
+.end

@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* tia.sp  shunt-feedback IF transimpedance amplifier
+* ----------------------------------------------------------------------------
+.subckt tia x_sq x_ref fb_p fb_n tia_p tia_n vcc gnd
+
+* main half
+* Q5, 8 unit instances, about 0.53 mA each at typical
+xq5a tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5b tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5c tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5d tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5e tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5f tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5g tia_p x_sq gnd gnd npn13G2 Nx=1
+xq5h tia_p x_sq gnd gnd npn13G2 Nx=1
+
+* Rc = 2 units in parallel, 82 ohm, sets Q5 current and loop gain
+xrc1a vcc tia_p gnd rppd w=4e-6 l=2.4e-6
+xrc1b vcc tia_p gnd rppd w=4e-6 l=2.4e-6
+
+* Rf = 2 units in parallel, 400 ohm; 2 I0 Rf sets the output level
+xrf1a fb_p x_sq gnd rppd w=2e-6 l=5.9e-6
+xrf1b fb_p x_sq gnd rppd w=2e-6 l=5.9e-6
+
+* Cf = 4 units, 42 fF, sets the IF pole and the phase margin
+xcf1a fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
+xcf1b fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
+xcf1c fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
+xcf1d fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
+
+* replica half, a quarter of the main half
+xq6a tia_n x_ref gnd gnd npn13G2 Nx=1
+xq6b tia_n x_ref gnd gnd npn13G2 Nx=1
+
+* 4 Rc and 4 Rf, 2 units in series each
+xrc2a vcc   rc2_m gnd rppd w=4e-6 l=2.4e-6
+xrc2b rc2_m tia_n gnd rppd w=4e-6 l=2.4e-6
+xrf2a fb_n  rf2_m gnd rppd w=2e-6 l=5.9e-6
+xrf2b rf2_m x_ref gnd rppd w=2e-6 l=5.9e-6
+
+* Cf / 4
+xcf2  fb_n  x_ref cap_cmim w=2.6e-6 l=2.6e-6
+
+* estimated wire loads, removed once the core is drawn
+cw_tp tia_p gnd 6f
+cw_tn tia_n gnd 3f
+.ends tia

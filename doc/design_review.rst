@@ -1,0 +1,110 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  faults found in the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=======================
+verity-beat design review
+=======================
+
+1 Result
+========
+
+The plan was reviewed before any circuit existed, from the specification and
+the plan alone. Each case below was worked by hand from the kit's VBIC,
+resistor and mismatch models, with no simulation. The table gives the failing
+case, its severity, the fix taken into the plan or the reason for none, and
+the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Gain budget 7 to 11 dB optimistic. A 150 to 200 ohm termination gives
+       a junction gain of only 1.0 to 1.16 after rb, RE and C_pi. With nf,
+       high injection, RE degeneration of the beat, the TIA's real
+       transimpedance and a buffer with one side unsignalled, slow_hot at
+       -35 dBm gives -16.4 to -18.5 dB against -17 dB.
+     - Termination near 400 ohm with an L-section step-up, junction gain
+       1.4 to 1.7; 37.5 uA a pair instance; 12-instance followers at about
+       3.5 mA; term-by-term budget kept beside the bench figures in the
+       README.
+     - conversion_gain row, beat bench, every corner
+   * - 2
+     - serious
+     - No corner held the worst gain case. Rf and the termination are both
+       rppd, and every slow corner took high resistors, the best case for
+       gain. Slow silicon, 85 C, 1.425 V with low resistors gives -19.3 dB.
+     - slow_hot takes bcs resistors with wcs capacitors and HBTs;
+       slow_cold keeps wcs for headroom. The crossings add slow at 85 C
+       with wcs passives.
+     - conversion_gain at slow_hot; crossing runs before the corners close
+   * - 3
+     - serious
+     - The TIA clips before the pair departs from square law at slow_cold.
+       The pair current only rises, each extra uA takes (1 + Rf/Rc) uA from
+       Q5, and a symmetric test current read about 9 dB of false headroom.
+     - I0 = 0.3 mA with Rf = 420 ohm, Rc sized for the crest current, idle
+       points at the bottom of the range; the headroom bench drives the
+       one-sided current i (1 - cos wt) at x_sq, and the p1db bench prints
+       Q5's least current at P1dB.
+     - if_headroom row with the one-sided drive; q5_min_ratio; see case 9
+   * - 4
+     - serious
+     - Offset sigma 11 to 22 mV, not 6 mV. Every npn13G2 instance has its
+       own 10 % area sigma, so 8 against 2 units gives a 7.9 % ratio sigma,
+       and the row fails in about 12 % of seed sets.
+     - Pair 8 + 8 instances, replica 2 + 2: ratio sigma 5.6 %, about 11 mV
+       at the output, 5 sigma to the limit.
+     - mismatch_yield row over 200 samples; offset_mv and i0_ua per sample
+   * - 5
+     - minor
+     - The fast_hot operating point was wrong (VBE5 0.81 to 0.83 V, not
+       0.68 V), so the TIA draws 5.7 mA, loop gain is 4.5 to 8 and Cf was
+       sized for the wrong loop gain.
+     - Budget corrected; Cf sized from the simulated loop gain; stability
+       judged at every corner.
+     - stability row, every corner
+   * - 6
+     - minor
+     - A one-unit Qr moves I0 by 10 % a sigma, 0.8 dB of gain a sigma.
+     - Qr of 4 instances with Iref = 150 uA.
+     - i0_ua in the mismatch bench
+   * - 7
+     - minor
+     - Overdriven, the first TIA folds back near -19 dBm per tone at
+       slow_cold and returns phase-inverted.
+     - The p1db search runs to -10 dBm and reports fold-back; the datasheet
+       sweep to -10 dBm is a make target.
+     - p1db bench (foldback_dbm); make sweep
+   * - 8
+     - minor
+     - CPU time underestimated: a 10 ns transient at 60 GHz needs at least
+       40,000 steps and a P1dB sweep 20 to 26 points a corner.
+     - Bisection for P1dB; estimate corrected.
+     - CI wall time recorded in the README
+   * - 9
+     - serious
+     - The Rc rule for the crest current has no solution at the planned Rf.
+       At slow_cold, H = 0.28 V and a crest of 1.47 I0 = 0.44 mA give
+       0.20 V across Rf, so Q5 stays on only for Rc under 77 ohm and keeps
+       half its current for no Rc. Rf near 265 ohm would meet the rule at a
+       cost of about 4 dB of gain.
+     - Still open. The schematic confirms the case and goes further: with
+       the match driving it, the pair keeps within 0.3 dB of square law up
+       to -16 dBm per tone at slow_cold, so any TIA that keeps the gain row
+       clips first. Lowering Rf trades gain for P1dB one for one and does
+       not change the order. The project row tia_crest_current holds Q5 to
+       half its idle current at P1dB and stays pending.
+     - tia_crest_current row (p1db.q5_min_ratio); design note 3
+
+Checked and found sound in the same review: breakdown (highest VCE about
+1.31 V, 1.47 V with Iref absent), self-heating (Q5 rises about 14 K at
+fast_hot), start-up (one operating point), S11, the Rf Cf pole (at least
+6.5 GHz) and power at typical.

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# test_p1db.py  P1dB and compression searches of tools/p1db.py
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import p1db
+from ifmeas import MeasureError
+
+CASES = TESTS / "cases"
+INPUTS = CASES / "p1db_inputs"
+
+
+def square_law_with(departure):
+    """A measure() of IF dBm that departs from 2 dB/dB by departure(p), and its call record."""
+    calls = []
+
+    def measure(powers):
+        calls.append(list(powers))
+        return [2 * power - 10 + departure(power) for power in powers]
+
+    return measure, calls
+
+
+# ----------------------------------------------------------------------------
+# Input P1dB
+# ----------------------------------------------------------------------------
+
+def test_compression_point():
+    measure, calls = square_law_with(lambda p: -((p + 40) / 11.3) ** 2)
+    found = p1db.find_p1db(measure)
+    assert found["p1db"] == pytest.approx(-28.7, abs=0.02)
+    assert found["foldback"] is None
+    assert len(calls) == 1 + p1db.BISECTIONS
+    assert calls[0] == pytest.approx(list(np.arange(-40, -9, 2)))
+
+
+def test_expansion_point():
+    measure, _ = square_law_with(lambda p: ((p + 40) / 9.2) ** 2)
+    assert p1db.find_p1db(measure)["p1db"] == pytest.approx(-30.8, abs=0.02)
+
+
+def test_line_is_anchored_at_the_first_point():
+    measure, _ = square_law_with(lambda p: 3.0 + -((p + 40) / 11.3) ** 2)
+    assert p1db.find_p1db(measure)["p1db"] == pytest.approx(-28.7, abs=0.02)
+
+
+def test_foldback():
+    def folding(p):
+        return 0.0 if p <= -20 else -5 * (p + 20)
+
+    measure, _ = square_law_with(folding)
+    found = p1db.find_p1db(measure)
+    assert found["p1db"] == pytest.approx(-19.8, abs=0.02)
+    assert found["foldback"] == pytest.approx(-18)
+
+
+@pytest.mark.parametrize("outputs, expected", [([-60, -56, -57, -50, -45, -48], -36),
+                                               ([-60, -56, -50, -45, -48, -49], -32),
+                                               ([-60, -56, -52, -48, -44, -40], None)])
+def test_first_foldback(outputs, expected):
+    assert p1db.first_foldback([-40, -38, -36, -34, -32, -30], outputs) == expected
+
+
+@pytest.mark.parametrize("departures, size, expected", [([0, 0.2, -1.5, 1.1], p1db.either_way, 2),
+                                                        ([0, 1.5, -1.2, -2.0], p1db.compression, 2),
+                                                        ([0, -0.4, 0.9, -0.99], p1db.either_way, None)])
+def test_first_departure(departures, size, expected):
+    assert p1db.first_departure(range(len(departures)), departures, size) == expected
+
+
+def test_no_departure_fails():
+    measure, _ = square_law_with(lambda p: 0.01 * (p + 40))
+    with pytest.raises(MeasureError, match="square law"):
+        p1db.find_p1db(measure)
+
+
+def test_bracket_must_hold_the_limit():
+    with pytest.raises(MeasureError, match="bracket"):
+        p1db.bisect(lambda x: 0.0, -30, -28, -0.2, -0.8, p1db.either_way)
+
+
+# ----------------------------------------------------------------------------
+# IF chain compression
+# ----------------------------------------------------------------------------
+
+def test_chain_compression():
+    corner = 1e-3
+
+    def measure(currents):
+        return [250 * current / math.sqrt(1 + (current / corner) ** 2) for current in currents]
+
+    found = p1db.find_compression(measure)
+    assert found["amplitude"] == pytest.approx(corner * math.sqrt(10 ** 0.1 - 1), rel=0.01)
+
+
+def test_chain_expansion_is_not_compression():
+    def measure(currents):
+        return [250 * current * (1 + (current / 0.5e-3) ** 2) for current in currents]
+
+    with pytest.raises(MeasureError, match="compress"):
+        p1db.find_compression(measure)
+
+
+# ----------------------------------------------------------------------------
+# Netlist, waveforms and simulator failures
+# ----------------------------------------------------------------------------
+
+def test_q5_instances():
+    assert p1db.q5_instances(INPUTS / "cells.spice") == ["xq5a", "xq5b"]
+    with pytest.raises(MeasureError, match="Q5"):
+        p1db.q5_instances(INPUTS / "no_q5.spice")
+
+
+def test_q5_ratio_after_settling(case_dir):
+    time = np.linspace(0, 4e-9, 4001)
+    current = 4e-3 - 3.5e-3 * np.exp(-((time - 1e-9) / 0.1e-9) ** 2) - 3e-3 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
+    np.savetxt(case_dir / "run_0_q5.dat", np.column_stack((time, current)))
+    bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    assert bench.q5_ratio("run") == pytest.approx(0.25, rel=1e-3)
+
+
+def run_bench(folder, simulator=None, **environment):
+    settings = {"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(folder),
+                "SIGNOFF_HEADER": str(INPUTS / "header.spice"), "SIGNOFF_NETLIST": str(INPUTS / "cells.spice")}
+    if simulator:
+        settings["PATH"] = f"{CASES / simulator}:{settings['PATH']}"
+    settings.update(environment)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "p1db.py")], capture_output=True, text=True,
+                          env={name: value for name, value in settings.items() if value is not None})
+
+
+def test_missing_settings_fail(case_dir):
+    done = run_bench(case_dir, "p1db_ngspice_garbled", SIGNOFF_HEADER=None)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_missing_netlist_fails(case_dir):
+    done = run_bench(case_dir, "p1db_ngspice_garbled", SIGNOFF_NETLIST=str(case_dir / "none.spice"))
+    assert done.returncode != 0
+    assert "p1db_dbm" not in done.stdout
+
+
+def test_simulator_error_fails(case_dir):
+    done = run_bench(case_dir, "p1db_ngspice_error")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    assert "p1db_dbm" not in done.stdout
+
+
+def test_garbled_waveform_fails(case_dir):
+    done = run_bench(case_dir, "p1db_ngspice_garbled")
+    assert done.returncode != 0
+    assert "not a row of numbers" in done.stderr
+    assert "p1db_dbm" not in done.stdout

@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# p1db.py  input P1dB, Q5 current margin and IF chain headroom
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import ifmeas
+from ifmeas import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Search settings
+# ----------------------------------------------------------------------------
+
+SWEEP_LOW     = -40.0     # dBm per tone, anchors the square-law line
+SWEEP_HIGH    = -10.0     # dBm per tone
+SWEEP_STEP    = 2.0       # dB
+SQUARE_LAW    = 2.0       # dB/dB
+DEPARTURE     = 1.0       # dB
+BISECTIONS    = 4
+FIF           = 500e6     # Hz, beat and test current
+
+SETTLE        = 2e-9      # s
+RF_WINDOW     = 2e-9      # s, one IF period
+RF_CEILING    = "0.25p"
+CHAIN_LOW     = 10e-6     # A, test current amplitude, also the linear reference
+CHAIN_HIGH    = 2e-3      # A
+CHAIN_STEP    = 2.0       # dB of current
+CHAIN_WINDOW  = 4e-9      # s
+CHAIN_CEILING = "5p"
+RF_OFF        = -300.0    # dBm per tone, keeps the sources and their 50 ohm
+
+TIA_PATH      = "xdut.xcore.xtia"
+HBT_DEVICE    = "qnpn13g2"
+
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                     r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
+
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+def grid(low, high, step):
+    count = int(round((high - low) / step))
+    return [low + step * index for index in range(count + 1)]
+
+
+def square_law_departure(power_in, power_out, anchor_in, anchor_out, slope=SQUARE_LAW):
+    """Output power above (positive) or below the square-law line through the anchor, dB."""
+    return power_out - (anchor_out + slope * (power_in - anchor_in))
+
+
+def first_departure(inputs, departures, size, limit=DEPARTURE):
+    """Index of the first point whose departure size reaches the limit, or None."""
+    for index, departure in enumerate(departures):
+        if size(departure) >= limit:
+            return index
+    return None
+
+
+def first_foldback(inputs, outputs):
+    """The first input at which the output is lower than at the input before it, or None."""
+    for index in range(1, len(inputs)):
+        if outputs[index] < outputs[index - 1]:
+            return inputs[index]
+    return None
+
+
+def bisect(departure_at, low, high, low_departure, high_departure, size, steps=BISECTIONS, limit=DEPARTURE):
+    """Where the departure size reaches the limit between low (under it) and high (at or over it)."""
+    if not size(low_departure) < limit <= size(high_departure):
+        raise MeasureError(f"the bracket {low:g} to {high:g} does not hold the {limit:g} dB departure")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        departure = departure_at(middle)
+        if size(departure) >= limit:
+            high, high_departure = middle, departure
+        else:
+            low, low_departure = middle, departure
+    below, above = size(low_departure), size(high_departure)
+    fraction = min(max((limit - below) / (above - below), 0.0), 1.0)
+    return low + fraction * (high - low)
+
+
+def compression(departure):
+    return -departure
+
+
+def either_way(departure):
+    return abs(departure)
+
+
+def find_p1db(measure, inputs=None, steps=BISECTIONS):
+    """P1dB and fold-back from measure(list of dBm) -> list of IF dBm."""
+    inputs = grid(SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP) if inputs is None else inputs
+    outputs = measure(inputs)
+    departures = [square_law_departure(p, out, inputs[0], outputs[0]) for p, out in zip(inputs, outputs)]
+    index = first_departure(inputs, departures, either_way)
+    if index is None:
+        raise MeasureError(f"the IF output stays within {DEPARTURE:g} dB of square law up to {inputs[-1]:g} dBm")
+
+    def departure_at(power):
+        return square_law_departure(power, measure([power])[0], inputs[0], outputs[0])
+
+    p1db = bisect(departure_at, inputs[index - 1], inputs[index], departures[index - 1], departures[index],
+                  either_way, steps)
+    return {"p1db": p1db, "foldback": first_foldback(inputs, outputs),
+            "inputs": inputs, "outputs": outputs, "departures": departures}
+
+
+def find_compression(measure, amplitudes=None, steps=BISECTIONS):
+    """Test current amplitude of 1 dB compression, from measure(list of A) -> list of output amplitudes."""
+    if amplitudes is None:
+        count = int(round(20 * math.log10(CHAIN_HIGH / CHAIN_LOW) / CHAIN_STEP))
+        amplitudes = [CHAIN_LOW * 10 ** (CHAIN_STEP * index / 20) for index in range(count + 1)]
+    outputs = measure(amplitudes)
+    if not outputs[0] > 0:
+        raise MeasureError("no IF output at the smallest test current")
+    gain = outputs[0] / amplitudes[0]
+
+    def departure(amplitude, output):
+        if not output > 0:
+            raise MeasureError(f"no IF output at a test current of {amplitude:g} A")
+        return 20 * math.log10(output / (gain * amplitude))
+
+    levels = [20 * math.log10(amplitude) for amplitude in amplitudes]
+    departures = [departure(a, out) for a, out in zip(amplitudes, outputs)]
+    index = first_departure(levels, departures, compression)
+    if index is None:
+        raise MeasureError(f"the IF chain does not compress by {DEPARTURE:g} dB up to {amplitudes[-1]:g} A")
+
+    def departure_at(level):
+        amplitude = 10 ** (level / 20)
+        return departure(amplitude, measure([amplitude])[0])
+
+    level = bisect(departure_at, levels[index - 1], levels[index], departures[index - 1], departures[index],
+                   compression, steps)
+    return {"amplitude": 10 ** (level / 20), "amplitudes": amplitudes, "outputs": outputs,
+            "departures": departures}
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+def top_level(path=ROOT / "cells" / "verity_beat.sp"):
+    """The verity_beat subcircuit without its includes, which the netlist and the cells below replace."""
+    return "\n".join(line for line in Path(path).read_text().splitlines()
+                     if not line.lstrip().lower().startswith(".include"))
+
+
+def q5_instances(netlist):
+    """Instance names of Q5 in the tia subcircuit of the netlist."""
+    inside, names = False, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "tia"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and re.fullmatch(r"xq5\w*", words[0], re.I):
+            names.append(words[0].lower())
+    if not names:
+        raise MeasureError(f"{netlist}: no Q5 instance (xq5...) in subcircuit tia")
+    return names
+
+
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+        self.q5 = [f"@q.{TIA_PATH}.{name}.{HBT_DEVICE}[ic]" for name in q5_instances(self.netlist)]
+
+    def _deck(self, name, control, saves, chain):
+        lines = [f"* verity_beat p1db {name}",
+                 f'.include "{self.header}"',
+                 f'.include "{self.netlist}"',
+                 f'.include "{ROOT / "cells" / "match.sp"}"',
+                 f'.include "{ROOT / "cells" / "buffer.sp"}"',
+                 top_level(),
+                 f'.include "{ROOT / "benches" / "fixture.inc"}"']
+        # The test current leaves x_sq for ground, as the pair's own current does, and the
+        # -90 degree phase makes it i (1 - cos wt), one-sided like the pair's rise.
+        if chain:
+            lines += [".param ichain=0",
+                      f"itest xdut.x_sq 0 sin({{ichain}} {{ichain}} {FIF:g} 0 0 -90)"]
+        lines += [".options reltol=1e-4",
+                  ".save " + " ".join(saves),
+                  ".control",
+                  "set num_threads=1",
+                  *control,
+                  ".endc",
+                  ".end"]
+        return "\n".join(lines) + "\n"
+
+    def _run(self, name, control, saves, chain=False):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self._deck(name, control, saves, chain))
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        problem = FAILURE.search(text)
+        if done.returncode or problem:
+            cause = problem[0].strip() if problem else f"exit {done.returncode}"
+            raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
+
+    def if_amplitudes(self, name, parameter, values, ceiling, span, q5=False):
+        """The IF output amplitude of one transient at each parameter value."""
+        saves = ["v(out_p)", "v(out_n)"] + (self.q5 if q5 else [])
+        control = ["alterparam prf=%g" % RF_OFF] if parameter == "ichain" else []
+        for index, value in enumerate(values):
+            control += [f"alterparam {parameter}={value:.9g}",
+                        "reset",
+                        f"tran {ceiling} {(SETTLE + span) * 1e9:.6g}n 0 {ceiling}",
+                        f"wrdata {name}_{index}.dat v(out_p)-v(out_n)"]
+            if q5:
+                control += ["let q5 = " + " + ".join(self.q5),
+                            f"wrdata {name}_{index}_q5.dat q5"]
+            control.append("destroy all")
+        self._run(name, control, saves, chain=parameter == "ichain")
+
+        amplitudes = []
+        for index in range(len(values)):
+            time, value = ifmeas.read_wave(self.folder / f"{name}_{index}.dat")
+            amplitudes.append(abs(ifmeas.tone(time, value, FIF, SETTLE, SETTLE + span)))
+        return amplitudes
+
+    def q5_ratio(self, name, index=0):
+        """Least Q5 collector current after settling over its operating point at the start.
+
+        Every source starts from zero at t = 0, so the first sample is the idle bias.
+        """
+        time, current = ifmeas.read_wave(self.folder / f"{name}_{index}_q5.dat")
+        idle = current[0]
+        if not idle > 0:
+            raise MeasureError(f"Q5 carries no idle current ({idle:g} A)")
+        return float(np.min(current[time >= SETTLE])) / idle
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def log_table(path, heading, rows):
+    with open(path, "w") as table:
+        table.write(heading + "\n")
+        for row in rows:
+            table.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
+def measure(bench):
+    counter = {"rf": 0, "chain": 0}
+
+    def rf(powers):
+        counter["rf"] += 1
+        amplitudes = bench.if_amplitudes(f"rf{counter['rf']:02d}", "prf", powers, RF_CEILING, RF_WINDOW)
+        return [ifmeas.power_dbm(amplitude) for amplitude in amplitudes]
+
+    def chain(currents):
+        counter["chain"] += 1
+        return bench.if_amplitudes(f"chain{counter['chain']:02d}", "ichain", currents, CHAIN_CEILING,
+                                   CHAIN_WINDOW)
+
+    search = find_p1db(rf)
+    log_table(bench.folder / "sweep.csv", "input_dbm,if_dbm,departure_db",
+              zip(search["inputs"], search["outputs"], search["departures"]))
+    p1db = search["p1db"]
+    at_p1db = bench.if_amplitudes("rf_p1db", "prf", [p1db], RF_CEILING, RF_WINDOW, q5=True)
+    pout = ifmeas.power_dbm(at_p1db[0])
+    ratio = bench.q5_ratio("rf_p1db")
+
+    squeeze = find_compression(chain)
+    log_table(bench.folder / "chain.csv", "current_a,if_amplitude_v,departure_db",
+              zip(squeeze["amplitudes"], squeeze["outputs"], squeeze["departures"]))
+    at_compression = bench.if_amplitudes("chain_1db", "ichain", [squeeze["amplitude"]], CHAIN_CEILING,
+                                         CHAIN_WINDOW)
+    chain_dbm = ifmeas.power_dbm(at_compression[0])
+
+    figures = {"p1db_dbm": p1db, "pout_p1db_dbm": pout, "q5_min_ratio": ratio,
+               "chain_1db_dbm": chain_dbm, "chain_1db_ua": squeeze["amplitude"] * 1e6,
+               "headroom_db": chain_dbm - pout}
+    if search["foldback"] is not None:
+        figures["foldback_dbm"] = search["foldback"]
+    return figures
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"p1db: {' and '.join(missing)} not set", file=sys.stderr)
+        return 2
+    return ifmeas.report("p1db", lambda: measure(Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                                      os.environ["SIGNOFF_NETLIST"])))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
