@@ -5,28 +5,28 @@
 
 * main pair, Q1 on rf_p and Q2 on rf_n, 8 unit instances each
 * 37.5 uA an instance keeps qb near 1 and gm RE near 0.04
-xq1a x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1b x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1c x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1d x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1e x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1f x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1g x_sq rf_p gnd gnd npn13G2 Nx=1
-xq1h x_sq rf_p gnd gnd npn13G2 Nx=1
-xq2a x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2b x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2c x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2d x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2e x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2f x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2g x_sq rf_n gnd gnd npn13G2 Nx=1
-xq2h x_sq rf_n gnd gnd npn13G2 Nx=1
+xq1a x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1b x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1c x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1d x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1e x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1f x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1g x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq1h x_sq rf_p e_sq gnd npn13G2 Nx=1
+xq2a x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2b x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2c x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2d x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2e x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2f x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2g x_sq rf_n e_sq gnd npn13G2 Nx=1
+xq2h x_sq rf_n e_sq gnd npn13G2 Nx=1
 
 * replica, a quarter of the pair at the same density, no RF
-xq3a x_ref ref_b gnd gnd npn13G2 Nx=1
-xq3b x_ref ref_b gnd gnd npn13G2 Nx=1
-xq4a x_ref ref_b gnd gnd npn13G2 Nx=1
-xq4b x_ref ref_b gnd gnd npn13G2 Nx=1
+xq3a x_ref ref_b e_ref gnd npn13G2 Nx=1
+xq3b x_ref ref_b e_ref gnd npn13G2 Nx=1
+xq4a x_ref ref_b e_ref gnd npn13G2 Nx=1
+xq4b x_ref ref_b e_ref gnd npn13G2 Nx=1
 
 * base feed, R_B = 2 units in parallel, replica 4 R_B = 2 in series
 * unit rppd 2u x 5.9u, about 800 ohm; R_T = 2 R_B sets the input step-up
@@ -37,9 +37,19 @@ xrb2b rf_n  vbias  gnd rppd w=2e-6 l=5.9e-6
 xrb3a ref_b ref_m  gnd rppd w=2e-6 l=5.9e-6
 xrb3b ref_m vbias  gnd rppd w=2e-6 l=5.9e-6
 
+* R_t = 10 ohm, 2 rsil units in parallel; replica 4 R_t, 2 in series
+* The pair's IF current feeds back on both junctions through R_t, so the
+* pair compresses before the TIA clips. The fundamental cancels at e_sq,
+* so R_t costs no RF gain, and about 1.7 dB of conversion gain.
+xrt1 e_sq  gnd   gnd rsil w=1e-6 l=1.57e-6
+xrt2 e_sq  gnd   gnd rsil w=1e-6 l=1.57e-6
+xrt3 e_ref rt3_m gnd rsil w=1e-6 l=1.57e-6
+xrt4 rt3_m gnd   gnd rsil w=1e-6 l=1.57e-6
+
 * estimated wire loads, removed once the core is drawn
 cw_sq  x_sq  gnd 8f
 cw_ref x_ref gnd 4f
+cw_esq e_sq  gnd 3f
 cw_rfp rf_p  gnd 3f
 cw_rfn rf_n  gnd 3f
 .ends sqpair

@@ -38,29 +38,35 @@ matched source (beat bench, typical, beat.gv), and S11 at 61 GHz to -24.6 dB
 ============================
 
 The plan asked the TIA to stay linear until the squaring pair leaves square
-law. Alone, driven through the match with its collectors held at 0.8 V, the
-pair departs by 1 dB only at -16 dBm per tone at typical (expanding), and
-stays within 1 dB up to -12 dBm at slow_cold and slow_hot (pairlaw bench,
-schematic). The whole circuit departs at -20.7 dBm at typical and -23.0 dBm
-at slow_cold (p1db bench, signoff run), where Q5 is cut off at the crest of
-the pair's current: its least current at P1dB is 1.3 % of idle at typical.
-The departure is a sudden collapse after a slight expansion (+0.29 dB at
--24 dBm, typical), so the chain's own 1 dB point and the output at P1dB lie
-within 0.4 dB of each other, and if_headroom reads -0.36 dB at typical,
--0.09 dB at slow_cold and -0.37 dB at slow_hot. Only at fast_hot, where the
-pair expands by 1 dB at -21.3 dBm first, does it read +5.24 dB.
+law. With the pair's emitters at ground it did not. Alone, driven through the
+match with its collectors held at 0.8 V, that pair departed by 1 dB only at
+-16 dBm per tone at typical (expanding) and stayed within 1 dB up to -12 dBm
+at slow_cold and slow_hot (pairlaw bench). The whole circuit departed at
+-20.7 dBm at typical and -23.0 dBm at slow_cold, in a sudden collapse where
+Q5 was cut off at the crest of the pair's current (1.3 % of its idle current
+left at typical). The chain's own 1 dB point and the output at P1dB lay within
+0.4 dB of each other, and if_headroom read -0.36 dB at typical, -0.09 dB at
+slow_cold, -0.37 dB at slow_hot and +5.24 dB at fast_hot (signoff run,
+schematic, before the fix). Lowering Rf, as the second review suggested,
+moves gain and the chain's clip level together and keeps the order.
 
-The headroom is not a matter of sizing. At the pair's own departure its crest
-current would be several mA, and the TIA's upward swing at that current would
-exceed the supply at any transimpedance that keeps the gain row. Lowering Rf,
-as the second review suggests, lowers the gain and raises the chain's clip
-level by the same factor, so the TIA still departs first. What can change the
-order is more swing (a DC feed of the pair that lowers tia_p) or a pair that
-departs earlier; neither is tried yet.
+The fix makes the pair compress first. Its emitters now join at e_sq and
+return through R_t = 10 ohm (rsil), and the replica and Qr get 4 R_t each,
+which keeps the mirror ratio. The pair's IF current, its DC rise and the beat,
+develops a voltage across R_t that feeds back on both junctions, while the
+balanced 60 GHz drive cancels at e_sq and sees no degeneration. Alone, the
+pair now departs by 1 dB at -16 dBm at typical and -20 dBm at slow_cold
+(pairlaw bench). In the whole circuit if_headroom is +1.64 dB worst
+(fast_hot) and P1dB -23.9 dBm worst (slow_cold). The cost is 1.5 to 1.8 dB of
+conversion gain (-13.47 dB at slow_hot against -12.00 dB before), and the
+slope falls from 2.003 to 1.954 dB/dB because the feedback already trims
+the beat slightly at -45 dBm. All figures are from signoff run on the
+schematic.
 
-Attempt 1 (this circuit, plan sizes: Rf 399 ohm, Rc 82 ohm, I0 0.29 mA):
-if_headroom -0.37 dB worst, q5_min_ratio 0.013 worst, signoff run on the
-schematic. Both rows stay pending.
+Q5 still drops to 13 to 39 % of its idle current at P1dB, against the half
+that the plan's sizing rule asks (project row tia_crest_current, pending).
+The rule needs more swing at tia_p or less gain, and is left for the TIA's
+next revision.
 
 4 DC leaking into the beat
 ==========================

@@ -10,10 +10,11 @@ verity-beat design review
 ========
 
 The plan was reviewed before any circuit existed, from the specification and
-the plan alone. Each case below was worked by hand from the kit's VBIC,
-resistor and mismatch models, with no simulation. The table gives the failing
-case, its severity, the fix taken into the plan or the reason for none, and
-the bench or run that covers it.
+the plan alone. Cases 1 to 8 come from that review and case 9 from a second
+reading of the plan. Each was worked by hand from the kit's VBIC, resistor and
+mismatch models, with no simulation. The table gives the failing case, its
+severity, the fix taken into the plan or the reason for none, and the bench or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ the bench or run that covers it.
        -35 dBm gives -16.4 to -18.5 dB against -17 dB.
      - Termination near 400 ohm with an L-section step-up, junction gain
        1.4 to 1.7; 37.5 uA a pair instance; 12-instance followers at about
-       3.5 mA; term-by-term budget kept beside the bench figures in the
+       3.8 mA; term-by-term budget kept beside the bench figures in the
        README.
      - conversion_gain row, beat bench, every corner
    * - 2
@@ -54,7 +55,7 @@ the bench or run that covers it.
        points at the bottom of the range; the headroom bench drives the
        one-sided current i (1 - cos wt) at x_sq, and the p1db bench prints
        Q5's least current at P1dB.
-     - if_headroom row with the one-sided drive; q5_min_ratio; see case 9
+     - if_headroom row with the one-sided drive; q5_min_ratio; case 9
    * - 4
      - serious
      - Offset sigma 11 to 22 mV, not 6 mV. Every npn13G2 instance has its
@@ -80,9 +81,9 @@ the bench or run that covers it.
      - minor
      - Overdriven, the first TIA folds back near -19 dBm per tone at
        slow_cold and returns phase-inverted.
-     - The p1db search runs to -10 dBm and reports fold-back; the datasheet
-       sweep to -10 dBm is a make target.
-     - p1db bench (foldback_dbm); make sweep
+     - The p1db search runs to -10 dBm and reports fold-back, and keeps the
+       whole sweep in its run folder (sweep.csv).
+     - p1db bench (foldback_dbm, sweep.csv)
    * - 8
      - minor
      - CPU time underestimated: a 10 ns transient at 60 GHz needs at least
@@ -96,15 +97,65 @@ the bench or run that covers it.
        0.20 V across Rf, so Q5 stays on only for Rc under 77 ohm and keeps
        half its current for no Rc. Rf near 265 ohm would meet the rule at a
        cost of about 4 dB of gain.
-     - Still open. The schematic confirms the case and goes further: with
-       the match driving it, the pair keeps within 0.3 dB of square law up
-       to -16 dBm per tone at slow_cold, so any TIA that keeps the gain row
-       clips first. Lowering Rf trades gain for P1dB one for one and does
-       not change the order. The project row tia_crest_current holds Q5 to
-       half its idle current at P1dB and stays pending.
-     - tia_crest_current row (p1db.q5_min_ratio); design note 3
+     - Held on the schematic, and worse: the kit's pair stays near square
+       law far past any TIA range, so lowering Rf keeps the TIA first. Fixed
+       for the locked row by IF degeneration of the pair (R_t, section 2),
+       which makes the pair depart first. Q5 still keeps only 13 to 39 % of
+       its current at P1dB, so the half-current rule stays open.
+     - if_headroom row; project row tia_crest_current (pending); design
+       note 3
 
 Checked and found sound in the same review: breakdown (highest VCE about
 1.31 V, 1.47 V with Iref absent), self-heating (Q5 rises about 14 K at
 fast_hot), start-up (one operating point), S11, the Rf Cf pole (at least
 6.5 GHz) and power at typical.
+
+2 Review of the IF degeneration
+===============================
+
+R_t was added to the squaring pair, the replica and Qr after the first
+circuit showed the TIA clipping first (case 9). The amended plan was then
+reviewed from the specification, the plan and the amendment alone, by hand
+calculation on the kit's models with no simulation. The table below gives
+its findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - serious
+     - With ideal exponential junctions, R_t cancels the pair's own
+       expansion, so at slow_cold the output departs near -22 dBm only when
+       Q5 is cut off, and if_headroom fails.
+     - None taken. The case assumes the pair expands to +1 dB near a = 0.7
+       without R_t, which the kit's VBIC model does not do (within 1 dB up to
+       -12 dBm at slow_cold, pairlaw bench). With R_t the schematic gives
+       if_headroom +3.35 dB at slow_cold and +1.64 dB worst.
+     - if_headroom row, every corner; pairlaw bench
+   * - 11
+     - minor
+     - R_t and the lower Z_T leave about 3 dB of gain margin at slow_hot
+       before extraction.
+     - Accepted for the schematic (-13.47 dB against -17 dB); the margin is
+       judged again on the extracted core.
+     - conversion_gain row on the extracted core (pending with the layout)
+   * - 12
+     - minor
+     - Emitter wiring that does not scale with the R_t units shifts the
+       pair against the replica by 0.72 % a 0.5 ohm, about 1.9 mV at the TIA.
+     - Layout rule: the e_sq bus gets a quarter of the resistance of e_ref
+       and e_r, with R_t tapped at the centroid.
+     - mismatch_yield on the extracted core; written into the core layout's
+       pending row
+
+The review also found these sound by hand: the mirror ratio over corners
+(units in parallel against units in series, contacts included), the offset
+(11.8 mV a sigma at slow_cold, 5.1 sigma to the limit), squaring VCE and the
+highest VCE, e_sq at 60 GHz with a 5 % pair imbalance, common-mode
+stability, the TIA loop, start-up and power.

@@ -1,14 +1,16 @@
 # verity-beat
 
-verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. The 60 GHz match is a lumped LC network outside the core.
+verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A small resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. The 60 GHz match is a lumped LC network outside the core.
 
 ```
  pad_p/pad_n        rf_p/rf_n              x_sq / x_ref          tia_p/tia_n        out_p/out_n
  100 ohm  --> match ------> sqpair --------> tia -----------------> buffer ---------> 100 ohm diff
  source      (L Q=15,       Q1,Q2 8+8 units  main: Q5, Rc, Rf, Cf   Q7,Q8 12 units   + 50 fF/side
-              MIM C)        Q3,Q4 2+2 units  replica: quarter copy  R_E to gnd
+              MIM C)        R_t 10 ohm       replica: quarter copy  R_E to gnd
+                            Q3,Q4 2+2 units,
+                            4 R_t
                                ^ vbias
-                               +---- bias (Iref 150 uA, Qr 4 units, C_B 2 pF)
+                               +---- bias (Iref 150 uA, Qr 4 units, 4 R_t, C_B 2 pF)
              |<------------------- core (to be drawn) ----------------->|
 ```
 
@@ -20,33 +22,35 @@ The table below gives every locked row with its limit and its worst value over t
 |---|---|---|---|---|
 | function_typical, beat line | 450 to 550 MHz | 500 MHz | typical | met |
 | function, beat line | 450 to 550 MHz | 500 MHz | all four | met |
-| conversion_gain at -35 dBm per tone | at least -17 dB | -12.00 dB | slow_hot | met |
-| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 2.003 dB/dB | typical | met |
-| p1db | at least -28 dBm | -22.97 dBm | slow_cold | met |
-| if_headroom | at least 0 dB | -0.37 dB | slow_hot | unmet, pending |
-| if_bandwidth | at least 2 GHz | 3.69 GHz | slow_cold | met |
-| s11, 58 to 64 GHz | at most -6 dB | -8.18 dB | fast_hot | met |
+| conversion_gain at -35 dBm per tone | at least -17 dB | -13.47 dB | slow_hot | met |
+| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.954 dB/dB | typical | met |
+| p1db | at least -28 dBm | -23.90 dBm | slow_cold | met |
+| if_headroom | at least 0 dB | 1.64 dB | fast_hot | met |
+| if_bandwidth | at least 2 GHz | 3.88 GHz | slow_cold | met |
+| s11, 58 to 64 GHz | at most -6 dB | -8.19 dB | fast_hot | met |
 | mismatch_yield, 200 samples | at least 0.99 | 1.0 | slow_cold | met |
-| power | at most 24 mW | 19.83 mW | typical | met |
-| stability, phase margin | at least 45 deg | 123.0 deg | fast_hot | met |
+| power | at most 24 mW | 19.84 mW | typical | met |
+| stability, phase margin | at least 45 deg | 122.0 deg | fast_hot | met |
 | startup | 1 | 1 | all four | met |
 | model_agreement | at most 1 dB | none | | model not built, pending |
-| tia_crest_current (project row) | at least 0.5 | 0.013 | typical | unmet, pending |
+| tia_crest_current (project row) | at least 0.5 | 0.128 | fast_hot | unmet, pending |
 
-The IF headroom misses at typical (-0.36 dB), slow_cold (-0.09 dB) and slow_hot (-0.37 dB) and is met at fast_hot (+5.24 dB). Except at fast_hot, the input P1dB is set by the TIA running out of current, not by the squaring pair. Alone, the pair leaves square law by 1 dB only at -16 dBm per tone at typical and stays within 1 dB up to -12 dBm at slow_cold and slow_hot (pairlaw bench). The cause and the trade are in doc/design_notes.rst, and signoff/pending lists every open item.
+The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. Q5 keeps 13 to 39 % there, so the row stays pending, although the pair now departs from square law before the TIA clips (doc/design_notes.rst, note 3). Rows that the specification judges on the extracted core (conversion_gain, if_bandwidth, s11) are met here on the schematic only. signoff/pending lists every open item.
 
 ## 2 Gain budget
 
-The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. The bench column is from `signoff sim signoff/verity_beat.toml beat pairlaw --corner typical,slow_hot` and the ifbw bench of the run above, all on the schematic.
+The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of the signoff run above, the pair current from `make pairlaw`, and Z_T is the TIA's beat over the pair's. All are schematic figures.
 
 | Term | Plan, slow_hot | Bench, slow_hot | Bench, typical | Bench figure |
 |---|---|---|---|---|
 | Matched source amplitude | 7.95 mV | 7.95 mV | 7.95 mV | fixture |
 | Junction gain G_v | 1.4 to 1.7 | 1.64 at the base | 1.81 at the base | beat.gv |
-| Beat current of the pair | 8.6 to 12.6 uA | 9.8 uA | 18.2 uA | pairlaw.pair_beat_ua |
-| TIA transimpedance Z_T | 330 ohm | 293 ohm | 340 ohm | beat.tia_beat_mv over the beat current |
+| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 8.8 uA | 15.3 uA | pairlaw.pair_beat_ua |
+| TIA transimpedance Z_T | 330 ohm | 276 ohm | 331 ohm | beat.tia_beat_mv over the beat current |
 | Buffer gain into the load | 0.72 | 0.70 | 0.74 | beat.buffer_gain |
-| Conversion gain | -11.8 to -8.5 dB | -12.00 dB | -4.84 dB | beat.cg_db |
+| Conversion gain | -11.8 to -8.5 dB | -13.47 dB | -6.55 dB | beat.cg_db |
+
+The plan had no R_t. It costs 1.5 dB of conversion gain at slow_hot and 1.7 dB at typical against the same circuit without it (-12.00 and -4.84 dB from signoff run on the circuit before R_t was added).
 
 ## 3 Pins
 
