@@ -77,7 +77,7 @@ The project needs these tools on the PATH:
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3 with numpy and pytest | measurement scripts and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone took WALLTIME of wall time on 8 cores.
+The last CI run of `.ci/run` on a clean clone spent 708 s in `make check` on 8 cores.
 
 ## 5 Layout
 
