@@ -83,5 +83,6 @@ tone on a large DC offset.
 The beat bench takes a 0.25 ps step ceiling. Halving it to 0.125 ps moved
 cg_db from -4.8435 dB to -4.8268 dB at typical (0.017 dB, under the 0.05 dB
 allowed), with the beat deck rerun by hand from its signoff run folder and
-read by tools/ifmeas.py. The ifbw bench moved by 0.025 dB at fast_hot under
+read by tools/ifmeas.py. Both runs are on the schematic before R_t was
+added. The ifbw bench moved by 0.025 dB at fast_hot under
 the same halving.
