@@ -73,7 +73,10 @@ next revision.
 
 A correlation window one sample longer than two IF periods let the pair's
 0.59 mA of idle current leak into the 500 MHz product, reading 0.29 uA of beat
-with no RF at all (0.4 dB at -40 dBm). tools/ifmeas.py now integrates over
+with no RF at all (0.4 dB at -40 dBm). The figures are from a first sweep of
+the pair alone at slow_cold, on the schematic before R_t was added, with the
+correlation done in ngspice's control language; that deck became the pairlaw
+bench. tools/ifmeas.py now integrates over
 exactly whole periods with both ends interpolated, and its tests include a
 tone on a large DC offset.
 
@@ -83,6 +86,6 @@ tone on a large DC offset.
 The beat bench takes a 0.25 ps step ceiling. Halving it to 0.125 ps moved
 cg_db from -4.8435 dB to -4.8268 dB at typical (0.017 dB, under the 0.05 dB
 allowed), with the beat deck rerun by hand from its signoff run folder and
-read by tools/ifmeas.py. Both runs are on the schematic before R_t was
-added. The ifbw bench moved by 0.025 dB at fast_hot under
-the same halving.
+read by tools/ifmeas.py. Under the same halving the ifbw bench's beats
+moved by 0.025 dB at fast_hot. All these runs are on the schematic before
+R_t was added.
