@@ -7,7 +7,7 @@
 * collectors and feedback ends held at 0.8 V, so the TIA's Rf carries no
 * signal and the held sources read the pair current alone
 xmatch pad_p pad_n rf_p rf_n match
-xcore  rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref vcc 0 core
+xcore  rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
 vsq    x_sq  0 0.8
 vfb_p  fb_p  0 0.8
 vref   x_ref 0 0.8

@@ -15,7 +15,7 @@ rs_n pad_n 0 50
 
 * verity_beat wiring with both loops opened at the top level
 xmatch  pad_p pad_n rf_p rf_n match
-xcore   rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref vcc 0 core
+xcore   rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
 xbuffer tia_p tia_n out_p out_n vcc 0 buffer
 
 * Tian probes, amplifier output on the minus side of each source

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * sqpair.sp  balanced squaring pair and quarter replica
 * ----------------------------------------------------------------------------
-.subckt sqpair rf_p rf_n vbias x_sq x_ref gnd
+.subckt sqpair rf_p rf_n vbias x_sq x_ref e_sq e_ref gnd
 
 * main pair, Q1 on rf_p and Q2 on rf_n, 8 unit instances each
 * 37.5 uA an instance keeps qb near 1 and gm RE near 0.04
