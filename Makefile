@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 RUNS    := build/signoff/verity_beat.sim
 
-.PHONY: all beat pairlaw test check clean
+.PHONY: all beat pairlaw layout layout-png test check clean
 
 all: beat
 
@@ -21,10 +21,17 @@ beat:
 pairlaw:
 	signoff sim $(CONFIG) pairlaw --corner typical,slow_cold,slow_hot,fast_hot
 
+# drawn core from the kit's cells, and its picture
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -19,7 +19,4 @@ xrbias iref vbias gnd rppd w=2e-6 l=1e-6
 
 * C_B, 2 pF MIM, RF and IF ground for the base feed
 xcb vbias gnd cap_cmim w=36e-6 l=36e-6
-
-* estimated wire load, removed once the core is drawn
-cw_bias vbias gnd 5f
 .ends bias

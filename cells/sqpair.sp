@@ -45,11 +45,4 @@ xrt1 e_sq  gnd   gnd rsil w=1e-6 l=1.57e-6
 xrt2 e_sq  gnd   gnd rsil w=1e-6 l=1.57e-6
 xrt3 e_ref rt3_m gnd rsil w=1e-6 l=1.57e-6
 xrt4 rt3_m gnd   gnd rsil w=1e-6 l=1.57e-6
-
-* estimated wire loads, removed once the core is drawn
-cw_sq  x_sq  gnd 8f
-cw_ref x_ref gnd 4f
-cw_esq e_sq  gnd 3f
-cw_rfp rf_p  gnd 3f
-cw_rfn rf_n  gnd 3f
 .ends sqpair

@@ -40,8 +40,4 @@ xrf2b rf2_m x_ref gnd rppd w=2e-6 l=5.9e-6
 
 * Cf / 4
 xcf2  fb_n  x_ref cap_cmim w=2.6e-6 l=2.6e-6
-
-* estimated wire loads, removed once the core is drawn
-cw_tp tia_p gnd 6f
-cw_tn tia_n gnd 3f
 .ends tia

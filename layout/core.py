@@ -1,0 +1,447 @@
+# ----------------------------------------------------------------------------
+# core.py  layout of the drawn core from kit cells
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT  = ROOT / "build" / "layout" / "core.gds"
+
+# ----------------------------------------------------------------------------
+# Unit sizes, um
+# ----------------------------------------------------------------------------
+
+RB_UNIT    = ("2u", "5.9u")     # R_B, rppd w, l
+RBIAS_UNIT = ("2u", "1u")       # diode RC, rppd
+RF_UNIT    = ("2u", "5.9u")     # Rf, rppd
+RC_UNIT    = ("4u", "2.4u")     # Rc, rppd
+RT_UNIT    = ("1u", "1.57u")    # R_t, rsil
+CF_UNIT    = ("2.6u", "2.6u")   # Cf, cap_cmim
+CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim
+
+# ----------------------------------------------------------------------------
+# Array pictures
+# ----------------------------------------------------------------------------
+
+# A Q1, B Q2, R replica Q3/Q4, D diode Qr, X shorted dummy
+PAIR_ARRAY = """
+    X X X X X X
+    A B R D B A
+    B A D R A B
+    B A D R A B
+    A B R D B A
+    X X X X X X
+"""
+
+# 5 Q5, 6 Q6
+TIA_ARRAY = """
+    X 5 5 6 5 5 X
+    X 5 5 6 5 5 X
+"""
+
+# P rf_p and N rf_n units of R_B, S replica series units
+RB_ROW = "P S N N S P"
+# F main Rf, G replica series
+RF_ROW = "F G G F"
+# C main Rc, D replica series
+RC_ROW = "C D D C"
+# M main Cf, R replica
+CF_ROW = "M M M M R"
+
+# ----------------------------------------------------------------------------
+# Placement, um
+# ----------------------------------------------------------------------------
+
+PITCH_X, PITCH_Y = 7.4, 8.0
+PAIR_X0, PAIR_Y0 = 12.0, 10.0
+TIA_X0,  TIA_Y0  = 66.0, 54.0
+CENTRE_X = PAIR_X0 + 2.5 * PITCH_X
+CENTRE_Y = PAIR_Y0 + 2.5 * PITCH_Y
+
+# emitter buses run on Metal5 from the array centre to the R_t column
+RT_X       = 60.0
+RT_PITCH   = 3.2
+RT_SERIES  = {"e_sq": 1, "e_ref": 2, "e_r": 2}
+BUS_WIDTH  = {"e_sq": 2.4, "e_ref": 0.6, "e_r": 0.6}
+BUS_Y      = {"e_sq": CENTRE_Y, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y + PITCH_Y}
+GROUND_X   = 66.0           # left edge of the local ground bar, on the C_B plate
+CB_ORIGIN  = (67.4, 6.0)
+
+# track offsets from a unit centre, Metal3 (collectors up, bases down)
+COLLECTOR_TRACK = {"x_sq": 1.9, "x_ref": 2.5, "iref": 3.1, "tia_p": 1.9, "tia_n": 2.5}
+BASE_TRACK      = {"rf_p": -1.9, "rf_n": -2.5, "ref_b": -3.1, "x_sq": -1.9, "x_ref": -2.5}
+
+# Metal4 trunks beside the arrays
+TRUNK_X = {"rf_p": 4.5, "rf_n": 5.5, "ref_b": 6.5, "x_sq": 54.0, "x_ref": 55.0,
+           "iref": 56.0, "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
+GND_BAR_X = 119.0
+
+
+def rt_terminal_x():
+    """x of the via stack on the R_t units' left terminals."""
+    return RT_X + 0.13
+
+
+def bus_squares():
+    """Squares of each Metal5 emitter bus, array centre to R_t."""
+    length = rt_terminal_x() - CENTRE_X
+    return {net: length / width for net, width in BUS_WIDTH.items()}
+
+
+def return_squares():
+    """Squares of the Metal5 return from each R_t string to the ground bar."""
+    right = {net: rt_terminal_x() + (count - 1) * RT_PITCH + 1.97 for net, count in RT_SERIES.items()}
+    return {net: (GROUND_X - right[net]) / width for net, width in BUS_WIDTH.items()}
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+
+class Core:
+    def __init__(self):
+        import klayout.db as db
+        self.db = db
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("core")
+        self.load_kit()
+
+    def load_kit(self):
+        db = self.db
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        python = kit / "libs.tech" / "klayout" / "python"
+        sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.library = db.Library.library_by_name("SG13_dev")
+
+        cells = db.Layout()
+        cells.read(str(kit / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+        self.npn = self.layout.create_cell("npn13G2")
+        self.npn.copy_tree(cells.cell("npn13G2"))
+
+    def pcell(self, name, size=None):
+        params = {"w": size[0], "l": size[1]} if size else {}
+        declaration = self.library.layout().pcell_declaration(name)
+        return self.layout.cell(self.layout.add_pcell_variant(self.library, declaration.id(), params))
+
+    def place(self, cell, x, y, rotation=0):
+        db = self.db
+        trans = db.DCplxTrans(1.0, rotation, False, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return trans
+
+    def pins(self, cell, trans):
+        """Metal1 pin boxes of a placed PCell, in top coordinates."""
+        layer = self.layout.layer(8, 2)
+        return [s.dbox.transformed(trans) for s in cell.shapes(layer).each()]
+
+    def box(self, metal, x1, y1, x2, y2, layer=None):
+        layer = layer or METAL[metal]
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, metal, x1, x2, y, width):
+        self.box(metal, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, metal, x, y1, y2, width):
+        self.box(metal, x - width / 2, y1, x + width / 2, y2)
+
+    def stack(self, x, y, low, high, pads=True):
+        """Vias from metal low to metal high, with pads on every metal between."""
+        for metal in range(low, high):
+            if metal == 5:
+                self.box(0, x - 0.21, y - 0.21, x + 0.21, y + 0.21, CUT[5])
+                self.box(5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+                self.box(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+                continue
+            self.box(0, x - 0.095, y - 0.095, x + 0.095, y + 0.095, CUT[metal])
+            for pad in (metal, metal + 1):
+                if pads or low < pad < high:
+                    self.box(pad, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, metal, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(
+            self.db.DText(text, self.db.DTrans(x, y)))
+
+    # ------------------------------------------------------------------------
+    # Transistor arrays
+    # ------------------------------------------------------------------------
+
+    def unit(self, x, y, collector, base, emitter, emitter_x):
+        """One npn13G2 with its terminals taken to the row's tracks."""
+        self.place(self.npn, x, y)
+        if collector is None:
+            # dummy: Metal1 over C, B and E shorts the unit
+            self.box(1, x - 0.975, y - 1.26, x + 0.975, y + 1.25)
+        else:
+            track = y + COLLECTOR_TRACK[collector]
+            self.box(0, x - 0.095, y + 1.035, x + 0.095, y + 1.225, CUT[1])
+            self.vwire(2, x, y + 1.03, track + 0.2, 0.3)
+            self.stack(x, track, 2, 3, pads=False)
+        if base == collector and base is not None:
+            # diode: Metal1 strap from base to collector, clear of the emitter
+            self.box(1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
+        elif base is not None:
+            track = y + BASE_TRACK[base]
+            self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
+            self.vwire(2, x, track - 0.2, y - 1.04, 0.3)
+            self.stack(x, track, 2, 3, pads=False)
+        self.stack(x + emitter_x, y, 2, 4)
+
+    def pair_array(self):
+        rows = [line.split() for line in PAIR_ARRAY.strip().splitlines()][::-1]
+        nets = {"A": ("x_sq", "rf_p", "e_sq"), "B": ("x_sq", "rf_n", "e_sq"),
+                "R": ("x_ref", "ref_b", "e_ref"), "D": ("iref", "iref", "e_r"),
+                "X": (None, None, "gnd")}
+        offset = {"e_sq": 0.0, "e_ref": -0.55, "e_r": 0.55, "gnd": 0.0}
+        left, right = PAIR_X0 - 3.35, PAIR_X0 + 5 * PITCH_X + 3.35
+        used = {}
+        for r, row in enumerate(rows):
+            y = PAIR_Y0 + r * PITCH_Y
+            for c, kind in enumerate(row):
+                x = PAIR_X0 + c * PITCH_X
+                collector, base, emitter = nets[kind]
+                self.unit(x, y, collector, base, emitter, offset[emitter])
+                for net, track in ((collector, COLLECTOR_TRACK), (base, BASE_TRACK)):
+                    if net and not (kind == "D" and track is BASE_TRACK):
+                        used.setdefault((net, y + track[net]), []).append(x)
+                used.setdefault((emitter, c), []).append(y)
+            if "X" in row:
+                self.hwire(3, left, TRUNK_X["dummy"] + 0.3, y, 0.6)
+                self.stack(TRUNK_X["dummy"], y, 3, 4)
+
+        # row tracks to their trunks
+        for (net, where), spots in used.items():
+            if net in TRUNK_X:
+                trunk = TRUNK_X[net]
+                xs = spots + [trunk]
+                self.hwire(3, min(xs) - 0.2, max(xs) + 0.2, where, 0.3)
+                self.stack(trunk, where, 3, 4)
+
+        # emitter lines, Metal4, and their Metal5 buses
+        for (net, c), ys in used.items():
+            if net not in BUS_WIDTH:
+                continue
+            x = PAIR_X0 + c * PITCH_X + offset[net]
+            width = 1.0 if net == "e_sq" else 0.5
+            ys = ys + [BUS_Y[net]]
+            self.vwire(4, x, min(ys) - 0.8, max(ys) + 0.8, width)
+            self.stack(x, BUS_Y[net], 4, 5)
+        for net, width in BUS_WIDTH.items():
+            start = PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + 2 * PITCH_X - 0.85
+            self.hwire(5, start, rt_terminal_x() + 0.3, BUS_Y[net], width)
+        self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 - 0.3, PAIR_Y0 + 5 * PITCH_Y + 0.3, 0.5)
+        self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
+        self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
+
+    def tia_array(self):
+        rows = [line.split() for line in TIA_ARRAY.strip().splitlines()][::-1]
+        nets = {"5": ("tia_p", "x_sq"), "6": ("tia_n", "x_ref"), "X": (None, None)}
+        used = {}
+        for r, row in enumerate(rows):
+            y = TIA_Y0 + r * PITCH_Y
+            for c, kind in enumerate(row):
+                x = TIA_X0 + c * PITCH_X
+                collector, base = nets[kind]
+                self.unit(x, y, collector, base, "gnd", 0.0)
+                if collector:
+                    used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
+                    used.setdefault((base, y + BASE_TRACK[base]), []).append(x)
+        for (net, where), spots in used.items():
+            xs = spots + [TRUNK_X[net]]
+            self.hwire(3, min(xs) - 0.2, max(xs) + 0.2, where, 0.3)
+            self.stack(TRUNK_X[net], where, 3, 4)
+
+        # Q5 emitters to the ground bar, apart from the R_t return
+        top = TIA_Y0 + PITCH_Y + 4.5
+        for c in range(len(rows[0])):
+            x = TIA_X0 + c * PITCH_X
+            self.vwire(4, x, TIA_Y0 - 0.8, top + 0.3, 1.0)
+            self.stack(x, top, 4, 5)
+        self.hwire(5, TIA_X0 - 0.5, GND_BAR_X + 1.0, top, 1.0)
+
+    # ------------------------------------------------------------------------
+    # Passive rows
+    # ------------------------------------------------------------------------
+
+    def resistor_row(self, name, size, x0, y0, pitch, units, below, above):
+        """Vertical rppd units; each unit's (bottom, top) net goes to a Metal2 track."""
+        cell = self.pcell(name, size)
+        spans = {}
+        for i, (bottom, top) in enumerate(units):
+            x = x0 + i * pitch
+            trans = self.place(cell, x, y0)
+            low, high = sorted(self.pins(cell, trans), key=lambda b: b.bottom)
+            centre = x + float(size[0][:-1]) / 2
+            for net, pin, tracks in ((bottom, low, below), (top, high, above)):
+                if net is None:
+                    continue
+                track = tracks[net]
+                self.vwire(1, centre, min(track - 0.2, pin.bottom), max(track + 0.2, pin.top), 0.4)
+                self.stack(centre, track, 1, 2)
+                spans.setdefault((net, track), []).append(centre)
+        return spans
+
+    def tracks(self, spans, ends=None):
+        ends = ends or {}
+        for (net, y), xs in spans.items():
+            xs = xs + ends.get(net, [])
+            self.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
+
+    def bias_rows(self):
+        y0 = 58.0
+        below = {"vbias": 56.9, "ref_b": 56.3}
+        above = {"rf_p": 65.0, "rf_n": 65.6, "ref_m": 66.2, "iref": 66.8}
+        ends = {"P": ("vbias", "rf_p"), "N": ("vbias", "rf_n")}
+        series = [("ref_b", "ref_m"), ("vbias", "ref_m")]
+        units = [ends[k] if k in ends else series.pop(0) for k in RB_ROW.split()]
+        spans = self.resistor_row("rppd", RB_UNIT, 10.0, y0, 3.6, units, below, above)
+        more = self.resistor_row("rppd", RBIAS_UNIT, 10.0 + 6 * 3.6, y0, 3.6,
+                                 [("vbias", "iref")], below, above)
+        for key, xs in more.items():
+            spans.setdefault(key, []).extend(xs)
+        vbias_x = 44.0
+        self.tracks(spans, {"rf_p": [TRUNK_X["rf_p"]], "rf_n": [TRUNK_X["rf_n"]],
+                            "ref_b": [TRUNK_X["ref_b"]], "iref": [TRUNK_X["iref"]],
+                            "vbias": [vbias_x]})
+        for net in ("rf_p", "rf_n", "ref_b", "iref"):
+            y = above.get(net, below.get(net))
+            self.stack(TRUNK_X[net], y, 2, 4)
+            bottom = PAIR_Y0 + PITCH_Y + (BASE_TRACK[net] if net in BASE_TRACK else 3.1)
+            self.vwire(4, TRUNK_X[net], bottom - 0.25, y + 0.25, 0.5)
+
+        # vbias on TopMetal1 to the C_B top plate
+        self.stack(vbias_x, below["vbias"], 2, 6)
+        self.vwire(6, vbias_x, 46.2, below["vbias"] + 0.82, 1.64)
+        self.hwire(6, vbias_x - 0.82, 76.0, 47.02, 1.64)
+        self.vwire(6, 75.18, 40.0, 47.84, 1.64)
+
+        # rf inputs enter on the left, Metal5, mirrored about the array centre
+        for net, y in (("rf_p", CENTRE_Y + 2.0), ("rf_n", CENTRE_Y - 2.0)):
+            self.hwire(5, 0.0, TRUNK_X[net] + 0.3, y, 1.0)
+            self.stack(TRUNK_X[net], y, 4, 5)
+            self.label(5, net, 0.5, y)
+
+    def tia_rows(self):
+        below = {"tia_p": 70.0, "rc2_m": 69.4}
+        above = {"vcc": 74.5, "tia_n": 75.1}
+        main, series = ("tia_p", "vcc"), [("rc2_m", "vcc"), ("rc2_m", "tia_n")]
+        units = [main if k == "C" else series.pop(0) for k in RC_ROW.split()]
+        spans = self.resistor_row("rppd", RC_UNIT, 66.0, 71.0, 5.6, units, below, above)
+        self.tracks(spans, {"tia_p": [TRUNK_X["tia_p"]], "tia_n": [TRUNK_X["tia_n"]], "vcc": [60.0]})
+        for net, y in (("tia_p", 70.0), ("tia_n", 75.1)):
+            self.stack(TRUNK_X[net], y, 2, 4)
+            self.vwire(4, TRUNK_X[net], TIA_Y0 + COLLECTOR_TRACK[net] - 0.25, y + 0.25, 0.5)
+            self.label(4, net, TRUNK_X[net], y)
+        self.label(2, "vcc", 60.2, 74.5)
+
+        below = {"x_sq": 78.9, "x_ref": 78.3, "fb_n": 77.7}
+        above = {"fb_p": 87.0, "rf2_m": 87.6}
+        main, series = ("x_sq", "fb_p"), [("fb_n", "rf2_m"), ("x_ref", "rf2_m")]
+        units = [main if k == "F" else series.pop(0) for k in RF_ROW.split()]
+        spans = self.resistor_row("rppd", RF_UNIT, 66.0, 80.0, 3.6, units, below, above)
+        fb_x = 90.0
+        self.tracks(spans, {"x_sq": [TRUNK_X["x_sq"]], "x_ref": [TRUNK_X["x_ref"]],
+                            "fb_n": [fb_x], "fb_p": [63.0]})
+        for net in ("x_sq", "x_ref"):
+            self.stack(TRUNK_X[net], below[net], 2, 4)
+
+        # Cf row, top plates on TopMetal1, bottom plates on Metal5
+        cap = self.pcell("cmim", CF_UNIT)
+        y0, plate = 92.0, float(CF_UNIT[0][:-1])
+        for i, kind in enumerate(CF_ROW.split()):
+            x = 66.0 + 4.6 * i
+            self.place(cap, x, y0)
+            middle = x + plate / 2
+            if kind == "M":
+                self.vwire(6, middle, y0 + 1.0, 98.14, 1.64)
+                self.vwire(5, middle, 90.2, y0, 1.0)
+            else:
+                self.hwire(6, middle - 0.82, fb_x + 0.82, y0 + 1.3, 1.64)
+                self.vwire(5, middle, 88.2, y0, 1.0)
+        self.hwire(6, 62.18, 66.0 + 4.6 * 3 + plate / 2 + 0.82, 97.32, 1.64)
+        self.hwire(5, TRUNK_X["x_sq"] - 0.3, 66.0 + 4.6 * 3 + plate / 2 + 0.5, 90.5, 0.6)
+        self.hwire(5, TRUNK_X["x_ref"] - 0.3, 66.0 + 4.6 * 4 + plate / 2 + 0.5, 88.5, 0.6)
+
+        # feedback nodes and the x_sq / x_ref trunks up to the TIA rows
+        self.stack(fb_x, y0 + 1.3, 4, 6)
+        self.vwire(4, fb_x, below["fb_n"] - 0.25, y0 + 1.3 + 0.25, 0.5)
+        self.stack(fb_x, below["fb_n"], 2, 4)
+        self.stack(63.0, above["fb_p"], 2, 4)
+        self.vwire(4, 63.0, above["fb_p"] - 0.25, 97.32 + 0.25, 0.5)
+        self.stack(63.0, 97.32, 4, 6)
+        for net, y in (("x_sq", 90.5), ("x_ref", 88.5)):
+            self.vwire(4, TRUNK_X[net], PAIR_Y0 + PITCH_Y + COLLECTOR_TRACK[net] - 0.25, y + 0.25, 0.5)
+            self.stack(TRUNK_X[net], y, 4, 5)
+            self.label(4, net, TRUNK_X[net], 50.0)
+        self.label(6, "fb_p", 63.0, 97.32)
+        self.label(4, "fb_n", fb_x, 85.0)
+        self.label(4, "iref", TRUNK_X["iref"], 60.0)
+
+    # ------------------------------------------------------------------------
+    # R_t, C_B and the local ground
+    # ------------------------------------------------------------------------
+
+    def ground(self):
+        rsil = self.pcell("rsil", RT_UNIT)
+        for net in BUS_WIDTH:
+            y = BUS_Y[net]
+            rows = [y - 1.0, y + 1.0] if net == "e_sq" else [y]
+            count = RT_SERIES[net]
+            ends = []
+            for row in rows:
+                for k in range(count):
+                    # rotated so the current runs along x, away from the array
+                    trans = self.place(rsil, RT_X + 1.9 + k * RT_PITCH, row - 0.5, 90)
+                    ends.append(sorted(self.pins(rsil, trans), key=lambda b: b.left))
+            for k in range(count - 1):
+                self.box(1, ends[k][1].left, ends[k][1].bottom, ends[k + 1][0].right, ends[k + 1][0].top)
+            first, last = [e[0] for e in ends[::count]], [e[1] for e in ends[count - 1::count]]
+            for pins in (first, last):
+                x = pins[0].center().x
+                self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
+                self.stack(x, y, 1, 5)
+            self.hwire(5, last[0].center().x - 0.3, GROUND_X + 1.0, y, BUS_WIDTH[net])
+            if net != "e_r":
+                self.label(5, net, CENTRE_X + 3.0, y)
+
+        # local ground bar on the C_B plate
+        self.box(5, GROUND_X, PAIR_Y0 - 0.3, GROUND_X + 1.2, BUS_Y["e_r"] + 0.5)
+        self.place(self.pcell("cmim", CB_UNIT), *CB_ORIGIN)
+        self.hwire(5, CB_ORIGIN[0] + 36.0, GND_BAR_X + 1.0, PAIR_Y0, 1.0)
+
+        # ground bar, substrate tie and the Q5 strap
+        top = TIA_Y0 + PITCH_Y + 4.5
+        self.box(5, GND_BAR_X, 3.5, GND_BAR_X + 2.0, top + 0.5)
+        self.place(self.pcell("ptap1"), GND_BAR_X + 0.61, 3.61)
+        self.stack(GND_BAR_X + 1.0, 4.0, 1, 5)
+        self.label(5, "gnd", GND_BAR_X + 1.0, 30.0)
+
+    def write(self):
+        self.pair_array()
+        self.tia_array()
+        self.bias_rows()
+        self.tia_rows()
+        self.ground()
+        OUT.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(OUT))
+
+
+def main():
+    Core().write()
+    print(f"wrote {OUT.relative_to(ROOT)}")
+    for net, squares in bus_squares().items():
+        print(f"bus_squares_{net} = {squares:.2f}")
+    for net, squares in return_squares().items():
+        print(f"return_squares_{net} = {squares:.2f}")
+
+
+if __name__ == "__main__":
+    main()
