@@ -59,39 +59,60 @@ TIA_X0,  TIA_Y0  = 66.0, 54.0
 CENTRE_X = PAIR_X0 + 2.5 * PITCH_X
 CENTRE_Y = PAIR_Y0 + 2.5 * PITCH_Y
 
-# emitter buses run on Metal5 from the array centre to the R_t column
+# Emitter buses run on Metal5 from the array centre to the R_t column. The
+# R_t strings end on one line at the ground bar, so e_sq runs one unit
+# further and is widened to keep a quarter of the quarter-current buses.
 RT_X       = 60.0
 RT_PITCH   = 3.2
 RT_SERIES  = {"e_sq": 1, "e_ref": 2, "e_r": 2}
-BUS_WIDTH  = {"e_sq": 2.4, "e_ref": 0.6, "e_r": 0.6}
+BUS_WIDTH  = {"e_sq": 5.3, "e_ref": 1.2, "e_r": 1.2}
 BUS_Y      = {"e_sq": CENTRE_Y, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y + PITCH_Y}
 GROUND_X   = 66.0           # left edge of the local ground bar, on the C_B plate
 CB_ORIGIN  = (67.4, 6.0)
 
-# track offsets from a unit centre, Metal3 (collectors up, bases down)
-COLLECTOR_TRACK = {"x_sq": 1.9, "x_ref": 2.5, "iref": 3.1, "tia_p": 1.9, "tia_n": 2.5}
-BASE_TRACK      = {"rf_p": -1.9, "rf_n": -2.5, "ref_b": -3.1, "x_sq": -1.9, "x_ref": -2.5}
+# Track offsets from a unit centre, Metal3, collectors up and bases down.
+# iref runs between x_sq and x_ref. ref_b runs between rf_p and rf_n only
+# across the replica columns, so the rf inputs lie apart along the rows.
+COLLECTOR_TRACK = {"x_sq": 1.7, "iref": 2.6, "x_ref": 3.5, "tia_p": 1.7, "tia_n": 2.6}
+BASE_TRACK      = {"rf_p": -1.7, "ref_b": -2.6, "rf_n": -3.5, "x_sq": -1.7, "x_ref": -2.6}
 
 # Metal4 trunks beside the arrays
-TRUNK_X = {"rf_p": 4.5, "rf_n": 5.5, "ref_b": 6.5, "x_sq": 54.0, "x_ref": 55.0,
-           "iref": 56.0, "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
+TRUNK_X = {"rf_p": 4.5, "rf_n": 6.5, "ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0,
+           "x_ref": 56.0, "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
 GND_BAR_X = 119.0
 
+# rf entries mirror about the midline of the rf_p and rf_n base tracks,
+# so both inputs reach their eight bases over the same total length
+RF_MIDLINE = CENTRE_Y + (BASE_TRACK["rf_p"] + BASE_TRACK["rf_n"]) / 2
+RF_ENTRY_Y = {"rf_p": RF_MIDLINE + 2.1, "rf_n": RF_MIDLINE - 2.1}
 
-def rt_terminal_x():
-    """x of the via stack on the R_t units' left terminals."""
-    return RT_X + 0.13
+
+def rt_terminal_x(net):
+    """x of the via stack on the left terminal of a net's R_t string."""
+    return RT_X + 0.13 + (max(RT_SERIES.values()) - RT_SERIES[net]) * RT_PITCH
 
 
 def bus_squares():
     """Squares of each Metal5 emitter bus, array centre to R_t."""
-    length = rt_terminal_x() - CENTRE_X
-    return {net: length / width for net, width in BUS_WIDTH.items()}
+    return {net: (rt_terminal_x(net) - CENTRE_X) / width for net, width in BUS_WIDTH.items()}
+
+
+def rf_branch_lengths():
+    """Total path, um, from each rf entry to its eight bases."""
+    rows = [line.split() for line in PAIR_ARRAY.strip().splitlines()][::-1]
+    lengths = {"rf_p": 0.0, "rf_n": 0.0}
+    for r, row in enumerate(rows):
+        for c, kind in enumerate(row):
+            net = {"A": "rf_p", "B": "rf_n"}.get(kind)
+            if net:
+                track = PAIR_Y0 + r * PITCH_Y + BASE_TRACK[net]
+                lengths[net] += PAIR_X0 + c * PITCH_X + abs(RF_ENTRY_Y[net] - track)
+    return lengths
 
 
 def return_squares():
     """Squares of the Metal5 return from each R_t string to the ground bar."""
-    right = {net: rt_terminal_x() + (count - 1) * RT_PITCH + 1.97 for net, count in RT_SERIES.items()}
+    right = {net: rt_terminal_x(net) + (count - 1) * RT_PITCH + 1.97 for net, count in RT_SERIES.items()}
     return {net: (GROUND_X - right[net]) / width for net, width in BUS_WIDTH.items()}
 
 
@@ -201,7 +222,7 @@ class Core:
                 "R": ("x_ref", "ref_b", "e_ref"), "D": ("iref", "iref", "e_r"),
                 "X": (None, None, "gnd")}
         offset = {"e_sq": 0.0, "e_ref": -0.55, "e_r": 0.55, "gnd": 0.0}
-        left, right = PAIR_X0 - 3.35, PAIR_X0 + 5 * PITCH_X + 3.35
+        left = PAIR_X0 - 3.35
         used = {}
         for r, row in enumerate(rows):
             y = PAIR_Y0 + r * PITCH_Y
@@ -236,7 +257,7 @@ class Core:
             self.stack(x, BUS_Y[net], 4, 5)
         for net, width in BUS_WIDTH.items():
             start = PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + 2 * PITCH_X - 0.85
-            self.hwire(5, start, rt_terminal_x() + 0.3, BUS_Y[net], width)
+            self.hwire(5, start, rt_terminal_x(net) + 0.3, BUS_Y[net], width)
         self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 - 0.3, PAIR_Y0 + 5 * PITCH_Y + 0.3, 0.5)
         self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
         self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
@@ -298,7 +319,7 @@ class Core:
     def bias_rows(self):
         y0 = 58.0
         below = {"vbias": 56.9, "ref_b": 56.3}
-        above = {"rf_p": 65.0, "rf_n": 65.6, "ref_m": 66.2, "iref": 66.8}
+        above = {"rf_p": 65.0, "ref_m": 65.6, "rf_n": 66.2, "iref": 66.8}
         ends = {"P": ("vbias", "rf_p"), "N": ("vbias", "rf_n")}
         series = [("ref_b", "ref_m"), ("vbias", "ref_m")]
         units = [ends[k] if k in ends else series.pop(0) for k in RB_ROW.split()]
@@ -314,7 +335,7 @@ class Core:
         for net in ("rf_p", "rf_n", "ref_b", "iref"):
             y = above.get(net, below.get(net))
             self.stack(TRUNK_X[net], y, 2, 4)
-            bottom = PAIR_Y0 + PITCH_Y + (BASE_TRACK[net] if net in BASE_TRACK else 3.1)
+            bottom = PAIR_Y0 + PITCH_Y + (BASE_TRACK if net in BASE_TRACK else COLLECTOR_TRACK)[net]
             self.vwire(4, TRUNK_X[net], bottom - 0.25, y + 0.25, 0.5)
 
         # vbias on TopMetal1 to the C_B top plate
@@ -323,8 +344,8 @@ class Core:
         self.hwire(6, vbias_x - 0.82, 76.0, 47.02, 1.64)
         self.vwire(6, 75.18, 40.0, 47.84, 1.64)
 
-        # rf inputs enter on the left, Metal5, mirrored about the array centre
-        for net, y in (("rf_p", CENTRE_Y + 2.0), ("rf_n", CENTRE_Y - 2.0)):
+        # rf inputs enter on the left, Metal5
+        for net, y in RF_ENTRY_Y.items():
             self.hwire(5, 0.0, TRUNK_X[net] + 0.3, y, 1.0)
             self.stack(TRUNK_X[net], y, 4, 5)
             self.label(5, net, 0.5, y)
@@ -399,7 +420,7 @@ class Core:
             for row in rows:
                 for k in range(count):
                     # rotated so the current runs along x, away from the array
-                    trans = self.place(rsil, RT_X + 1.9 + k * RT_PITCH, row - 0.5, 90)
+                    trans = self.place(rsil, rt_terminal_x(net) + 1.77 + k * RT_PITCH, row - 0.5, 90)
                     ends.append(sorted(self.pins(rsil, trans), key=lambda b: b.left))
             for k in range(count - 1):
                 self.box(1, ends[k][1].left, ends[k][1].bottom, ends[k + 1][0].right, ends[k + 1][0].top)
@@ -441,6 +462,8 @@ def main():
         print(f"bus_squares_{net} = {squares:.2f}")
     for net, squares in return_squares().items():
         print(f"return_squares_{net} = {squares:.2f}")
+    for net, length in rf_branch_lengths().items():
+        print(f"rf_branch_um_{net} = {length:.1f}")
 
 
 if __name__ == "__main__":
