@@ -24,20 +24,18 @@ CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim
 # Array pictures
 # ----------------------------------------------------------------------------
 
-# A Q1, B Q2, R replica Q3/Q4, D diode Qr, X shorted dummy
+# A Q1, B Q2, R replica Q3/Q4, D diode Qr; a row of dummies above and below
 PAIR_ARRAY = """
-    X X X X X X
     A B R D B A
     B A D R A B
     B A D R A B
     A B R D B A
-    X X X X X X
 """
 
-# 5 Q5, 6 Q6
+# 5 Q5, 6 Q6; a dummy at each end of a row
 TIA_ARRAY = """
-    X 5 5 6 5 5 X
-    X 5 5 6 5 5 X
+    5 5 6 5 5
+    5 5 6 5 5
 """
 
 # P rf_p and N rf_n units of R_B, S replica series units
@@ -97,9 +95,25 @@ def bus_squares():
     return {net: (rt_terminal_x(net) - CENTRE_X) / width for net, width in BUS_WIDTH.items()}
 
 
+def picture(text):
+    """Rows of an array picture, bottom row first."""
+    return [line.split() for line in text.strip().splitlines()][::-1]
+
+
+def pair_units():
+    """Pair array with its dummy rows, X a shorted dummy."""
+    rows = picture(PAIR_ARRAY)
+    return [["X"] * len(rows[0])] + rows + [["X"] * len(rows[0])]
+
+
+def tia_units():
+    """Q5/Q6 array with its dummy ends."""
+    return [["X"] + row + ["X"] for row in picture(TIA_ARRAY)]
+
+
 def rf_branch_lengths():
     """Total path, um, from each rf entry to its eight bases."""
-    rows = [line.split() for line in PAIR_ARRAY.strip().splitlines()][::-1]
+    rows = pair_units()
     lengths = {"rf_p": 0.0, "rf_n": 0.0}
     for r, row in enumerate(rows):
         for c, kind in enumerate(row):
@@ -203,6 +217,7 @@ class Core:
             self.box(1, x - 0.975, y - 1.26, x + 0.975, y + 1.25)
         else:
             track = y + COLLECTOR_TRACK[collector]
+            # Via1 lands on the cell's own Metal1, since a pad would crowd the emitter
             self.box(0, x - 0.095, y + 1.035, x + 0.095, y + 1.225, CUT[1])
             self.vwire(2, x, y + 1.03, track + 0.2, 0.3)
             self.stack(x, track, 2, 3, pads=False)
@@ -217,7 +232,7 @@ class Core:
         self.stack(x + emitter_x, y, 2, 4)
 
     def pair_array(self):
-        rows = [line.split() for line in PAIR_ARRAY.strip().splitlines()][::-1]
+        rows = pair_units()
         nets = {"A": ("x_sq", "rf_p", "e_sq"), "B": ("x_sq", "rf_n", "e_sq"),
                 "R": ("x_ref", "ref_b", "e_ref"), "D": ("iref", "iref", "e_r"),
                 "X": (None, None, "gnd")}
@@ -263,7 +278,7 @@ class Core:
         self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
 
     def tia_array(self):
-        rows = [line.split() for line in TIA_ARRAY.strip().splitlines()][::-1]
+        rows = tia_units()
         nets = {"5": ("tia_p", "x_sq"), "6": ("tia_n", "x_ref"), "X": (None, None)}
         used = {}
         for r, row in enumerate(rows):
