@@ -20,7 +20,7 @@ view.set_config("grid-visible", "false")
 layers = view.begin_layers()
 while not layers.at_end():
     properties = layers.current()
-    if properties.source_layer in (52, 63):
+    if properties.source_layer in (40, 51, 52, 63):
         properties.visible = False
         view.set_layer_properties(layers, properties)
     layers.next()
