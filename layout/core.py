@@ -38,8 +38,8 @@ TIA_ARRAY = """
     5 5 6 5 5
 """
 
-# P rf_p and N rf_n units of R_B, S replica series units
-RB_ROW = "P S N N S P"
+# R_B column beside the rf trunks, bottom first: P rf_p, N rf_n, S replica series
+RB_COLUMN = "S P N N P S"
 # F main Rf, G replica series
 RF_ROW = "F G G F"
 # C main Rc, D replica series
@@ -73,6 +73,15 @@ CB_ORIGIN  = (67.4, 6.0)
 # across the replica columns, so the rf inputs lie apart along the rows.
 COLLECTOR_TRACK = {"x_sq": 1.7, "iref": 2.6, "x_ref": 3.5, "tia_p": 1.7, "tia_n": 2.6}
 BASE_TRACK      = {"rf_p": -1.7, "ref_b": -2.6, "rf_n": -3.5, "x_sq": -1.7, "x_ref": -2.6}
+
+
+
+def base_track(net, row):
+    """Base track offset; rf_p and rf_n change places in the mirrored middle rows."""
+    if row in (2, 3):
+        net = {"rf_p": "rf_n", "rf_n": "rf_p"}.get(net, net)
+    return BASE_TRACK[net]
+
 
 # Metal4 trunks beside the arrays
 TRUNK_X = {"rf_p": 4.5, "rf_n": 6.5, "ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0,
@@ -119,7 +128,7 @@ def rf_branch_lengths():
         for c, kind in enumerate(row):
             net = {"A": "rf_p", "B": "rf_n"}.get(kind)
             if net:
-                track = PAIR_Y0 + r * PITCH_Y + BASE_TRACK[net]
+                track = PAIR_Y0 + r * PITCH_Y + base_track(net, r)
                 lengths[net] += PAIR_X0 + c * PITCH_X + abs(RF_ENTRY_Y[net] - track)
     return lengths
 
@@ -209,7 +218,7 @@ class Core:
     # Transistor arrays
     # ------------------------------------------------------------------------
 
-    def unit(self, x, y, collector, base, emitter, emitter_x):
+    def unit(self, x, y, row, collector, base, emitter, emitter_x):
         """One npn13G2 with its terminals taken to the row's tracks."""
         self.place(self.npn, x, y)
         if collector is None:
@@ -225,7 +234,7 @@ class Core:
             # diode: Metal1 strap from base to collector, clear of the emitter
             self.box(1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
         elif base is not None:
-            track = y + BASE_TRACK[base]
+            track = y + base_track(base, row)
             self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
             self.vwire(2, x, track - 0.2, y - 1.04, 0.3)
             self.stack(x, track, 2, 3, pads=False)
@@ -244,22 +253,27 @@ class Core:
             for c, kind in enumerate(row):
                 x = PAIR_X0 + c * PITCH_X
                 collector, base, emitter = nets[kind]
-                self.unit(x, y, collector, base, emitter, offset[emitter])
-                for net, track in ((collector, COLLECTOR_TRACK), (base, BASE_TRACK)):
-                    if net and not (kind == "D" and track is BASE_TRACK):
-                        used.setdefault((net, y + track[net]), []).append(x)
+                self.unit(x, y, r, collector, base, emitter, offset[emitter])
+                if collector:
+                    used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
+                if base and kind != "D":
+                    used.setdefault((base, y + base_track(base, r)), []).append(x)
                 used.setdefault((emitter, c), []).append(y)
             if "X" in row:
                 self.hwire(3, left, TRUNK_X["dummy"] + 0.3, y, 0.6)
                 self.stack(TRUNK_X["dummy"], y, 3, 4)
 
         # row tracks to their trunks
+        spans = {}
         for (net, where), spots in used.items():
             if net in TRUNK_X:
                 trunk = TRUNK_X[net]
                 xs = spots + [trunk]
                 self.hwire(3, min(xs) - 0.2, max(xs) + 0.2, where, 0.3)
                 self.stack(trunk, where, 3, 4)
+                spans.setdefault(net, []).append(where)
+        for net, ys in spans.items():
+            self.vwire(4, TRUNK_X[net], min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
         # emitter lines, Metal4, and their Metal5 buses
         for (net, c), ys in used.items():
@@ -286,10 +300,10 @@ class Core:
             for c, kind in enumerate(row):
                 x = TIA_X0 + c * PITCH_X
                 collector, base = nets[kind]
-                self.unit(x, y, collector, base, "gnd", 0.0)
+                self.unit(x, y, r, collector, base, "gnd", 0.0)
                 if collector:
                     used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
-                    used.setdefault((base, y + BASE_TRACK[base]), []).append(x)
+                    used.setdefault((base, y + base_track(base, r)), []).append(x)
         for (net, where), spots in used.items():
             xs = spots + [TRUNK_X[net]]
             self.hwire(3, min(xs) - 0.2, max(xs) + 0.2, where, 0.3)
@@ -331,39 +345,66 @@ class Core:
             xs = xs + ends.get(net, [])
             self.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
 
-    def bias_rows(self):
-        y0 = 58.0
-        below = {"vbias": 56.9, "ref_b": 56.3}
-        above = {"rf_p": 65.0, "ref_m": 65.6, "rf_n": 66.2, "iref": 66.8}
-        ends = {"P": ("vbias", "rf_p"), "N": ("vbias", "rf_n")}
-        series = [("ref_b", "ref_m"), ("vbias", "ref_m")]
-        units = [ends[k] if k in ends else series.pop(0) for k in RB_ROW.split()]
-        spans = self.resistor_row("rppd", RB_UNIT, 10.0, y0, 3.6, units, below, above)
-        more = self.resistor_row("rppd", RBIAS_UNIT, 10.0 + 6 * 3.6, y0, 3.6,
-                                 [("vbias", "iref")], below, above)
-        for key, xs in more.items():
-            spans.setdefault(key, []).extend(xs)
-        vbias_x = 44.0
-        self.tracks(spans, {"rf_p": [TRUNK_X["rf_p"]], "rf_n": [TRUNK_X["rf_n"]],
-                            "ref_b": [TRUNK_X["ref_b"]], "iref": [TRUNK_X["iref"]],
-                            "vbias": [vbias_x]})
-        for net in ("rf_p", "rf_n", "ref_b", "iref"):
-            y = above.get(net, below.get(net))
-            self.stack(TRUNK_X[net], y, 2, 4)
-            bottom = PAIR_Y0 + PITCH_Y + (BASE_TRACK if net in BASE_TRACK else COLLECTOR_TRACK)[net]
-            self.vwire(4, TRUNK_X[net], bottom - 0.25, y + 0.25, 0.5)
+    def bias_column(self):
+        """R_B units turned to end at the rf trunks, and Rbias beside C_B."""
+        rppd = self.pcell("rppd", RB_UNIT)
+        pitch, y0 = 3.0, 11.5
+        vbias_x, ref_m_x, ref_b_x = -5.0, -6.0, 3.3
+        sides = {"P": ("vbias", "rf_p"), "N": ("vbias", "rf_n")}
+        series = [("ref_m", "ref_b"), ("ref_m", "vbias")]
+        ends = {"vbias": [], "ref_m": []}
+        for k, kind in enumerate(RB_COLUMN.split()):
+            left_net, right_net = sides[kind] if kind in sides else series.pop(0)
+            trans = self.place(rppd, 2.0, y0 + pitch * k, 90)
+            left, right = sorted(self.pins(rppd, trans), key=lambda b: b.left)
+            y = left.center().y
 
-        # vbias on TopMetal1 to the C_B top plate
-        self.stack(vbias_x, below["vbias"], 2, 6)
-        self.vwire(6, vbias_x, 46.2, below["vbias"] + 0.82, 1.64)
-        self.hwire(6, vbias_x - 0.82, 76.0, 47.02, 1.64)
-        self.vwire(6, 75.18, 40.0, 47.84, 1.64)
+            # left ends to the vbias and ref_m lines, Metal2
+            line = vbias_x if left_net == "vbias" else ref_m_x
+            self.hwire(1, line - 0.2, left.right, y, 0.4)
+            self.stack(line, y, 1, 2)
+            ends[left_net].append(y)
+
+            # right ends: rf to its trunk, ref_b down to Metal3, vbias back over the unit
+            x = right.center().x
+            if right_net in ("rf_p", "rf_n"):
+                self.hwire(1, right.left, TRUNK_X[right_net] + 0.2, y, 0.4)
+                self.stack(TRUNK_X[right_net], y, 1, 4)
+                self.vwire(4, TRUNK_X[right_net], y - 0.25, CENTRE_Y, 0.5)
+            elif right_net == "ref_b":
+                self.hwire(1, right.left, ref_b_x + 0.2, y, 0.4)
+                self.stack(ref_b_x, y, 1, 3)
+                self.vwire(3, ref_b_x, 4.85, y, 0.3)
+                self.hwire(3, ref_b_x - 0.15, TRUNK_X["ref_b"] + 0.2, 5.0, 0.3)
+                self.stack(TRUNK_X["ref_b"], 5.0, 3, 4)
+                self.vwire(4, TRUNK_X["ref_b"], 4.75, PAIR_Y0 + PITCH_Y + BASE_TRACK["ref_b"], 0.5)
+            else:
+                self.box(0, x - 0.095, y - 0.095, x + 0.095, y + 0.095, CUT[1])
+                self.hwire(2, vbias_x, x + 0.15, y, 0.3)
+                ends["vbias"].append(y)
+        self.vwire(2, ref_m_x, min(ends["ref_m"]) - 0.2, max(ends["ref_m"]) + 0.2, 0.3)
+        self.vwire(2, vbias_x, y0 - 1.7, max(ends["vbias"]) + 0.2, 0.3)
+
+        # vbias on TopMetal1 below the pair array to the C_B top plate
+        self.stack(vbias_x, y0 - 1.5, 2, 6)
+        self.vwire(6, vbias_x, 0.68, y0 - 0.68, 1.64)
+        self.hwire(6, vbias_x - 0.82, 76.0, 1.5, 1.64)
+        self.vwire(6, 75.18, 0.68, CB_ORIGIN[1] + 1.5, 1.64)
+
+        # Rbias between iref and C_B
+        spans = self.resistor_row("rppd", RBIAS_UNIT, 58.6, 44.0, 3.6, [("vbias", "iref")],
+                                  {"vbias": 42.9}, {"iref": 47.0})
+        self.tracks(spans, {"iref": [TRUNK_X["iref"]]})
+        self.stack(TRUNK_X["iref"], 47.0, 2, 4)
+        self.vwire(4, TRUNK_X["iref"], PAIR_Y0 + PITCH_Y + COLLECTOR_TRACK["iref"], 47.25, 0.5)
+        self.stack(59.6, 42.9, 2, 6)
+        self.box(6, 58.78, 40.5, 70.0, 43.72)
 
         # rf inputs enter on the left, Metal5
         for net, y in RF_ENTRY_Y.items():
-            self.hwire(5, 0.0, TRUNK_X[net] + 0.3, y, 1.0)
+            self.hwire(5, ref_m_x - 1.0, TRUNK_X[net] + 0.3, y, 1.0)
             self.stack(TRUNK_X[net], y, 4, 5)
-            self.label(5, net, 0.5, y)
+            self.label(5, net, ref_m_x - 0.5, y)
 
     def tia_rows(self):
         below = {"tia_p": 70.0, "rc2_m": 69.4}
@@ -419,7 +460,7 @@ class Core:
             self.label(4, net, TRUNK_X[net], 50.0)
         self.label(6, "fb_p", 63.0, 97.32)
         self.label(4, "fb_n", fb_x, 85.0)
-        self.label(4, "iref", TRUNK_X["iref"], 60.0)
+        self.label(4, "iref", TRUNK_X["iref"], 30.0)
 
     # ------------------------------------------------------------------------
     # R_t, C_B and the local ground
@@ -463,7 +504,7 @@ class Core:
     def write(self):
         self.pair_array()
         self.tia_array()
-        self.bias_rows()
+        self.bias_column()
         self.tia_rows()
         self.ground()
         OUT.parent.mkdir(parents=True, exist_ok=True)

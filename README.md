@@ -87,7 +87,7 @@ The figures of the drawn core are given in the table below (signoff run signoff/
 
 | Figure | Value |
 |---|---|
-| outline | 121 by 95 um |
-| area (core.area_um2) | 11,451 um2 |
-| wiring capacitance (core.wiring_fF) | 260 fF |
-| core IF bandwidth, worst | 3.43 GHz at slow_cold |
+| outline | 128 by 97 um |
+| area (core.area_um2) | 12,475 um2 |
+| wiring capacitance (core.wiring_fF) | 252 fF |
+| core IF bandwidth, worst | 3.38 GHz at slow_cold |
