@@ -70,18 +70,10 @@ CB_ORIGIN  = (67.4, 6.0)
 
 # Track offsets from a unit centre, Metal3, collectors up and bases down.
 # iref runs between x_sq and x_ref. ref_b runs between rf_p and rf_n only
-# across the replica columns, so the rf inputs lie apart along the rows.
+# across the replica columns, so the rf inputs lie apart along the rows, and
+# rf_p and rf_n change places in the middle rows so both see the same neighbours.
 COLLECTOR_TRACK = {"x_sq": 1.7, "iref": 2.6, "x_ref": 3.5, "tia_p": 1.7, "tia_n": 2.6}
 BASE_TRACK      = {"rf_p": -1.7, "ref_b": -2.6, "rf_n": -3.5, "x_sq": -1.7, "x_ref": -2.6}
-
-
-
-def base_track(net, row):
-    """Base track offset; rf_p and rf_n change places in the mirrored middle rows."""
-    if row in (2, 3):
-        net = {"rf_p": "rf_n", "rf_n": "rf_p"}.get(net, net)
-    return BASE_TRACK[net]
-
 
 # Metal4 trunks beside the arrays
 TRUNK_X = {"rf_p": 4.5, "rf_n": 6.5, "ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0,
@@ -118,6 +110,13 @@ def pair_units():
 def tia_units():
     """Q5/Q6 array with its dummy ends."""
     return [["X"] + row + ["X"] for row in picture(TIA_ARRAY)]
+
+
+def base_track(net, row):
+    """Base track offset of a net in a row of the pair array."""
+    if row in (2, 3):
+        net = {"rf_p": "rf_n", "rf_n": "rf_p"}.get(net, net)
+    return BASE_TRACK[net]
 
 
 def rf_branch_lengths():
@@ -492,7 +491,7 @@ class Core:
         # local ground bar on the C_B plate
         self.box(5, GROUND_X, PAIR_Y0 - 0.3, GROUND_X + 1.2, BUS_Y["e_r"] + 0.5)
         self.place(self.pcell("cmim", CB_UNIT), *CB_ORIGIN)
-        self.hwire(5, CB_ORIGIN[0] + 36.0, GND_BAR_X + 1.0, PAIR_Y0, 1.0)
+        self.hwire(5, CB_ORIGIN[0] + float(CB_UNIT[0][:-1]), GND_BAR_X + 1.0, PAIR_Y0, 1.0)
 
         # ground bar, substrate tie and the Q5 strap
         top = TIA_Y0 + PITCH_Y + 4.5
