@@ -159,3 +159,106 @@ The review also found these sound by hand: the mirror ratio over corners
 (11.8 mV a sigma at slow_cold, 5.1 sigma to the limit), squaring VCE and the
 highest VCE, e_sq at 60 GHz with a 5 % pair imbalance, common-mode
 stability, the TIA loop, start-up and power.
+
+3 Review of the first circuit
+=============================
+
+The first whole circuit was read as netlists and signed off once on a clean
+clone, on the schematic. The table below gives its findings, numbered C1 to
+C5, with the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious, no row
+     - Past P1dB the IF output folds back. At slow_cold it peaks near
+       -20 dBm per tone and falls by about 16 dB by -14 dBm, so a strong
+       signal reads as a weak one.
+     - No circuit change, because no row asks for it. The p1db bench keeps
+       its coarse sweep (sweep.csv) and prints foldback_dbm, and the
+       overdrive behaviour goes into the datasheet.
+     - p1db bench, foldback_dbm and sweep.csv at every corner
+   * - C2
+     - minor
+     - The mismatch bench read the squaring VCE from x_sq to ground, but
+       R_t lifts the emitters, and its comment said they were grounded.
+     - e_sq and e_ref are test ports of the core, and the bench reads each
+       VCE from collector to emitter.
+     - mismatch_yield row, 200 samples at slow_cold
+   * - C3
+     - minor
+     - The startup bench printed settle_ns = -1 at every corner.
+     - settle_ns is counted from the end of the supply ramp and is never
+       negative.
+     - startup bench, every corner
+   * - C4
+     - minor
+     - One p1db job (811 s at slow_hot) was the whole critical path of CI,
+       before extraction and faults were added.
+     - The coarse sweep and the chain test take fewer points, with a
+       before-and-after run at slow_cold and slow_hot (design note 8).
+     - CI wall time in the README
+   * - C5
+     - open
+     - The project row tia_crest_current was unmet. Q5 kept 13 to 39 % of
+       its idle current at P1dB against 50 %.
+     - R_t raised from 10 to 16 ohm, so the pair compresses earlier and
+       its crest current at P1dB is smaller (design note 6).
+     - tia_crest_current and p1db rows, every corner
+
+4 Review of the layout and model plan
+=====================================
+
+The layout and model plan was reviewed from the specification, the plan and
+the as-built netlists, with short ngspice runs and no layout. The table
+below gives its findings, numbered L1 to L4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - The extracted core is one flat subcircuit in which units sharing
+       nets lose their names. The p1db bench's Q5 probes and its lookup of
+       subcircuit tia, and the mismatch bench's Q1 probes, would fail at
+       every corner, taking four rows with them.
+     - Every bench reads core ports and core-level nets only. Q5's current
+       is (vcc - tia_p)/Rc - (tia_p - x_sq)/Rf, with Rc and Rf measured at
+       the run's corner, and the pair current is v(e_sq)/R_t.
+     - p1db and mismatch benches on the extracted core (signoff run)
+   * - L2
+     - serious
+     - A model fitted at -40 dBm with no R_t compression misses by 0.35 dB
+       at slow_hot and cannot show the fold-back.
+     - Open. It belongs to the real-number model, which is not built yet.
+     - model_agreement row (pending)
+   * - L3
+     - minor
+     - CI had no time margin once extraction, dummies and faults were
+       added, and a fault aimed at p1db would add 15 minutes.
+     - The p1db sweep is shorter, and the planted faults aim at LVS and at
+       a short bench.
+     - CI wall time in the README
+   * - L4
+     - minor
+     - Extraction is capacitance only, so wiring resistance in the R_t
+       loop is never simulated. A 0.3 ohm ground segment shared with Q5's
+       emitters would weaken the R_t feedback by about 15 %.
+     - R_t, C_B and Qr's R_t return to one local ground bar on the C_B
+       plate, strapped to the main ground apart from Q5's emitters.
+       layout/core.py prints the squares of each emitter bus and of each
+       return.
+     - tests/test_layout.py holds the 1:4 bus ratio
