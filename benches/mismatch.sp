@@ -9,21 +9,24 @@ verity-beat mismatch bench
 .param alo = 0
 .param arf = 0
 
+* R_t at this corner: two kit units as in the core, fed a known current
+irt   0       rt_test 600u
+xrt_a rt_test 0 0 rsil w=1e-6 l=1.57e-6
+xrt_b rt_test 0 0 rsil w=1e-6 l=1.57e-6
+
 .control
 set num_threads=1
-save out_p out_n xdut.x_sq xdut.x_ref
-+ @q.xdut.xcore.xsq.xq1a.qnpn13g2[ic] @q.xdut.xcore.xsq.xq1b.qnpn13g2[ic]
-+ @q.xdut.xcore.xsq.xq1c.qnpn13g2[ic] @q.xdut.xcore.xsq.xq1d.qnpn13g2[ic]
-+ @q.xdut.xcore.xsq.xq1e.qnpn13g2[ic] @q.xdut.xcore.xsq.xq1f.qnpn13g2[ic]
-+ @q.xdut.xcore.xsq.xq1g.qnpn13g2[ic] @q.xdut.xcore.xsq.xq1h.qnpn13g2[ic]
+save out_p out_n xdut.x_sq xdut.x_ref xdut.e_sq xdut.e_ref rt_test
 
 * Read the idle point at the end of a transient. A failed operating
 * point falls back to a transient without a message and may not settle.
 tran 0.1n 200n
 
-* squaring VCE, emitters at ground
-meas tran vce_sq_v  min xdut.x_sq  from=150n to=200n
-meas tran vce_ref_v min xdut.x_ref from=150n to=200n
+* squaring VCE, collector to emitter
+let vce_sq  = v(xdut.x_sq) - v(xdut.e_sq)
+let vce_ref = v(xdut.x_ref) - v(xdut.e_ref)
+meas tran vce_sq_v  min vce_sq  from=150n to=200n
+meas tran vce_ref_v min vce_ref from=150n to=200n
 let vce_min_v = vce_sq_v
 if vce_ref_v lt vce_min_v
   let vce_min_v = vce_ref_v
@@ -34,12 +37,16 @@ print vce_min_v
 let out_mv = (v(out_p) - v(out_n))*1e3
 meas tran offset_mv avg out_mv from=150n to=200n
 
-* Q1 idle current, eight instances
-let q1_ua = 1e6*(@q.xdut.xcore.xsq.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xsq.xq1b.qnpn13g2[ic]
-+ + @q.xdut.xcore.xsq.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xsq.xq1d.qnpn13g2[ic]
-+ + @q.xdut.xcore.xsq.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xsq.xq1f.qnpn13g2[ic]
-+ + @q.xdut.xcore.xsq.xq1g.qnpn13g2[ic] + @q.xdut.xcore.xsq.xq1h.qnpn13g2[ic])
-meas tran i0_ua avg q1_ua from=150n to=200n
+* Q1 idle current
+* i0_ua is half the pair's emitter current, v(e_sq) over R_t, so it holds
+* Q1's base current too. The bench's own R_t units draw a mismatch sample
+* of their own, and a sample's i0_ua carries their deviation from the core's.
+let rt_mv = 1e3*v(rt_test)
+meas tran rt_drop_mv avg rt_mv from=150n to=200n
+let rt_ohm = 1e-3*rt_drop_mv/@irt[dc]
+print rt_ohm
+let i0 = 1e6*v(xdut.e_sq)/(2*rt_ohm)
+meas tran i0_ua avg i0 from=150n to=200n
 
 * sample passes
 let ok = (vce_min_v gt 0.3) and (abs(offset_mv) le 60)
