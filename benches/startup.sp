@@ -22,7 +22,7 @@ cl_n out_n 0 50f
 
 .control
 set num_threads=1
-save xdut.x_sq xdut.x_ref xdut.tia_p xdut.tia_n out_p out_n xdut.xcore.vbias
+save xdut.x_sq xdut.x_ref xdut.tia_p xdut.tia_n out_p out_n iref
 
 * operating point, in the order of the loop below
 op
@@ -33,7 +33,7 @@ let target[2] = v(xdut.tia_p)
 let target[3] = v(xdut.tia_n)
 let target[4] = v(out_p)
 let target[5] = v(out_n)
-let target[6] = v(xdut.xcore.vbias)
+let target[6] = v(iref)
 
 * uic skips the operating point, and every node and every HBT thermal
 * node starts at zero
@@ -43,11 +43,13 @@ tran 1n 2u uic
 linearize
 
 * band of 5 mV around the mean of the last 100 ns
+* Settling counts from the ramp's end. The nodes track the ramp and may
+* enter their band before it ends, which then reads as 0 ns.
 let band    = 5m
 let started = 1
-let entry   = 0
+let entry   = 100n
 let index   = 0
-foreach node xdut.x_sq xdut.x_ref xdut.tia_p xdut.tia_n out_p out_n xdut.xcore.vbias
+foreach node xdut.x_sq xdut.x_ref xdut.tia_p xdut.tia_n out_p out_n iref
   let wave  = v($node)
   let final = mean(wave[1900,2000])
   let error = abs(wave - final)
