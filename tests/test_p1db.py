@@ -42,7 +42,8 @@ def test_compression_point():
     assert found["p1db"] == pytest.approx(-28.7, abs=0.02)
     assert found["foldback"] is None
     assert len(calls) == 1 + p1db.BISECTIONS
-    assert calls[0] == pytest.approx(list(np.arange(-40, -9, 2)))
+    assert calls[0] == pytest.approx(list(np.arange(-40, -11, 4)))
+    assert calls[1] == pytest.approx([-30])
 
 
 def test_expansion_point():
@@ -62,7 +63,7 @@ def test_foldback():
     measure, _ = square_law_with(folding)
     found = p1db.find_p1db(measure)
     assert found["p1db"] == pytest.approx(-19.8, abs=0.02)
-    assert found["foldback"] == pytest.approx(-18)
+    assert found["foldback"] == pytest.approx(-16)
 
 
 @pytest.mark.parametrize("outputs, expected", [([-60, -56, -57, -50, -45, -48], -36),
@@ -116,18 +117,54 @@ def test_chain_expansion_is_not_compression():
 # Netlist, waveforms and simulator failures
 # ----------------------------------------------------------------------------
 
-def test_q5_instances():
-    assert p1db.q5_instances(INPUTS / "cells.spice") == ["xq5a", "xq5b"]
-    with pytest.raises(MeasureError, match="Q5"):
-        p1db.q5_instances(INPUTS / "no_q5.spice")
+def test_q5_current_from_ports():
+    assert p1db.q5_current(1.5, 1.1, 0.9, 80.0, 400.0) == pytest.approx(4.5e-3, rel=1e-9)
+    assert p1db.q5_current(1.5, 1.1, 1.3, 80.0, 400.0) == pytest.approx(5.5e-3, rel=1e-9)
+
+
+def write_ports(path, time, current, vcc=1.425, x_sq=0.9, rc=82.0, rf=400.0):
+    """A Q5 run's port file whose Q5 current is current, and whose test resistors read rc and rf."""
+    tia_p = (vcc / rc + x_sq / rf - current) / (1 / rc + 1 / rf)
+    columns = [time, np.full_like(time, vcc), tia_p, np.full_like(time, x_sq),
+               np.full_like(time, rc * p1db.RC_CURRENT), np.full_like(time, rf * p1db.RF_CURRENT)]
+    np.savetxt(path, np.column_stack(columns))
 
 
 def test_q5_ratio_after_settling(case_dir):
     time = np.linspace(0, 4e-9, 4001)
-    current = 4e-3 - 3.5e-3 * np.exp(-((time - 1e-9) / 0.1e-9) ** 2) - 3e-3 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
-    np.savetxt(case_dir / "run_0_q5.dat", np.column_stack((time, current)))
+    current = 4e-3 - 3.5e-3 * np.exp(-((time - 0.5e-9) / 0.1e-9) ** 2) - 3e-3 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
+    write_ports(case_dir / "run_0_ports.dat", time, current)
     bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
     assert bench.q5_ratio("run") == pytest.approx(0.25, rel=1e-3)
+
+
+def test_q5_ratio_follows_the_resistors(case_dir):
+    time = np.linspace(0, 4e-9, 401)
+    current = 4e-3 - 2e-3 * np.sin(np.pi * time / 4e-9) ** 2
+    write_ports(case_dir / "run_0_ports.dat", time, current, rc=70.0, rf=350.0)
+    bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    assert bench.q5_ratio("run") == pytest.approx(0.5, rel=1e-3)
+
+
+BAD_PORTS = [("0 1.4 1.1 0.9 0.33 0.2\n1e-12 1.4 garbled 0.9 0.33 0.2\n", "numbers"),
+             ("0 1.4 0 1.1 0 0.9 0 0.33 0 0.2\n1e-12 1.4 1e-12 1.1 1e-12 0.9 1e-12 0.33 1e-12 0.2\n", "columns"),
+             ("0 1.4 1.1 0.9 0.33 0.2\n", "fewer than two rows"),
+             ("0 1.4 1.1 0.9 0.33 0.2\n1e-12 1.4 1.1 0.9 0.33 0.2\n", "settling"),
+             ("0 1.4 1.1 0.9 0 0.2\n1e-12 1.4 1.1 0.9 0 0.2\n", "Rc reads")]
+
+
+@pytest.mark.parametrize("text, problem", BAD_PORTS)
+def test_bad_ports_fail(case_dir, text, problem):
+    (case_dir / "run_0_ports.dat").write_text(text)
+    bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    with pytest.raises(MeasureError, match=problem):
+        bench.q5_ratio("run")
+
+
+def test_missing_ports_fail(case_dir):
+    bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.q5_ratio("run")
 
 
 def run_bench(folder, simulator=None, **environment):

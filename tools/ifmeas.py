@@ -32,8 +32,8 @@ class MeasureError(Exception):
 # Waveform input
 # ----------------------------------------------------------------------------
 
-def read_wave(path):
-    """Time and value columns of an ngspice wrdata file."""
+def read_columns(path):
+    """Every column of an ngspice wrdata file, time first, rows in time order."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -51,12 +51,18 @@ def read_wave(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])):
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise MeasureError(f"{path}: time does not increase")
-    return time, value
+    return data
+
+
+def read_wave(path):
+    """Time and value columns of an ngspice wrdata file."""
+    data = read_columns(path)
+    return data[:, 0], data[:, 1]
 
 
 # ----------------------------------------------------------------------------

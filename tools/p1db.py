@@ -21,25 +21,36 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 
 SWEEP_LOW     = -40.0     # dBm per tone, anchors the square-law line
-SWEEP_HIGH    = -10.0     # dBm per tone
-SWEEP_STEP    = 2.0       # dB
+SWEEP_HIGH    = -12.0     # dBm per tone
+SWEEP_STEP    = 4.0       # dB, halved by every bisection
 SQUARE_LAW    = 2.0       # dB/dB
 DEPARTURE     = 1.0       # dB
 BISECTIONS    = 4
 FIF           = 500e6     # Hz, beat and test current
 
-SETTLE        = 2e-9      # s
+# One nanosecond of settling reads the IF output within 0.01 dB of two up to
+# P1dB. At reltol=1e-4 the Newton tolerance adds up over the steps, so a finer
+# ceiling reads the weak -40 dBm anchor higher rather than closer.
+RF_SETTLE     = 1e-9      # s
 RF_WINDOW     = 2e-9      # s, one IF period
 RF_CEILING    = "0.25p"
 CHAIN_LOW     = 10e-6     # A, test current amplitude, also the linear reference
 CHAIN_HIGH    = 2e-3      # A
-CHAIN_STEP    = 2.0       # dB of current
+CHAIN_STEP    = 4.0       # dB of current
+CHAIN_SETTLE  = 2e-9      # s
 CHAIN_WINDOW  = 4e-9      # s
-CHAIN_CEILING = "5p"
+CHAIN_CEILING = "20p"
 RF_OFF        = -300.0    # dBm per tone, keeps the sources and their 50 ohm
 
-TIA_PATH      = "xdut.xcore.xtia"
-HBT_DEVICE    = "qnpn13g2"
+# Rc and Rf at the run's corner: two kit units in parallel as in the core,
+# fed a known current, with a drop near the one they have there
+RC_UNIT       = "rppd w=4e-6 l=2.4e-6"
+RC_CURRENT    = 4e-3      # A
+RF_UNIT       = "rppd w=2e-6 l=5.9e-6"
+RF_CURRENT    = 0.5e-3    # A
+
+# ports and test nodes of the Q5 run, in the column order of its file
+PORTS         = ("vcc", "xdut.tia_p", "xdut.x_sq", "rc_test", "rf_test")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
@@ -158,22 +169,29 @@ def top_level(path=ROOT / "cells" / "verity_beat.sp"):
                      if not line.lstrip().lower().startswith(".include"))
 
 
-def q5_instances(netlist):
-    """Instance names of Q5 in the tia subcircuit of the netlist."""
-    inside, names = False, []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "tia"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and re.fullmatch(r"xq5\w*", words[0], re.I):
-            names.append(words[0].lower())
-    if not names:
-        raise MeasureError(f"{netlist}: no Q5 instance (xq5...) in subcircuit tia")
-    return names
+def q5_current(vcc, tia_p, x_sq, rc, rf):
+    """Q5 collector current from port voltages: Rc's current into tia_p less Rf's out of it.
+
+    The displacement currents of Cf and of the tia_p node are left out. At the crest of the
+    beat they come to about a tenth of Q5's current, so the least current reads that much high.
+    """
+    return (vcc - tia_p) / rc - (tia_p - x_sq) / rf
+
+
+def read_ports(path):
+    """Time and a voltage for each of PORTS from a wrdata file with one time column."""
+    data = ifmeas.read_columns(path)
+    if data.shape[1] != 1 + len(PORTS):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected time and {len(PORTS)} voltages")
+    return data[:, 0], {name: data[:, 1 + index] for index, name in enumerate(PORTS)}
+
+
+def measured_resistance(voltage, current, name):
+    """A test resistor's value from its mean drop at a known current."""
+    resistance = float(np.mean(voltage)) / current
+    if not resistance > 0:
+        raise MeasureError(f"{name} reads {resistance:g} ohm")
+    return resistance
 
 
 class Bench:
@@ -184,7 +202,6 @@ class Bench:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
-        self.q5 = [f"@q.{TIA_PATH}.{name}.{HBT_DEVICE}[ic]" for name in q5_instances(self.netlist)]
 
     def _deck(self, name, control, saves, chain):
         lines = [f"* verity_beat p1db {name}",
@@ -199,10 +216,19 @@ class Bench:
         if chain:
             lines += [".param ichain=0",
                       f"itest xdut.x_sq 0 sin({{ichain}} {{ichain}} {FIF:g} 0 0 -90)"]
+
+        # Rc and Rf test units
+        lines += [f"irc_test 0 rc_test dc {RC_CURRENT:g}",
+                  f"xrc_test_a rc_test 0 0 {RC_UNIT}",
+                  f"xrc_test_b rc_test 0 0 {RC_UNIT}",
+                  f"irf_test 0 rf_test dc {RF_CURRENT:g}",
+                  f"xrf_test_a rf_test 0 0 {RF_UNIT}",
+                  f"xrf_test_b rf_test 0 0 {RF_UNIT}"]
         lines += [".options reltol=1e-4",
                   ".save " + " ".join(saves),
                   ".control",
                   "set num_threads=1",
+                  "set wr_singlescale",
                   *control,
                   ".endc",
                   ".end"]
@@ -221,37 +247,47 @@ class Bench:
             cause = problem[0].strip() if problem else f"exit {done.returncode}"
             raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
 
-    def if_amplitudes(self, name, parameter, values, ceiling, span, q5=False):
+    def if_amplitudes(self, name, parameter, values, ceiling, settle, span, q5=False):
         """The IF output amplitude of one transient at each parameter value."""
-        saves = ["v(out_p)", "v(out_n)"] + (self.q5 if q5 else [])
+        saves = ["v(out_p)", "v(out_n)"] + ([f"v({port})" for port in PORTS] if q5 else [])
         control = ["alterparam prf=%g" % RF_OFF] if parameter == "ichain" else []
         for index, value in enumerate(values):
             control += [f"alterparam {parameter}={value:.9g}",
                         "reset",
-                        f"tran {ceiling} {(SETTLE + span) * 1e9:.6g}n 0 {ceiling}",
+                        f"tran {ceiling} {(settle + span) * 1e9:.6g}n 0 {ceiling}",
                         f"wrdata {name}_{index}.dat v(out_p)-v(out_n)"]
             if q5:
-                control += ["let q5 = " + " + ".join(self.q5),
-                            f"wrdata {name}_{index}_q5.dat q5"]
+                control.append(f"wrdata {name}_{index}_ports.dat " + " ".join(f"v({port})" for port in PORTS))
             control.append("destroy all")
         self._run(name, control, saves, chain=parameter == "ichain")
 
         amplitudes = []
         for index in range(len(values)):
             time, value = ifmeas.read_wave(self.folder / f"{name}_{index}.dat")
-            amplitudes.append(abs(ifmeas.tone(time, value, FIF, SETTLE, SETTLE + span)))
+            amplitudes.append(abs(ifmeas.tone(time, value, FIF, settle, settle + span)))
         return amplitudes
+
+    def resistors(self, name, index=0):
+        """Rc and Rf at the run's corner, from the test units of a Q5 run."""
+        _, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
+        return (measured_resistance(volts["rc_test"], RC_CURRENT, "Rc"),
+                measured_resistance(volts["rf_test"], RF_CURRENT, "Rf"))
 
     def q5_ratio(self, name, index=0):
         """Least Q5 collector current after settling over its operating point at the start.
 
         Every source starts from zero at t = 0, so the first sample is the idle bias.
         """
-        time, current = ifmeas.read_wave(self.folder / f"{name}_{index}_q5.dat")
+        time, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
+        rc, rf = self.resistors(name, index)
+        current = q5_current(volts["vcc"], volts["xdut.tia_p"], volts["xdut.x_sq"], rc, rf)
         idle = current[0]
         if not idle > 0:
             raise MeasureError(f"Q5 carries no idle current ({idle:g} A)")
-        return float(np.min(current[time >= SETTLE])) / idle
+        settled = current[time >= RF_SETTLE]
+        if not settled.size:
+            raise MeasureError(f"the Q5 run ends at {time[-1]:g} s, before settling")
+        return float(np.min(settled)) / idle
 
 
 # ----------------------------------------------------------------------------
@@ -270,30 +306,32 @@ def measure(bench):
 
     def rf(powers):
         counter["rf"] += 1
-        amplitudes = bench.if_amplitudes(f"rf{counter['rf']:02d}", "prf", powers, RF_CEILING, RF_WINDOW)
+        amplitudes = bench.if_amplitudes(f"rf{counter['rf']:02d}", "prf", powers, RF_CEILING, RF_SETTLE,
+                                         RF_WINDOW)
         return [ifmeas.power_dbm(amplitude) for amplitude in amplitudes]
 
     def chain(currents):
         counter["chain"] += 1
         return bench.if_amplitudes(f"chain{counter['chain']:02d}", "ichain", currents, CHAIN_CEILING,
-                                   CHAIN_WINDOW)
+                                   CHAIN_SETTLE, CHAIN_WINDOW)
 
     search = find_p1db(rf)
     log_table(bench.folder / "sweep.csv", "input_dbm,if_dbm,departure_db",
               zip(search["inputs"], search["outputs"], search["departures"]))
     p1db = search["p1db"]
-    at_p1db = bench.if_amplitudes("rf_p1db", "prf", [p1db], RF_CEILING, RF_WINDOW, q5=True)
+    at_p1db = bench.if_amplitudes("rf_p1db", "prf", [p1db], RF_CEILING, RF_SETTLE, RF_WINDOW, q5=True)
     pout = ifmeas.power_dbm(at_p1db[0])
     ratio = bench.q5_ratio("rf_p1db")
+    rc, rf = bench.resistors("rf_p1db")
 
     squeeze = find_compression(chain)
     log_table(bench.folder / "chain.csv", "current_a,if_amplitude_v,departure_db",
               zip(squeeze["amplitudes"], squeeze["outputs"], squeeze["departures"]))
     at_compression = bench.if_amplitudes("chain_1db", "ichain", [squeeze["amplitude"]], CHAIN_CEILING,
-                                         CHAIN_WINDOW)
+                                         CHAIN_SETTLE, CHAIN_WINDOW)
     chain_dbm = ifmeas.power_dbm(at_compression[0])
 
-    figures = {"p1db_dbm": p1db, "pout_p1db_dbm": pout, "q5_min_ratio": ratio,
+    figures = {"p1db_dbm": p1db, "pout_p1db_dbm": pout, "q5_min_ratio": ratio, "rc_ohm": rc, "rf_ohm": rf,
                "chain_1db_dbm": chain_dbm, "chain_1db_ua": squeeze["amplitude"] * 1e6,
                "headroom_db": chain_dbm - pout}
     if search["foldback"] is not None:
