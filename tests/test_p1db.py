@@ -132,7 +132,7 @@ def write_ports(path, time, current, vcc=1.425, x_sq=0.9, rc=82.0, rf=400.0):
 
 def test_q5_ratio_after_settling(case_dir):
     time = np.linspace(0, 4e-9, 4001)
-    current = 4e-3 - 3.5e-3 * np.exp(-((time - 0.5e-9) / 0.1e-9) ** 2) - 3e-3 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
+    current = 4e-3 - 3.5e-3 * np.exp(-((time - 0.2e-9) / 0.05e-9) ** 2) - 3e-3 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
     write_ports(case_dir / "run_0_ports.dat", time, current)
     bench = p1db.Bench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
     assert bench.q5_ratio("run") == pytest.approx(0.25, rel=1e-3)

@@ -28,12 +28,15 @@ DEPARTURE     = 1.0       # dB
 BISECTIONS    = 4
 FIF           = 500e6     # Hz, beat and test current
 
-# One nanosecond of settling reads the IF output within 0.01 dB of two up to
-# P1dB. At reltol=1e-4 the Newton tolerance adds up over the steps, so a finer
-# ceiling reads the weak -40 dBm anchor higher rather than closer.
-RF_SETTLE     = 1e-9      # s
+# The runs take reltol=1e-5 over the configuration's 1e-4. At 1e-4 the Newton
+# tolerance adds up over the steps, and each halving of the ceiling from 0.5 ps
+# raised the weak -40 dBm anchor by 0.2 dB. At 1e-5 halving moves P1dB 0.02 dB.
+# Settling for 0.5 ns instead of 2 ns raises the IF by 0.02 dB at every power
+# up to P1dB, which leaves the departure from square law as it was.
+RELTOL        = "1e-5"
+RF_SETTLE     = 0.5e-9    # s
 RF_WINDOW     = 2e-9      # s, one IF period
-RF_CEILING    = "0.25p"
+RF_CEILING    = "0.5p"
 CHAIN_LOW     = 10e-6     # A, test current amplitude, also the linear reference
 CHAIN_HIGH    = 2e-3      # A
 CHAIN_STEP    = 4.0       # dB of current
@@ -173,7 +176,7 @@ def q5_current(vcc, tia_p, x_sq, rc, rf):
     """Q5 collector current from port voltages: Rc's current into tia_p less Rf's out of it.
 
     The displacement currents of Cf and of the tia_p node are left out. At the crest of the
-    beat they come to about a tenth of Q5's current, so the least current reads that much high.
+    beat they come to 0.1 to 0.2 mA, and the least current over idle reads about 0.04 high.
     """
     return (vcc - tia_p) / rc - (tia_p - x_sq) / rf
 
@@ -224,7 +227,7 @@ class Bench:
                   f"irf_test 0 rf_test dc {RF_CURRENT:g}",
                   f"xrf_test_a rf_test 0 0 {RF_UNIT}",
                   f"xrf_test_b rf_test 0 0 {RF_UNIT}"]
-        lines += [".options reltol=1e-4",
+        lines += [f".options reltol={RELTOL}",
                   ".save " + " ".join(saves),
                   ".control",
                   "set num_threads=1",
