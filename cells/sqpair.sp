@@ -37,14 +37,13 @@ xrb2b rf_n  vbias  gnd rppd w=2e-6 l=5.9e-6
 xrb3a ref_b ref_m  gnd rppd w=2e-6 l=5.9e-6
 xrb3b ref_m vbias  gnd rppd w=2e-6 l=5.9e-6
 
-* R_t = 16 ohm, 2 rsil units of 32 ohm in parallel; replica 4 R_t, 2 in series
+* R_t = 20 ohm, 2 rsil units of 40 ohm in parallel; replica 4 R_t, 2 in series
 * The pair's IF current feeds back on both junctions through R_t, so the
-* pair compresses before the TIA clips. 16 ohm keeps Q5 at half its idle
-* current at P1dB at fast_hot and P1dB above -28 dBm at slow_cold. The
-* fundamental cancels at e_sq, so R_t costs no RF gain, only 2.2 dB of
-* conversion gain at slow_hot through the beat's own degeneration.
-xrt1 e_sq  gnd   gnd rsil w=1e-6 l=3.35e-6
-xrt2 e_sq  gnd   gnd rsil w=1e-6 l=3.35e-6
-xrt3 e_ref rt3_m gnd rsil w=1e-6 l=3.35e-6
-xrt4 rt3_m gnd   gnd rsil w=1e-6 l=3.35e-6
+* pair compresses before the TIA clips, and Q5 keeps half its idle current
+* at P1dB. The fundamental cancels at e_sq, so R_t costs no RF gain, only
+* conversion gain through the beat's own degeneration.
+xrt1 e_sq  gnd   gnd rsil w=1e-6 l=4.52e-6
+xrt2 e_sq  gnd   gnd rsil w=1e-6 l=4.52e-6
+xrt3 e_ref rt3_m gnd rsil w=1e-6 l=4.52e-6
+xrt4 rt3_m gnd   gnd rsil w=1e-6 l=4.52e-6
 .ends sqpair

@@ -118,15 +118,35 @@ def test_chain_expansion_is_not_compression():
 # ----------------------------------------------------------------------------
 
 def test_q5_current_from_ports():
-    assert p1db.q5_current(1.5, 1.1, 0.9, 80.0, 400.0) == pytest.approx(4.5e-3, rel=1e-9)
-    assert p1db.q5_current(1.5, 1.1, 1.3, 80.0, 400.0) == pytest.approx(5.5e-3, rel=1e-9)
+    assert p1db.q5_current(1.5, 1.1, 80.0, 0.5e-3) == pytest.approx(4.5e-3, rel=1e-9)
+    assert p1db.q5_current(1.5, 1.1, 80.0, -0.5e-3) == pytest.approx(5.5e-3, rel=1e-9)
+
+
+def test_top_level_probes_the_main_loop(case_dir):
+    top = case_dir / "top.sp"
+    top.write_text(".include cells/match.sp\n.subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd\n"
+                   "xcore rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core\n"
+                   ".ends verity_beat\n")
+    lines = p1db.top_level(top).splitlines()
+    assert lines[1].split()[4:8] == ["fb_probe", "tia_n", "tia_p", "tia_n"]
+    assert lines[2].split() == ["vfb_probe", "tia_p", "fb_probe", "0"]
+    assert not any(".include" in line for line in lines)
+
+
+def test_top_level_needs_a_closed_loop(case_dir):
+    top = case_dir / "top.sp"
+    top.write_text(".subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd\n"
+                   "xcore rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core\n"
+                   ".ends verity_beat\n")
+    with pytest.raises(MeasureError, match="loops closed"):
+        p1db.top_level(top)
 
 
 def write_ports(path, time, current, vcc=1.425, x_sq=0.9, rc=82.0, rf=400.0):
     """A Q5 run's port file whose Q5 current is current, and whose test resistors read rc and rf."""
     tia_p = (vcc / rc + x_sq / rf - current) / (1 / rc + 1 / rf)
-    columns = [time, np.full_like(time, vcc), tia_p, np.full_like(time, x_sq),
-               np.full_like(time, rc * p1db.RC_CURRENT), np.full_like(time, rf * p1db.RF_CURRENT)]
+    columns = [time, np.full_like(time, vcc), tia_p, np.full_like(time, rc * p1db.RC_CURRENT),
+               np.full_like(time, rf * p1db.RF_CURRENT), (tia_p - x_sq) / rf]
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -146,11 +166,11 @@ def test_q5_ratio_follows_the_resistors(case_dir):
     assert bench.q5_ratio("run") == pytest.approx(0.5, rel=1e-3)
 
 
-BAD_PORTS = [("0 1.4 1.1 0.9 0.33 0.2\n1e-12 1.4 garbled 0.9 0.33 0.2\n", "numbers"),
-             ("0 1.4 0 1.1 0 0.9 0 0.33 0 0.2\n1e-12 1.4 1e-12 1.1 1e-12 0.9 1e-12 0.33 1e-12 0.2\n", "columns"),
-             ("0 1.4 1.1 0.9 0.33 0.2\n", "fewer than two rows"),
-             ("0 1.4 1.1 0.9 0.33 0.2\n1e-12 1.4 1.1 0.9 0.33 0.2\n", "settling"),
-             ("0 1.4 1.1 0.9 0 0.2\n1e-12 1.4 1.1 0.9 0 0.2\n", "Rc reads")]
+BAD_PORTS = [("0 1.4 1.1 0.33 0.2 1e-3\n1e-12 1.4 garbled 0.33 0.2 1e-3\n", "numbers"),
+             ("0 1.4 0 1.1 0 0.33 0 0.2 0 1e-3\n1e-12 1.4 1e-12 1.1 1e-12 0.33 1e-12 0.2 1e-12 1e-3\n", "columns"),
+             ("0 1.4 1.1 0.33 0.2 1e-3\n", "fewer than two rows"),
+             ("0 1.4 1.1 0.33 0.2 1e-3\n1e-12 1.4 1.1 0.33 0.2 1e-3\n", "settling"),
+             ("0 1.4 1.1 0 0.2 1e-3\n1e-12 1.4 1.1 0 0.2 1e-3\n", "Rc reads")]
 
 
 @pytest.mark.parametrize("text, problem", BAD_PORTS)

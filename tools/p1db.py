@@ -52,8 +52,12 @@ RC_CURRENT    = 4e-3      # A
 RF_UNIT       = "rppd w=2e-6 l=5.9e-6"
 RF_CURRENT    = 0.5e-3    # A
 
-# ports and test nodes of the Q5 run, in the column order of its file
-PORTS         = ("vcc", "xdut.tia_p", "xdut.x_sq", "rc_test", "rf_test")
+# main loop probe, and the ports and test nodes of the Q5 run in the column
+# order of its file
+LOOP_CLOSED    = ["tia_p", "tia_n", "tia_p", "tia_n"]
+FEEDBACK_NET   = "fb_probe"
+FEEDBACK_PROBE = "vfb_probe"
+PORTS          = ("v(vcc)", "v(xdut.tia_p)", "v(rc_test)", "v(rf_test)", f"i(v.xdut.{FEEDBACK_PROBE})")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
@@ -167,25 +171,41 @@ def find_compression(measure, amplitudes=None, steps=BISECTIONS):
 # ----------------------------------------------------------------------------
 
 def top_level(path=ROOT / "cells" / "verity_beat.sp"):
-    """The verity_beat subcircuit without its includes, which the netlist and the cells below replace."""
-    return "\n".join(line for line in Path(path).read_text().splitlines()
-                     if not line.lstrip().lower().startswith(".include"))
+    """The verity_beat subcircuit without its includes, with a probe in the main TIA loop.
 
-
-def q5_current(vcc, tia_p, x_sq, rc, rf):
-    """Q5 collector current from port voltages: Rc's current into tia_p less Rf's out of it.
-
-    The displacement currents of Cf and of the tia_p node are left out. At the crest of the
-    beat they come to 0.1 to 0.2 mA, and the least current over idle reads about 0.04 high.
+    The netlist and the cells below replace the includes. The core's fb_p port is moved onto
+    its own net and joined to tia_p through a 0 V source, whose current is all that Rf and Cf
+    carry from tia_p.
     """
-    return (vcc - tia_p) / rc - (tia_p - x_sq) / rf
+    lines, probed = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if line.lstrip().lower().startswith(".include"):
+            continue
+        if words and words[-1].lower() == "core" and len(words) > 8 and words[4:8] == LOOP_CLOSED:
+            words[4] = FEEDBACK_NET
+            line, probed = " ".join(words), True
+        elif words and words[0].lower() == ".ends" and probed and FEEDBACK_PROBE not in "\n".join(lines):
+            lines.append(f"{FEEDBACK_PROBE} tia_p {FEEDBACK_NET} 0")
+        lines.append(line)
+    if not probed:
+        raise MeasureError(f"{path}: no core instance with its loops closed ({' '.join(LOOP_CLOSED)})")
+    return "\n".join(lines)
+
+
+def q5_current(vcc, tia_p, rc, feedback):
+    """Q5 collector current: Rc's current into tia_p less the feedback current out of it.
+
+    What tia_p's own wiring and the buffer's base draw is left out, a few uA at the beat.
+    """
+    return (vcc - tia_p) / rc - feedback
 
 
 def read_ports(path):
-    """Time and a voltage for each of PORTS from a wrdata file with one time column."""
+    """Time and a column for each of PORTS from a wrdata file with one time column."""
     data = ifmeas.read_columns(path)
     if data.shape[1] != 1 + len(PORTS):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected time and {len(PORTS)} voltages")
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected time and {len(PORTS)} values")
     return data[:, 0], {name: data[:, 1 + index] for index, name in enumerate(PORTS)}
 
 
@@ -252,7 +272,7 @@ class Bench:
 
     def if_amplitudes(self, name, parameter, values, ceiling, settle, span, q5=False):
         """The IF output amplitude of one transient at each parameter value."""
-        saves = ["v(out_p)", "v(out_n)"] + ([f"v({port})" for port in PORTS] if q5 else [])
+        saves = ["v(out_p)", "v(out_n)"] + (list(PORTS) if q5 else [])
         control = ["alterparam prf=%g" % RF_OFF] if parameter == "ichain" else []
         for index, value in enumerate(values):
             control += [f"alterparam {parameter}={value:.9g}",
@@ -260,7 +280,7 @@ class Bench:
                         f"tran {ceiling} {(settle + span) * 1e9:.6g}n 0 {ceiling}",
                         f"wrdata {name}_{index}.dat v(out_p)-v(out_n)"]
             if q5:
-                control.append(f"wrdata {name}_{index}_ports.dat " + " ".join(f"v({port})" for port in PORTS))
+                control.append(f"wrdata {name}_{index}_ports.dat " + " ".join(PORTS))
             control.append("destroy all")
         self._run(name, control, saves, chain=parameter == "ichain")
 
@@ -273,8 +293,8 @@ class Bench:
     def resistors(self, name, index=0):
         """Rc and Rf at the run's corner, from the test units of a Q5 run."""
         _, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
-        return (measured_resistance(volts["rc_test"], RC_CURRENT, "Rc"),
-                measured_resistance(volts["rf_test"], RF_CURRENT, "Rf"))
+        return (measured_resistance(volts["v(rc_test)"], RC_CURRENT, "Rc"),
+                measured_resistance(volts["v(rf_test)"], RF_CURRENT, "Rf"))
 
     def q5_ratio(self, name, index=0):
         """Least Q5 collector current after settling over its operating point at the start.
@@ -282,8 +302,8 @@ class Bench:
         Every source starts from zero at t = 0, so the first sample is the idle bias.
         """
         time, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
-        rc, rf = self.resistors(name, index)
-        current = q5_current(volts["vcc"], volts["xdut.tia_p"], volts["xdut.x_sq"], rc, rf)
+        rc, _ = self.resistors(name, index)
+        current = q5_current(volts["v(vcc)"], volts["v(xdut.tia_p)"], rc, volts[f"i(v.xdut.{FEEDBACK_PROBE})"])
         idle = current[0]
         if not idle > 0:
             raise MeasureError(f"Q5 carries no idle current ({idle:g} A)")
