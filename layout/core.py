@@ -16,7 +16,7 @@ RB_UNIT    = ("2u", "5.9u")     # R_B, rppd w, l
 RBIAS_UNIT = ("2u", "1u")       # diode RC, rppd
 RF_UNIT    = ("2u", "5.9u")     # Rf, rppd
 RC_UNIT    = ("4u", "2.4u")     # Rc, rppd
-RT_UNIT    = ("1u", "1.57u")    # R_t, rsil
+RT_UNIT    = ("1u", "3.35u")    # R_t, rsil
 CF_UNIT    = ("2.6u", "2.6u")   # Cf, cap_cmim
 CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim
 
@@ -38,8 +38,6 @@ TIA_ARRAY = """
     5 5 6 5 5
 """
 
-# R_B column beside the rf trunks, bottom first: P rf_p, N rf_n, S replica series
-RB_COLUMN = "S P N N P S"
 # F main Rf, G replica series
 RF_ROW = "F G G F"
 # C main Rc, D replica series
@@ -61,34 +59,51 @@ CENTRE_Y = PAIR_Y0 + 2.5 * PITCH_Y
 # R_t strings end on one line at the ground bar, so e_sq runs one unit
 # further and is widened to keep a quarter of the quarter-current buses.
 RT_X       = 60.0
-RT_PITCH   = 3.2
+RT_LENGTH  = float(RT_UNIT[1][:-1])
+RT_CONTACT = 0.2            # rsil contact centre beyond each end of the body
+RT_PITCH   = RT_LENGTH + 1.63
 RT_SERIES  = {"e_sq": 1, "e_ref": 2, "e_r": 2}
-BUS_WIDTH  = {"e_sq": 5.3, "e_ref": 1.2, "e_r": 1.2}
+BUS_WIDTH  = {"e_sq": 5.6, "e_ref": 1.2, "e_r": 1.2}
 BUS_Y      = {"e_sq": CENTRE_Y, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y + PITCH_Y}
-GROUND_X   = 66.0           # left edge of the local ground bar, on the C_B plate
-CB_ORIGIN  = (67.4, 6.0)
 
-# Track offsets from a unit centre, Metal3, collectors up and bases down.
-# iref runs between x_sq and x_ref. ref_b runs between rf_p and rf_n only
-# across the replica columns, so the rf inputs lie apart along the rows, and
-# rf_p and rf_n change places in the middle rows so both see the same neighbours.
+# Track offsets from a unit centre, Metal3, collectors up and bases down
 COLLECTOR_TRACK = {"x_sq": 1.7, "iref": 2.6, "x_ref": 3.5, "tia_p": 1.7, "tia_n": 2.6}
-BASE_TRACK      = {"rf_p": -1.7, "ref_b": -2.6, "rf_n": -3.5, "x_sq": -1.7, "x_ref": -2.6}
+BASE_TRACK      = {"ref_b": -2.6, "x_sq": -1.7, "x_ref": -2.6}
+BASE_PIN        = -1.14
 
 # Metal4 trunks beside the arrays
-TRUNK_X = {"rf_p": 4.5, "rf_n": 6.5, "ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0,
-           "x_ref": 56.0, "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
+TRUNK_X = {"ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
+           "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
 GND_BAR_X = 119.0
 
-# rf entries mirror about the midline of the rf_p and rf_n base tracks,
-# so both inputs reach their eight bases over the same total length
-RF_MIDLINE = CENTRE_Y + (BASE_TRACK["rf_p"] + BASE_TRACK["rf_n"]) / 2
-RF_ENTRY_Y = {"rf_p": RF_MIDLINE + 2.1, "rf_n": RF_MIDLINE - 2.1}
+# The rf inputs keep off the rows' Metal3 tracks. In the gap between the two
+# pair columns on each side, each input has a Metal4 spine joining its four
+# bases there, and the e_sq lines of those columns move out of the gap. The
+# spines join on a Metal5 feed from the left edge, midway between the
+# emitter buses, rf_p below e_sq and rf_n above. rf_p holds the outer spines.
+RB_X       = 4.5            # R_B column, right next to the feeds' entry
+RF_ENTRY_X = RB_X - 9.0
+RF_WIDTH   = {"spine": 0.2, "feed": 0.3, "stub": 0.26}
+RF_SPINE   = 1.8            # each spine's offset from the middle of its gap
+RF_FEED_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
+RF_FEED_Y["rf_n"] = 2 * CENTRE_Y - RF_FEED_Y["rf_p"]
+ESQ_SHIFT  = 0.5            # e_sq line offset away from the rf gap
+STUB_DROP  = 1.7
 
 
 def rt_terminal_x(net):
     """x of the via stack on the left terminal of a net's R_t string."""
     return RT_X + 0.13 + (max(RT_SERIES.values()) - RT_SERIES[net]) * RT_PITCH
+
+
+def rt_return_x(net):
+    """x of the via stack on the right terminal of a net's R_t string."""
+    return rt_terminal_x(net) + (RT_SERIES[net] - 1) * RT_PITCH + RT_LENGTH + 2 * RT_CONTACT
+
+
+# local ground bar just past the R_t strings, on the C_B bottom plate
+GROUND_X  = max(rt_return_x(net) for net in RT_SERIES) + 0.7
+CB_ORIGIN = (GROUND_X + 1.4, 6.0)
 
 
 def bus_squares():
@@ -112,30 +127,71 @@ def tia_units():
     return [["X"] + row + ["X"] for row in picture(TIA_ARRAY)]
 
 
-def base_track(net, row):
-    """Base track offset of a net in a row of the pair array."""
-    if row in (2, 3):
-        net = {"rf_p": "rf_n", "rf_n": "rf_p"}.get(net, net)
-    return BASE_TRACK[net]
+def spine_x(net, column):
+    """x of the Metal4 spine that takes an rf input's bases in a column."""
+    gap = PAIR_X0 + (column // 2 * 2 + 0.5) * PITCH_X
+    side = -1 if (net == "rf_p") == (column < 3) else 1
+    return gap + side * RF_SPINE
+
+
+def emitter_x(offset, net, column):
+    """Emitter line offset in a column, e_sq kept out of the rf gaps."""
+    if net != "e_sq":
+        return offset[net]
+    return offset[net] + (ESQ_SHIFT if column % 2 else -ESQ_SHIFT)
+
+
+def rf_stub(net, row, column):
+    """Spine x and stub height for an rf unit's base.
+
+    Where the stubs of both inputs cross the gap in one row, one of them
+    drops below the other, rf_n in even rows, clear of the rf_p feed, and
+    rf_p in odd ones.
+    """
+    spine = spine_x(net, column)
+    level = PAIR_Y0 + row * PITCH_Y + BASE_PIN
+    if abs(spine - PAIR_X0 - column * PITCH_X) > PITCH_X / 2 and (net == "rf_n") == (row % 2 == 0):
+        level -= STUB_DROP
+    return spine, level
+
+
+def rf_stubs():
+    """Base position, spine x and stub height of every rf unit, by input."""
+    stubs = {"rf_p": [], "rf_n": []}
+    for r, row in enumerate(pair_units()):
+        for c, kind in enumerate(row):
+            net = {"A": "rf_p", "B": "rf_n"}.get(kind)
+            if net:
+                base = (PAIR_X0 + c * PITCH_X, PAIR_Y0 + r * PITCH_Y + BASE_PIN)
+                stubs[net].append((base, *rf_stub(net, r, c)))
+    return stubs
 
 
 def rf_branch_lengths():
     """Total path, um, from each rf entry to its eight bases."""
-    rows = pair_units()
-    lengths = {"rf_p": 0.0, "rf_n": 0.0}
-    for r, row in enumerate(rows):
-        for c, kind in enumerate(row):
-            net = {"A": "rf_p", "B": "rf_n"}.get(kind)
-            if net:
-                track = PAIR_Y0 + r * PITCH_Y + base_track(net, r)
-                lengths[net] += PAIR_X0 + c * PITCH_X + abs(RF_ENTRY_Y[net] - track)
+    lengths = {}
+    for net, stubs in rf_stubs().items():
+        lengths[net] = sum(spine - RF_ENTRY_X + abs(RF_FEED_Y[net] - level) + abs(spine - x) + y - level
+                           for (x, y), spine, level in stubs)
+    return lengths
+
+
+def rf_wire_lengths():
+    """Drawn length, um, of each rf input's feed, spines and stubs."""
+    lengths = {}
+    for net, stubs in rf_stubs().items():
+        spines = {}
+        for (x, y), spine, level in stubs:
+            spines.setdefault(spine, [RF_FEED_Y[net]]).append(level)
+        lengths[net] = (max(spines) - RF_ENTRY_X
+                        + sum(max(ys) - min(ys) for ys in spines.values())
+                        + sum(abs(spine - x) + y - level for (x, y), spine, level in stubs))
     return lengths
 
 
 def return_squares():
     """Squares of the Metal5 return from each R_t string to the ground bar."""
-    right = {net: rt_terminal_x(net) + (count - 1) * RT_PITCH + 1.97 for net, count in RT_SERIES.items()}
-    return {net: (GROUND_X - right[net]) / width for net, width in BUS_WIDTH.items()}
+    return {net: (GROUND_X - rt_return_x(net)) / width for net, width in BUS_WIDTH.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -217,8 +273,8 @@ class Core:
     # Transistor arrays
     # ------------------------------------------------------------------------
 
-    def unit(self, x, y, row, collector, base, emitter, emitter_x):
-        """One npn13G2 with its terminals taken to the row's tracks."""
+    def unit(self, x, y, collector, base, emitter, emitter_x, stub=None):
+        """One npn13G2 with its terminals taken to the row's tracks or an rf spine."""
         self.place(self.npn, x, y)
         if collector is None:
             # dummy: Metal1 over C, B and E shorts the unit
@@ -232,8 +288,16 @@ class Core:
         if base == collector and base is not None:
             # diode: Metal1 strap from base to collector, clear of the emitter
             self.box(1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
+        elif stub is not None:
+            # the stub runs on Metal3, since on Metal2 it would lie along the emitter pin
+            spine, level = stub
+            self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
+            self.vwire(2, x, min(level - 0.2, y - 1.54), y - 1.04, 0.3)
+            self.stack(x, level, 2, 3, pads=False)
+            self.hwire(3, min(x, spine) - 0.15, max(x, spine) + 0.15, level, RF_WIDTH["stub"])
+            self.stack(spine, level, 3, 4)
         elif base is not None:
-            track = y + base_track(base, row)
+            track = y + BASE_TRACK[base]
             self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
             self.vwire(2, x, track - 0.2, y - 1.04, 0.3)
             self.stack(x, track, 2, 3, pads=False)
@@ -246,17 +310,20 @@ class Core:
                 "X": (None, None, "gnd")}
         offset = {"e_sq": 0.0, "e_ref": -0.55, "e_r": 0.55, "gnd": 0.0}
         left = PAIR_X0 - 3.35
-        used = {}
+        used, spines = {}, {}
         for r, row in enumerate(rows):
             y = PAIR_Y0 + r * PITCH_Y
             for c, kind in enumerate(row):
                 x = PAIR_X0 + c * PITCH_X
                 collector, base, emitter = nets[kind]
-                self.unit(x, y, r, collector, base, emitter, offset[emitter])
+                stub = rf_stub(base, r, c) if base in RF_FEED_Y else None
+                self.unit(x, y, collector, base, emitter, emitter_x(offset, emitter, c), stub)
                 if collector:
                     used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
-                if base and kind != "D":
-                    used.setdefault((base, y + base_track(base, r)), []).append(x)
+                if stub:
+                    spines.setdefault((base, stub[0]), []).append(stub[1])
+                elif base and kind != "D":
+                    used.setdefault((base, y + BASE_TRACK[base]), []).append(x)
                 used.setdefault((emitter, c), []).append(y)
             if "X" in row:
                 self.hwire(3, left, TRUNK_X["dummy"] + 0.3, y, 0.6)
@@ -274,11 +341,22 @@ class Core:
         for net, ys in spans.items():
             self.vwire(4, TRUNK_X[net], min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
+        # rf spines, Metal4, and their Metal5 feeds from the left edge
+        ends = {}
+        for (net, x), ys in spines.items():
+            ys = ys + [RF_FEED_Y[net]]
+            self.vwire(4, x, min(ys) - 0.1, max(ys) + 0.1, RF_WIDTH["spine"])
+            self.stack(x, RF_FEED_Y[net], 4, 5)
+            ends[net] = max(ends.get(net, x), x)
+        for net, x in ends.items():
+            self.hwire(5, RF_ENTRY_X, x + 0.2, RF_FEED_Y[net], RF_WIDTH["feed"])
+            self.label(5, net, RF_ENTRY_X + 0.5, RF_FEED_Y[net])
+
         # emitter lines, Metal4, and their Metal5 buses
         for (net, c), ys in used.items():
             if net not in BUS_WIDTH:
                 continue
-            x = PAIR_X0 + c * PITCH_X + offset[net]
+            x = PAIR_X0 + c * PITCH_X + emitter_x(offset, net, c)
             width = 1.0 if net == "e_sq" else 0.5
             ys = ys + [BUS_Y[net]]
             self.vwire(4, x, min(ys) - 0.8, max(ys) + 0.8, width)
@@ -299,10 +377,10 @@ class Core:
             for c, kind in enumerate(row):
                 x = TIA_X0 + c * PITCH_X
                 collector, base = nets[kind]
-                self.unit(x, y, r, collector, base, "gnd", 0.0)
+                self.unit(x, y, collector, base, "gnd", 0.0)
                 if collector:
                     used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
-                    used.setdefault((base, y + base_track(base, r)), []).append(x)
+                    used.setdefault((base, y + BASE_TRACK[base]), []).append(x)
         for (net, where), spots in used.items():
             xs = spots + [TRUNK_X[net]]
             self.hwire(3, min(xs) - 0.2, max(xs) + 0.2, where, 0.3)
@@ -345,16 +423,18 @@ class Core:
             self.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
 
     def bias_column(self):
-        """R_B units turned to end at the rf trunks, and Rbias beside C_B."""
+        """R_B pairs astride the rf feeds, the replica series below, and Rbias beside C_B."""
         rppd = self.pcell("rppd", RB_UNIT)
         pitch, y0 = 3.0, 11.5
-        vbias_x, ref_m_x, ref_b_x = -5.0, -6.0, 3.3
-        sides = {"P": ("vbias", "rf_p"), "N": ("vbias", "rf_n")}
-        series = [("ref_m", "ref_b"), ("ref_m", "vbias")]
+        vbias_x, ref_m_x, ref_b_x = RB_X - 7.0, RB_X - 8.0, RB_X + 1.3
+        half = float(RB_UNIT[0][:-1]) / 2
+        units = [(y0, "ref_m", "ref_b"), (y0 + pitch, "ref_m", "vbias")]
+        for net, feed in RF_FEED_Y.items():
+            units += [(feed - pitch / 2 - half, "vbias", net), (feed + pitch / 2 - half, "vbias", net)]
         ends = {"vbias": [], "ref_m": []}
-        for k, kind in enumerate(RB_COLUMN.split()):
-            left_net, right_net = sides[kind] if kind in sides else series.pop(0)
-            trans = self.place(rppd, 2.0, y0 + pitch * k, 90)
+        rf_pins = {}
+        for origin, left_net, right_net in units:
+            trans = self.place(rppd, RB_X, origin, 90)
             left, right = sorted(self.pins(rppd, trans), key=lambda b: b.left)
             y = left.center().y
 
@@ -364,12 +444,10 @@ class Core:
             self.stack(line, y, 1, 2)
             ends[left_net].append(y)
 
-            # right ends: rf to its trunk, ref_b down to Metal3, vbias back over the unit
+            # right ends: rf to its feed, ref_b down to Metal3, vbias back over the unit
             x = right.center().x
-            if right_net in ("rf_p", "rf_n"):
-                self.hwire(1, right.left, TRUNK_X[right_net] + 0.2, y, 0.4)
-                self.stack(TRUNK_X[right_net], y, 1, 4)
-                self.vwire(4, TRUNK_X[right_net], y - 0.25, CENTRE_Y, 0.5)
+            if right_net in RF_FEED_Y:
+                rf_pins.setdefault(right_net, []).append(right)
             elif right_net == "ref_b":
                 self.hwire(1, right.left, ref_b_x + 0.2, y, 0.4)
                 self.stack(ref_b_x, y, 1, 3)
@@ -384,11 +462,17 @@ class Core:
         self.vwire(2, ref_m_x, min(ends["ref_m"]) - 0.2, max(ends["ref_m"]) + 0.2, 0.3)
         self.vwire(2, vbias_x, y0 - 1.7, max(ends["vbias"]) + 0.2, 0.3)
 
+        # each R_B pair strapped on Metal1 and taken up to its feed
+        for net, pins in rf_pins.items():
+            self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
+            self.stack(pins[0].center().x, RF_FEED_Y[net], 1, 5)
+
         # vbias on TopMetal1 below the pair array to the C_B top plate
+        plate_x = CB_ORIGIN[0] + 7.78
         self.stack(vbias_x, y0 - 1.5, 2, 6)
         self.vwire(6, vbias_x, 0.68, y0 - 0.68, 1.64)
-        self.hwire(6, vbias_x - 0.82, 76.0, 1.5, 1.64)
-        self.vwire(6, 75.18, 0.68, CB_ORIGIN[1] + 1.5, 1.64)
+        self.hwire(6, vbias_x - 0.82, plate_x + 0.82, 1.5, 1.64)
+        self.vwire(6, plate_x, 0.68, CB_ORIGIN[1] + 1.5, 1.64)
 
         # Rbias between iref and C_B
         spans = self.resistor_row("rppd", RBIAS_UNIT, 58.6, 44.0, 3.6, [("vbias", "iref")],
@@ -397,13 +481,7 @@ class Core:
         self.stack(TRUNK_X["iref"], 47.0, 2, 4)
         self.vwire(4, TRUNK_X["iref"], PAIR_Y0 + PITCH_Y + COLLECTOR_TRACK["iref"], 47.25, 0.5)
         self.stack(59.6, 42.9, 2, 6)
-        self.box(6, 58.78, 40.5, 70.0, 43.72)
-
-        # rf inputs enter on the left, Metal5
-        for net, y in RF_ENTRY_Y.items():
-            self.hwire(5, ref_m_x - 1.0, TRUNK_X[net] + 0.3, y, 1.0)
-            self.stack(TRUNK_X[net], y, 4, 5)
-            self.label(5, net, ref_m_x - 0.5, y)
+        self.box(6, 58.78, 40.5, CB_ORIGIN[0] + 2.6, 43.72)
 
     def tia_rows(self):
         below = {"tia_p": 70.0, "rc2_m": 69.4}
@@ -475,7 +553,8 @@ class Core:
             for row in rows:
                 for k in range(count):
                     # rotated so the current runs along x, away from the array
-                    trans = self.place(rsil, rt_terminal_x(net) + 1.77 + k * RT_PITCH, row - 0.5, 90)
+                    x = rt_terminal_x(net) + RT_LENGTH + RT_CONTACT + k * RT_PITCH
+                    trans = self.place(rsil, x, row - 0.5, 90)
                     ends.append(sorted(self.pins(rsil, trans), key=lambda b: b.left))
             for k in range(count - 1):
                 self.box(1, ends[k][1].left, ends[k][1].bottom, ends[k + 1][0].right, ends[k + 1][0].top)
@@ -519,6 +598,8 @@ def main():
         print(f"return_squares_{net} = {squares:.2f}")
     for net, length in rf_branch_lengths().items():
         print(f"rf_branch_um_{net} = {length:.1f}")
+    for net, length in rf_wire_lengths().items():
+        print(f"rf_wire_um_{net} = {length:.1f}")
 
 
 if __name__ == "__main__":
