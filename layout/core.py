@@ -81,12 +81,16 @@ GND_BAR_X = 119.0
 # bases there, and the e_sq lines of those columns move out of the gap. The
 # spines join on a Metal5 feed from the left edge, midway between the
 # emitter buses, rf_p below e_sq and rf_n above. rf_p holds the outer spines.
+# The feeds change sides between the replica and the right pair columns, so
+# each runs about as far along e_ref as along e_r; rf_n steps under rf_p there.
 RB_X       = 4.5            # R_B column, right next to the feeds' entry
 RF_ENTRY_X = RB_X - 9.0
 RF_WIDTH   = {"spine": 0.2, "feed": 0.3, "stub": 0.26}
 RF_SPINE   = 1.8            # each spine's offset from the middle of its gap
 RF_FEED_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
 RF_FEED_Y["rf_n"] = 2 * CENTRE_Y - RF_FEED_Y["rf_p"]
+CROSS_X    = PAIR_X0 + 3.5 * PITCH_X
+CROSS_STEP = 1.6
 ESQ_SHIFT  = 0.5            # e_sq line offset away from the rf gap
 STUB_DROP  = 1.7
 
@@ -145,14 +149,36 @@ def rf_stub(net, row, column):
     """Spine x and stub height for an rf unit's base.
 
     Where the stubs of both inputs cross the gap in one row, one of them
-    drops below the other, rf_n in even rows, clear of the rf_p feed, and
-    rf_p in odd ones.
+    drops below the other. The dropping input alternates by row and side,
+    so each input has one stub under the e_sq bus.
     """
     spine = spine_x(net, column)
     level = PAIR_Y0 + row * PITCH_Y + BASE_PIN
-    if abs(spine - PAIR_X0 - column * PITCH_X) > PITCH_X / 2 and (net == "rf_n") == (row % 2 == 0):
+    crossing = abs(spine - PAIR_X0 - column * PITCH_X) > PITCH_X / 2
+    if crossing and (net == "rf_n") == ((row % 2 == 0) == (column < 3)):
         level -= STUB_DROP
     return spine, level
+
+
+def feed_y(net, x):
+    """Height of an rf feed where it meets a spine at x."""
+    other = {"rf_p": "rf_n", "rf_n": "rf_p"}[net]
+    return RF_FEED_Y[net] if x < CROSS_X else RF_FEED_Y[other]
+
+
+def feed_path(net, end):
+    """Corners of an rf feed from the left edge to x end."""
+    own, other = RF_FEED_Y[net], feed_y(net, CROSS_X)
+    if end < CROSS_X:
+        return [(RF_ENTRY_X, own), (end, own)]
+    if net == "rf_p":
+        return [(RF_ENTRY_X, own), (CROSS_X, own), (CROSS_X, other), (end, other)]
+    left, right, low = CROSS_X - CROSS_STEP, CROSS_X + CROSS_STEP, other - 1.0
+    return [(RF_ENTRY_X, own), (left, own), (left, low), (right, low), (right, other), (end, other)]
+
+
+def path_length(path):
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(path, path[1:]))
 
 
 def rf_stubs():
@@ -171,8 +197,8 @@ def rf_branch_lengths():
     """Total path, um, from each rf entry to its eight bases."""
     lengths = {}
     for net, stubs in rf_stubs().items():
-        lengths[net] = sum(spine - RF_ENTRY_X + abs(RF_FEED_Y[net] - level) + abs(spine - x) + y - level
-                           for (x, y), spine, level in stubs)
+        lengths[net] = sum(path_length(feed_path(net, spine)) + abs(feed_y(net, spine) - level)
+                           + abs(spine - x) + y - level for (x, y), spine, level in stubs)
     return lengths
 
 
@@ -182,8 +208,8 @@ def rf_wire_lengths():
     for net, stubs in rf_stubs().items():
         spines = {}
         for (x, y), spine, level in stubs:
-            spines.setdefault(spine, [RF_FEED_Y[net]]).append(level)
-        lengths[net] = (max(spines) - RF_ENTRY_X
+            spines.setdefault(spine, [feed_y(net, spine)]).append(level)
+        lengths[net] = (path_length(feed_path(net, max(spines)))
                         + sum(max(ys) - min(ys) for ys in spines.values())
                         + sum(abs(spine - x) + y - level for (x, y), spine, level in stubs))
     return lengths
@@ -344,12 +370,12 @@ class Core:
         # rf spines, Metal4, and their Metal5 feeds from the left edge
         ends = {}
         for (net, x), ys in spines.items():
-            ys = ys + [RF_FEED_Y[net]]
+            ys = ys + [feed_y(net, x)]
             self.vwire(4, x, min(ys) - 0.1, max(ys) + 0.1, RF_WIDTH["spine"])
-            self.stack(x, RF_FEED_Y[net], 4, 5)
+            self.stack(x, feed_y(net, x), 4, 5)
             ends[net] = max(ends.get(net, x), x)
         for net, x in ends.items():
-            self.hwire(5, RF_ENTRY_X, x + 0.2, RF_FEED_Y[net], RF_WIDTH["feed"])
+            self.feed(feed_path(net, x + 0.2))
             self.label(5, net, RF_ENTRY_X + 0.5, RF_FEED_Y[net])
 
         # emitter lines, Metal4, and their Metal5 buses
@@ -367,6 +393,21 @@ class Core:
         self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 - 0.3, PAIR_Y0 + 5 * PITCH_Y + 0.3, 0.5)
         self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
         self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
+
+    def feed(self, path):
+        """An rf feed, Metal5 along the feed heights and Metal4 elsewhere."""
+        heights = set(RF_FEED_Y.values())
+        width = RF_WIDTH["feed"]
+        for (x1, y1), (x2, y2) in zip(path, path[1:]):
+            if y1 == y2 and y1 in heights:
+                self.hwire(5, x1, x2, y1, width)
+            elif y1 == y2:
+                self.hwire(4, x1 - width / 2, x2 + width / 2, y1, width)
+            else:
+                self.vwire(4, x1, min(y1, y2) - width / 2, max(y1, y2) + width / 2, width)
+        for (x1, y1), (x2, y2), (x3, y3) in zip(path, path[1:], path[2:]):
+            if y2 in heights and (x1 == x2) != (x2 == x3):
+                self.stack(x2, y2, 4, 5)
 
     def tia_array(self):
         rows = tia_units()
