@@ -85,7 +85,7 @@ GND_BAR_X = 119.0
 # each runs about as far along e_ref as along e_r; rf_n steps under rf_p there.
 RB_X       = 4.5            # R_B column, right next to the feeds' entry
 RF_ENTRY_X = RB_X - 9.0
-RF_WIDTH   = {"spine": 0.2, "feed": 0.3, "stub": 0.26}
+RF_WIDTH   = {"spine": 0.2, "feed": 0.2, "stub": 0.2}
 RF_SPINE   = 1.8            # each spine's offset from the middle of its gap
 RF_FEED_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
 RF_FEED_Y["rf_n"] = 2 * CENTRE_Y - RF_FEED_Y["rf_p"]

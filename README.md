@@ -83,7 +83,7 @@ The last CI run of `.ci/run` on a clean clone spent 708 s in `make check` on 8 c
 
 layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil and cmim PCells, and writes build/layout/core.gds. `make layout` runs it, and `make layout-png` draws doc/core_layout.png from the GDS. The script also prints the squares of the three emitter buses and of the R_t returns, and the drawn length of each rf input, and tests/test_layout.py holds the e_sq bus at a quarter of the e_ref and e_r buses.
 
-The rf inputs stay off the rows' Metal3 tracks. Each input reaches its eight bases through a Metal4 spine in the gap between the two pair columns on each side and a Metal5 feed between the emitter buses. The two feeds change sides between the replica and the right pair columns, so that each passes e_ref and e_r over about the same length. Both inputs are drawn 142 um long.
+The rf inputs stay off the rows' Metal3 tracks. Each input reaches its eight bases through a Metal4 spine in the gap between the two pair columns on each side and a Metal5 feed between the emitter buses. The two feeds change sides between the replica and the right pair columns, so that each passes e_ref and e_r over about the same length. All rf wiring is drawn at the minimum width of 0.2 um, and each input is 141 to 143 um long.
 
 The figures of the drawn core are given in the table below (signoff run signoff/core.toml, extracted layout).
 
@@ -91,18 +91,18 @@ The figures of the drawn core are given in the table below (signoff run signoff/
 |---|---|
 | outline | 126 by 97 um |
 | area (core.area_um2) | 12,231 um2 |
-| wiring capacitance (core.wiring_fF) | 249 fF |
+| wiring capacitance (core.wiring_fF) | 248 fF |
 | core IF bandwidth, worst | 3.45 GHz at slow_cold |
 
 The wiring capacitance on each rf input is given in the table below (signoff extract signoff/core.toml core, extracted layout, in fF).
 
 | Capacitance | rf_p | rf_n |
 |---|---|---|
-| total | 17.6 | 17.8 |
+| total | 17.3 | 17.4 |
 | to gnd | 5.4 | 5.5 |
-| to e_sq | 6.8 | 6.5 |
-| to the other input | 2.3 | 2.3 |
-| to x_sq | 1.08 | 1.14 |
-| to e_ref and e_r | 1.07 | 1.40 |
+| to e_sq | 6.7 | 6.4 |
+| to the other input | 2.1 | 2.1 |
+| to x_sq | 1.06 | 1.11 |
+| to e_ref and e_r | 1.03 | 1.34 |
 
-With this core extracted, the beat bench at typical gives a conversion gain of -9.78 dB, a base swing of 12.7 mV and an LO leak of -64.4 dBc (signoff sim signoff/verity_beat.toml beat --corner typical, match as on the schematic).
+With this core extracted, the beat bench at typical gives a conversion gain of -9.65 dB, a base swing of 12.8 mV and an LO leak of -66.9 dBc (signoff sim signoff/verity_beat.toml beat --corner typical, match as on the schematic).
