@@ -89,3 +89,142 @@ allowed), with the beat deck rerun by hand from its signoff run folder and
 read by tools/ifmeas.py. Under the same halving the ifbw bench's beats
 moved by 0.025 dB at fast_hot. All these runs are on the schematic before
 R_t was added.
+
+6 Q5 current at P1dB
+====================
+
+The project row tia_crest_current asks that Q5 keep half its idle current
+at the crest of the pair's current at the input P1dB. With R_t = 10 ohm it
+kept 13 to 39 % (note 3). Q5 loses (1 + Rf/Rc) times every uA that the pair
+draws above idle, and a larger R_t makes the pair compress earlier, at a
+smaller crest current, for a cost in conversion gain. Rc and Rf move the
+loss only through Rc + Rf against the swing across Rc, so they were left as
+they are. Three values of R_t were tried, each with the p1db bench at the
+corners named below and on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 38 38
+
+   * - Attempt
+     - R_t
+     - Figures
+     - Result
+   * - 1
+     - 20 ohm
+     - q5_min_ratio 0.74 (typical), 0.77 (slow_cold), 0.70 (fast_hot);
+       P1dB -28.14 dBm at slow_cold; conversion gain -14.60 dB at
+       slow_hot (beat bench)
+     - Rejected for P1dB, below the specification's -28 dBm. These
+       figures came from the p1db bench before note 7 and are wrong.
+   * - 2
+     - 16 ohm
+     - First 0.53 to 0.70 with P1dB -27.24 dBm at slow_cold. With the
+       corrected bench of note 7, 0.40 at fast_hot and 0.45 at slow_cold,
+       P1dB -18.61 and -23.97 dBm
+     - Missed at fast_hot and slow_cold.
+   * - 3
+     - 20 ohm
+     - 0.547 (typical), 0.520 (slow_cold), 0.526 (slow_hot), 0.543
+       (fast_hot); P1dB -22.72, -24.29, -19.62, -19.65 dBm; if_headroom
+       6.87, 5.63, 6.07, 7.17 dB
+     - Met at every corner. R_t is 20 ohm.
+
+Attempt 3 repeats the value of attempt 1 on the corrected bench, where P1dB
+lies about 4 dB higher. The figures of attempt 3 come from
+``signoff sim signoff/verity_beat.toml p1db --schematic`` at each corner,
+with the wire-load estimates still in place. Its figures on the extracted
+core are in the README.
+
+7 P1dB read early by the simulator's tolerance
+==============================================
+
+At reltol = 1e-4 the weak -40 dBm point that anchors the square-law line
+moved with the step ceiling. At slow_cold it read -51.35 dBm at a 1 ps
+ceiling and -50.93 dBm at 0.125 ps, and P1dB followed from -23.3 to about
+-24.9 dBm. The Newton tolerance adds up over the 60 GHz steps. Where the
+pair compresses slowly, as with R_t, a few tenths of a dB at the anchor
+move the 1 dB point by several dB. The p1db bench now runs its own decks at
+reltol = 1e-5 with a 0.5 ps ceiling. Halving the ceiling then moves P1dB by
+0.024 dB at slow_cold and 0.016 dB at slow_hot, and the output at P1dB and
+the headroom by at most 0.041 dB. These runs were made on the schematic with
+R_t = 10 ohm, through a copy of the bench with its step settings changed.
+
+The beat and slope benches stay at reltol = 1e-4 and a 0.25 ps ceiling.
+Halving their step moved the conversion gain by 0.017 dB (note 5), and
+their figures are not read against a line through a weak point.
+
+8 P1dB bench run time
+=====================
+
+The p1db bench took 811 s at slow_hot, the whole critical path of CI. Its
+coarse sweep now takes 4 dB steps from -40 to -12 dBm and its chain test
+4 dB steps, each refined by four bisections, with a 20 ps ceiling on the
+chain runs. Q5's current is read from core ports, (vcc - tia_p)/Rc less the
+current that a 0 V source at the fb_p port carries into Rf and Cf, with Rc
+measured on kit units in the same deck. The table below gives one run
+before and one after at each corner, on the schematic with R_t = 10 ohm,
+before the change of note 7 (``signoff sim ... p1db --corner``, CPU time
+from /usr/bin/time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - p1db_dbm
+     - headroom_db
+     - CPU time
+   * - slow_cold
+     - before
+     - -23.898
+     - 3.353
+     - 279 s
+   * - slow_cold
+     - after
+     - -23.898
+     - 3.344
+     - 130 s
+   * - slow_hot
+     - before
+     - -19.510
+     - 4.437
+     - 421 s
+   * - slow_hot
+     - after
+     - -19.512
+     - 4.432
+     - 187 s
+
+Both figures moved by less than 0.01 dB. The later change of note 7 costs
+little time (124 s and 171 s).
+
+9 Match detuned by the drawn rf wiring
+======================================
+
+The first drawn core ran every rf input along eight Metal3 row tracks beside
+the other input and under the e_sq bus. Extracted, each input carried about
+23 fF, against the 3 fF a side of the wire-load estimate, and the matched
+input came out at 34.6 fF differential against 20.5 fF on the schematic
+(yin bench, typical). With the match sized for the schematic, the beat bench
+gave -11.08 dB at typical and S11 -2.76 dB. A still earlier cut, with the
+two inputs side by side, gave -24.4 dB.
+
+The rf inputs now reach their bases on minimum-width Metal4 spines between
+the pair columns, fed on Metal5 between the emitter buses, and carry
+17.3 fF each. The match was then re-centred on the extracted core's input
+at 61 GHz, typical (yin bench: 2.18 mS in parallel with 30.3 fF), with the
+same topology and Q = 15: 159.4 pH with 4.07 ohm, and 36.3 fF of MIM a side
+(was 205 pH, 5.25 ohm and 32.5 fF). The values solve for 100 ohm at
+61 GHz with the inductor's loss included.
+
+10 LO leak from unequal coupling
+================================
+
+The first drawn core leaked the LO to the output at -39 dBc, against
+-97 dBc on the schematic (beat bench, lo_leak_dbc, typical). The fundamental
+cancels at x_sq only while both inputs couple to it and to the replica's
+nets alike. The first cut coupled rf_p to x_sq with 1.58 fF and rf_n with
+1.34 fF, and a later one ran rf_p along the e_ref bus and rf_n along e_r
+(-48 to -55 dBc). The two feeds now change sides between the replica and
+the right pair columns, and the leak is -67 dBc on the extracted core.
