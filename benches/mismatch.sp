@@ -11,8 +11,8 @@ verity-beat mismatch bench
 
 * R_t at this corner: two kit units as in the core, fed a known current
 irt   0       rt_test 600u
-xrt_a rt_test 0 0 rsil w=1e-6 l=4.52e-6
-xrt_b rt_test 0 0 rsil w=1e-6 l=4.52e-6
+xrt_a rt_test 0 0 rsil w=1e-6 l=5.68e-6
+xrt_b rt_test 0 0 rsil w=1e-6 l=5.68e-6
 
 .control
 set num_threads=1

@@ -11,8 +11,8 @@ xqrc iref iref e_r gnd npn13G2 Nx=1
 xqrd iref iref e_r gnd npn13G2 Nx=1
 
 * 4 R_t at a quarter of the pair's current, the same drop as at e_sq
-xrr1 e_r  rr_m gnd rsil w=1e-6 l=4.52e-6
-xrr2 rr_m gnd  gnd rsil w=1e-6 l=4.52e-6
+xrr1 e_r  rr_m gnd rsil w=1e-6 l=5.68e-6
+xrr2 rr_m gnd  gnd rsil w=1e-6 l=5.68e-6
 
 * RC with C_B, filters the diode noise off the base feed
 xrbias iref vbias gnd rppd w=2e-6 l=1e-6

@@ -42,8 +42,8 @@ xrb3b ref_m vbias  gnd rppd w=2e-6 l=5.9e-6
 * pair compresses before the TIA clips, and Q5 keeps half its idle current
 * at P1dB. The fundamental cancels at e_sq, so R_t costs no RF gain, only
 * conversion gain through the beat's own degeneration.
-xrt1 e_sq  gnd   gnd rsil w=1e-6 l=4.52e-6
-xrt2 e_sq  gnd   gnd rsil w=1e-6 l=4.52e-6
-xrt3 e_ref rt3_m gnd rsil w=1e-6 l=4.52e-6
-xrt4 rt3_m gnd   gnd rsil w=1e-6 l=4.52e-6
+xrt1 e_sq  gnd   gnd rsil w=1e-6 l=5.68e-6
+xrt2 e_sq  gnd   gnd rsil w=1e-6 l=5.68e-6
+xrt3 e_ref rt3_m gnd rsil w=1e-6 l=5.68e-6
+xrt4 rt3_m gnd   gnd rsil w=1e-6 l=5.68e-6
 .ends sqpair

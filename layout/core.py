@@ -16,7 +16,7 @@ RB_UNIT    = ("2u", "5.9u")     # R_B, rppd w, l
 RBIAS_UNIT = ("2u", "1u")       # diode RC, rppd
 RF_UNIT    = ("2u", "5.9u")     # Rf, rppd
 RC_UNIT    = ("4u", "2.4u")     # Rc, rppd
-RT_UNIT    = ("1u", "4.52u")    # R_t, rsil
+RT_UNIT    = ("1u", "5.68u")    # R_t, rsil
 CF_UNIT    = ("2.6u", "2.6u")   # Cf, cap_cmim
 CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim
 
@@ -63,7 +63,7 @@ RT_LENGTH  = float(RT_UNIT[1][:-1])
 RT_CONTACT = 0.2            # rsil contact centre beyond each end of the body
 RT_PITCH   = RT_LENGTH + 1.63
 RT_SERIES  = {"e_sq": 1, "e_ref": 2, "e_r": 2}
-BUS_WIDTH  = {"e_sq": 5.8, "e_ref": 1.2, "e_r": 1.2}
+BUS_WIDTH  = {"e_sq": 6.0, "e_ref": 1.2, "e_r": 1.2}
 BUS_Y      = {"e_sq": CENTRE_Y, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y + PITCH_Y}
 
 # Track offsets from a unit centre, Metal3, collectors up and bases down
