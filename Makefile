@@ -7,7 +7,53 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 RUNS    := build/signoff/verity_beat.sim
 
-.PHONY: all beat pairlaw test check clean
+CROSSING_RUNS    := build/signoff/crossings
+CROSSING_BENCHES := s11 beat power startup stability ifbw
+CROSSINGS        := slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs
+
+# crossing corners beside the locked four, written into build/
+define CROSSINGS_TOML
+include = "$(CONFIG)"
+
+[[corner]]
+name    = "slow_cold_bcs"
+process = "ss"
+vdd     = 1.425
+temp    = 0
+res     = "bcs"
+cap     = "bcs"
+hbt     = "wcs"
+
+[[corner]]
+name    = "slow_hot_wcs"
+process = "ss"
+vdd     = 1.425
+temp    = 85
+res     = "wcs"
+cap     = "wcs"
+hbt     = "wcs"
+
+[[corner]]
+name    = "fast_hot_low_vcc"
+process = "ff"
+vdd     = 1.425
+temp    = 85
+res     = "bcs"
+cap     = "bcs"
+hbt     = "bcs"
+
+[[corner]]
+name    = "fast_cold_wcs"
+process = "ff"
+vdd     = 1.575
+temp    = 0
+res     = "wcs"
+cap     = "wcs"
+hbt     = "bcs"
+endef
+export CROSSINGS_TOML
+
+.PHONY: all beat pairlaw crossings test check clean
 
 all: beat
 
@@ -20,6 +66,19 @@ beat:
 # squaring pair alone against square law, every corner
 pairlaw:
 	signoff sim $(CONFIG) pairlaw --corner typical,slow_cold,slow_hot,fast_hot
+
+# each block's shortest bench at the crossings, run once and never in CI
+# The CSV is written even when a row misses, and make then fails.
+crossings:
+	mkdir -p build doc
+	printf '%s\n' "$$CROSSINGS_TOML" > build/crossings.toml
+	signoff validate build/crossings.toml
+	signoff sim build/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+	  --out $(CROSSING_RUNS) > build/crossings.txt 2>&1; status=$$?; \
+	cat build/crossings.txt; \
+	{ echo "# made by make crossings: spec/values.csv of signoff sim build/crossings.toml, schematic"; \
+	  cat $(CROSSING_RUNS)/spec/values.csv; } > build/crossings.csv && \
+	cp build/crossings.csv doc/crossings.csv && exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
