@@ -37,7 +37,7 @@ xrb2b rf_n  vbias  gnd rppd w=2e-6 l=5.9e-6
 xrb3a ref_b ref_m  gnd rppd w=2e-6 l=5.9e-6
 xrb3b ref_m vbias  gnd rppd w=2e-6 l=5.9e-6
 
-* R_t = 20 ohm, 2 rsil units of 40 ohm in parallel; replica 4 R_t, 2 in series
+* R_t = 24 ohm, 2 rsil units of 48 ohm in parallel; replica 4 R_t, 2 in series
 * The pair's IF current feeds back on both junctions through R_t, so the
 * pair compresses before the TIA clips, and Q5 keeps half its idle current
 * at P1dB. The fundamental cancels at e_sq, so R_t costs no RF gain, only

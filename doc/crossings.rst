@@ -57,10 +57,10 @@ and 0 to 85 C. They are listed in the table below.
 2 Runs
 ======
 
-``make crossings`` writes build/crossings.toml, which includes
-signoff/verity_beat.toml for its cells and benches and adds the four
-crossings as corners. It then runs the shortest bench of each block at every
-crossing, two simulations at a time::
+``make crossings`` builds the layout, writes build/crossings.toml, which
+includes signoff/verity_beat.toml for its cells and benches and adds the
+four crossings as corners, and runs the shortest bench of each block at
+every crossing, two simulations at a time::
 
     signoff sim build/crossings.toml s11 beat power startup stability ifbw \
       --corner slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs \
@@ -68,19 +68,27 @@ crossing, two simulations at a time::
 
 The s11 bench covers the match, beat the squaring pair and the whole path,
 power and startup the bias, and stability and ifbw the TIA and the buffer.
-Every run is on the schematic netlist, with kit models and estimated wire
-loads. The corner list replaces each row's own corners, so the power row,
-which the specification gives at typical only, is judged at every crossing
-as well. The whole target takes about 3 minutes of wall time and is not part
-of ``make check``. It copies the row figures of the run (spec/values.csv)
-into doc/crossings.csv. The slope, p1db and mismatch benches were not run at
-the crossings.
+The core is simulated from its extracted layout, and the match and buffer
+from their schematics. The corner list replaces each row's own corners, so
+the power row, which the specification gives at typical only, is judged at
+every crossing as well. The target takes about 3 minutes of wall time and is
+not part of ``make check``. It copies the row figures of the run
+(spec/values.csv) into doc/crossings.csv.
+
+The p1db bench was run once more at the two crossings with the highest and
+the lowest gain, because the TIA's headroom is least where the gain is
+highest::
+
+    signoff sim build/crossings.toml p1db --corner fast_cold_wcs,slow_cold_bcs \
+      -j 2 --out build/signoff/crossings_p1db
+
+The slope and mismatch benches were not run at the crossings.
 
 3 Results
 =========
 
-The table below gives each bench figure at each crossing, from
-``make crossings`` on the schematic, beside the limit of its row in
+The table below gives each bench figure at each crossing, from the runs of
+section 2 on the extracted core, beside the limit of its row in
 signoff/verity_beat.limits.toml.
 
 .. list-table::
@@ -96,10 +104,10 @@ signoff/verity_beat.limits.toml.
    * - s11.s11_max_db
      - s11
      - at most -6 dB
-     - -9.17
-     - -9.84
-     - -8.21
-     - -11.08
+     - -10.00
+     - -10.48
+     - -7.68
+     - -9.49
    * - beat.beat_mhz
      - function
      - 450 to 550 MHz
@@ -110,17 +118,17 @@ signoff/verity_beat.limits.toml.
    * - beat.cg_db
      - conversion_gain
      - at least -17 dB
-     - -8.63
-     - -11.39
-     - -10.01
-     - -2.02
+     - -10.68
+     - -13.99
+     - -12.49
+     - -5.18
    * - power.power_mw
      - power
      - at most 24 mW
-     - 17.66
-     - 16.85
-     - 19.99
-     - 20.80
+     - 17.67
+     - 16.86
+     - 20.00
+     - 20.81
    * - startup.started
      - startup
      - at least 1
@@ -131,31 +139,49 @@ signoff/verity_beat.limits.toml.
    * - stability.pm_deg
      - stability
      - at least 45 deg
-     - 121.1
-     - 124.5
-     - 121.9
-     - 122.5
+     - 108.9
+     - 111.8
+     - 106.8
+     - 113.4
    * - ifbw.bw_ghz
      - if_bandwidth
      - at least 2 GHz
-     - 5.37
-     - 3.98
-     - 6.27
-     - 4.80
+     - 4.92
+     - 3.68
+     - 5.69
+     - 4.60
+   * - p1db.p1db_dbm
+     - p1db
+     - at least -28 dBm
+     - -22.31
+     - not run
+     - not run
+     - -24.09
+   * - p1db.headroom_db
+     - if_headroom
+     - at least 0 dB
+     - 6.31
+     - not run
+     - not run
+     - 7.99
+   * - p1db.q5_min_ratio
+     - tia_crest_current
+     - at least 0.5
+     - 0.538
+     - not run
+     - not run
+     - 0.593
 
-Every row is met at every crossing, and no block stopped working, so there
-is no miss to report.
+Every row is met at every crossing, and no block stopped working, so no
+crossing was added as a corner of the configuration.
 
 4 Remarks
 =========
 
-The lowest conversion gain at a crossing is -11.39 dB at slow_hot_wcs. It
-lies 2.1 dB above the -13.47 dB of the locked slow_hot corner, and slow_hot
-with bcs resistors remains the gain corner. The smallest S11 margin is at
-fast_hot_low_vcc (-8.21 dB at 58 GHz), close to the -8.19 dB of fast_hot.
-fast_cold_wcs gives the highest gain, -2.02 dB against -6.55 dB at typical,
-and the largest beat at the TIA output (beat.tia_beat_mv of 8.20 mV against
-3.05 to 4.05 mV at the other crossings). The p1db bench, which holds
-if_headroom and tia_crest_current, was not run there. The figures of the
-locked corners in this section come from ``signoff sim`` of the beat and s11
-benches on the schematic.
+The lowest conversion gain at a crossing is -13.99 dB at slow_hot_wcs,
+1.6 dB above the -15.60 dB of the locked slow_hot corner, so slow_hot with
+bcs resistors remains the gain corner. The smallest S11 margin is at
+fast_hot_low_vcc (-7.68 dB), close to the -7.66 dB of fast_hot.
+fast_cold_wcs gives the highest gain, -5.18 dB against -9.18 dB at typical.
+The figures of the locked corners in this section come from
+``signoff run signoff/verity_beat.toml`` on the extracted core.

@@ -65,8 +65,8 @@ schematic.
 
 Q5 still drops to 13 to 39 % of its idle current at P1dB, against the half
 that the plan's sizing rule asks (project row tia_crest_current, pending).
-The rule needs more swing at tia_p or less gain, and is left for the TIA's
-next revision.
+Notes 6 and 7 take this further. The p1db figures of this note were read
+at a tolerance that placed P1dB too early, and R_t is now 24 ohm.
 
 4 DC leaking into the beat
 ==========================
@@ -99,12 +99,12 @@ kept 13 to 39 % (note 3). Q5 loses (1 + Rf/Rc) times every uA that the pair
 draws above idle, and a larger R_t makes the pair compress earlier, at a
 smaller crest current, for a cost in conversion gain. Rc and Rf move the
 loss only through Rc + Rf against the swing across Rc, so they were left as
-they are. Three values of R_t were tried, each with the p1db bench at the
-corners named below and on the schematic.
+they are. Four values of R_t were tried with the p1db bench at the corners
+named in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 38 38
+   :widths: 10 12 42 36
 
    * - Attempt
      - R_t
@@ -114,27 +114,40 @@ corners named below and on the schematic.
      - 20 ohm
      - q5_min_ratio 0.74 (typical), 0.77 (slow_cold), 0.70 (fast_hot);
        P1dB -28.14 dBm at slow_cold; conversion gain -14.60 dB at
-       slow_hot (beat bench)
+       slow_hot (beat bench). Schematic.
      - Rejected for P1dB, below the specification's -28 dBm. These
        figures came from the p1db bench before note 7 and are wrong.
    * - 2
      - 16 ohm
      - First 0.53 to 0.70 with P1dB -27.24 dBm at slow_cold. With the
        corrected bench of note 7, 0.40 at fast_hot and 0.45 at slow_cold,
-       P1dB -18.61 and -23.97 dBm
+       P1dB -18.61 and -23.97 dBm. Schematic.
      - Missed at fast_hot and slow_cold.
    * - 3
      - 20 ohm
      - 0.547 (typical), 0.520 (slow_cold), 0.526 (slow_hot), 0.543
-       (fast_hot); P1dB -22.72, -24.29, -19.62, -19.65 dBm; if_headroom
-       6.87, 5.63, 6.07, 7.17 dB
-     - Met at every corner. R_t is 20 ohm.
+       (fast_hot) on the schematic with the wire-load estimates. On the
+       extracted core 0.489, 0.484, 0.468 and 0.446, with conversion gain
+       -15.17 dB at slow_hot.
+     - Met on the schematic, missed on the extracted core.
+   * - 4
+     - 24 ohm
+     - 0.559 (typical), 0.534 (slow_cold), 0.536 (slow_hot), 0.548
+       (fast_hot); P1dB -22.24, -23.80, -19.19, -19.26 dBm; if_headroom
+       6.99, 5.80, 6.18, 7.11 dB; conversion gain -15.60 dB at slow_hot.
+       Extracted core.
+     - Met at every corner. R_t is 24 ohm.
 
 Attempt 3 repeats the value of attempt 1 on the corrected bench, where P1dB
-lies about 4 dB higher. The figures of attempt 3 come from
-``signoff sim signoff/verity_beat.toml p1db --schematic`` at each corner,
-with the wire-load estimates still in place. Its figures on the extracted
-core are in the README.
+lies about 4 dB higher. Extraction takes about 0.1 off the ratio at
+fast_hot (0.550 on the schematic without wire-load estimates, 0.446
+extracted, both with R_t = 20 ohm), so the last step was sized on the
+extracted core. The schematic figures come from
+``signoff sim signoff/verity_beat.toml p1db --schematic`` at each corner and
+those of attempt 4 from ``signoff run signoff/verity_beat.toml``. The four
+steps cost 2.1 dB of conversion gain at slow_hot against R_t = 10 ohm
+(-13.47 dB on the schematic, -15.60 dB extracted, of which about 0.5 dB is
+extraction).
 
 7 P1dB read early by the simulator's tolerance
 ==============================================

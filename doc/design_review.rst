@@ -209,8 +209,9 @@ C5, with the fix taken and the run that covers it.
      - open
      - The project row tia_crest_current was unmet. Q5 kept 13 to 39 % of
        its idle current at P1dB against 50 %.
-     - R_t raised from 10 to 16 ohm, so the pair compresses earlier and
-       its crest current at P1dB is smaller (design note 6).
+     - R_t raised from 10 to 24 ohm over four recorded attempts, so the
+       pair compresses earlier and its crest current at P1dB is smaller.
+       Q5 keeps 53 to 56 % on the extracted core (design note 6).
      - tia_crest_current and p1db rows, every corner
 
 4 Review of the layout and model plan
@@ -236,8 +237,10 @@ below gives its findings, numbered L1 to L4.
        subcircuit tia, and the mismatch bench's Q1 probes, would fail at
        every corner, taking four rows with them.
      - Every bench reads core ports and core-level nets only. Q5's current
-       is (vcc - tia_p)/Rc - (tia_p - x_sq)/Rf, with Rc and Rf measured at
-       the run's corner, and the pair current is v(e_sq)/R_t.
+       is (vcc - tia_p)/Rc less the current into the fb_p port, with Rc
+       measured at the run's corner, and the pair current is v(e_sq)/R_t.
+       The first layout was extracted and the p1db and mismatch benches
+       ran on it at typical before the core's layout key was kept.
      - p1db and mismatch benches on the extracted core (signoff run)
    * - L2
      - serious

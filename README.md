@@ -1,60 +1,61 @@
 # verity-beat
 
-verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A small resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. The 60 GHz match is a lumped LC network outside the core.
+verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. The 60 GHz match is a lumped LC network outside the core.
 
 ```
  pad_p/pad_n        rf_p/rf_n              x_sq / x_ref          tia_p/tia_n        out_p/out_n
  100 ohm  --> match ------> sqpair --------> tia -----------------> buffer ---------> 100 ohm diff
  source      (L Q=15,       Q1,Q2 8+8 units  main: Q5, Rc, Rf, Cf   Q7,Q8 12 units   + 50 fF/side
-              MIM C)        R_t 10 ohm       replica: quarter copy  R_E to gnd
+              MIM C)        R_t 24 ohm       replica: quarter copy  R_E to gnd
                             Q3,Q4 2+2 units,
                             4 R_t
                                ^ vbias
                                +---- bias (Iref 150 uA, Qr 4 units, 4 R_t, C_B 2 pF)
-             |<------------------- core (to be drawn) ----------------->|
+             |<------------------- core (drawn) ------------------------>|
 ```
 
 ## 1 Results
 
-The table below gives every locked row with its limit and its worst value over the corners it names. All figures come from `signoff run signoff/verity_beat.toml` on the schematic netlist (kit models, estimated wire loads); the core is not drawn yet, so no figure is from an extracted layout. The values agree with that run's `spec/values.csv`.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| function_typical, beat line | 450 to 550 MHz | 500 MHz | typical | met |
-| function, beat line | 450 to 550 MHz | 500 MHz | all four | met |
-| conversion_gain at -35 dBm per tone | at least -17 dB | -13.47 dB | slow_hot | met |
-| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.954 dB/dB | typical | met |
-| p1db | at least -28 dBm | -23.90 dBm | slow_cold | met |
-| if_headroom | at least 0 dB | 1.64 dB | fast_hot | met |
-| if_bandwidth | at least 2 GHz | 3.88 GHz | slow_cold | met |
-| s11, 58 to 64 GHz | at most -6 dB | -8.19 dB | fast_hot | met |
-| mismatch_yield, 200 samples | at least 0.99 | 1.0 | slow_cold | met |
-| power | at most 24 mW | 19.84 mW | typical | met |
-| stability, phase margin | at least 45 deg | 122.0 deg | fast_hot | met |
-| startup | 1 | 1 | all four | met |
-| model_agreement | at most 1 dB | none | | model not built, pending |
-| tia_crest_current (project row) | at least 0.5 | 0.128 | fast_hot | unmet, pending |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, beat line | 450 to 550 MHz | 500 MHz | typical | extracted core | met |
+| function, beat line | 450 to 550 MHz | 500 MHz | all four | extracted core | met |
+| conversion_gain at -35 dBm per tone | at least -17 dB | -15.60 dB | slow_hot | extracted core | met |
+| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.997 dB/dB | typical | extracted core | met |
+| p1db | at least -28 dBm | -23.80 dBm | slow_cold | extracted core | met |
+| if_headroom | at least 0 dB | 5.80 dB | slow_cold | extracted core | met |
+| if_bandwidth | at least 2 GHz | 3.65 GHz | slow_cold | extracted core | met |
+| s11, 58 to 64 GHz | at most -6 dB | -7.66 dB | fast_hot | extracted core | met |
+| mismatch_yield, 200 samples | at least 0.99 | 1.0 | slow_cold | extracted core | met |
+| power | at most 24 mW | 19.84 mW | typical | extracted core | met |
+| stability, phase margin | at least 45 deg | 105.9 deg | fast_hot | extracted core | met |
+| startup | 1 | 1 | all four | extracted core | met |
+| model_agreement | at most 1 dB | none | | model not built | pending |
+| tia_crest_current (project row) | at least 0.5 | 0.534 | slow_cold | extracted core | met |
+| core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.55 GHz | slow_cold | extracted core | met |
 
-The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. Q5 keeps 13 to 39 % there, so the row stays pending, although the pair now departs from square law before the TIA clips (doc/design_notes.rst, note 3). Rows that the specification judges on the extracted core (conversion_gain, if_bandwidth, s11) are met here on the schematic only. signoff/pending lists every open item.
+The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.5 mV (16.8 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
 ## 2 Gain budget
 
-The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of the signoff run above, the pair current from `make pairlaw`, and Z_T is the TIA's beat over the pair's. All are schematic figures.
+The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of the signoff run above, the pair's beat current from `signoff sim signoff/verity_beat.toml pairlaw --corner typical,slow_hot`, and Z_T is the TIA's beat over the pair's. All are figures with the core extracted.
 
 | Term | Plan, slow_hot | Bench, slow_hot | Bench, typical | Bench figure |
 |---|---|---|---|---|
 | Matched source amplitude | 7.95 mV | 7.95 mV | 7.95 mV | fixture |
-| Junction gain G_v | 1.4 to 1.7 | 1.64 at the base | 1.81 at the base | beat.gv |
-| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 8.8 uA | 15.3 uA | pairlaw.pair_beat_ua |
-| TIA transimpedance Z_T | 330 ohm | 276 ohm | 331 ohm | beat.tia_beat_mv over the beat current |
+| Junction gain G_v | 1.4 to 1.7 | 1.60 at the base | 1.74 at the base | beat.gv |
+| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 6.5 uA | 11.2 uA | pairlaw.pair_beat_ua |
+| TIA transimpedance Z_T | 330 ohm | 290 ohm | 335 ohm | beat.tia_beat_mv over the beat current |
 | Buffer gain into the load | 0.72 | 0.70 | 0.74 | beat.buffer_gain |
-| Conversion gain | -11.8 to -8.5 dB | -13.47 dB | -6.55 dB | beat.cg_db |
+| Conversion gain | -11.8 to -8.5 dB | -15.60 dB | -9.18 dB | beat.cg_db |
 
-The plan had no R_t. It costs 1.5 dB of conversion gain at slow_hot and 1.7 dB at typical against the same circuit without it (-12.00 and -4.84 dB from signoff run on the circuit before R_t was added).
+The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6).
 
 ## 3 Pins
 
-The top level `verity_beat` has the pins below. Inside, the core brings x_sq and x_ref out as test pins and closes the TIA loops at the top level (tia_p to fb_p, tia_n to fb_n).
+The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_ref, e_sq and e_ref out as test pins and closes the TIA loops at the top level (tia_p to fb_p, tia_n to fb_n).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -66,7 +67,7 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq and
 
 ## 4 Use
 
-`make` runs the main job, the beat bench at typical, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core, and `make check` draws it before the sign-off.
+`make` runs the main job, the beat bench at typical, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core, `make layout-png` draws its picture, and `make check` draws it before the sign-off. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI.
 
 The project needs these tools on the PATH:
 
@@ -74,35 +75,38 @@ The project needs these tools on the PATH:
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS means signed off (SIGNOFF OPEN means every failure is on signoff/pending) |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | device models |
+| IHP SG13G2 kit under $PDK_ROOT | device models, the npn13G2 cell and the PCells of the layout |
+| KLayout, Magic and netgen | called by signoff for DRC, LVS and extraction |
 | Python 3 with numpy, pytest and klayout | measurement scripts, the layout script and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone spent 708 s in `make check` on 8 cores.
+CI_TIME_LINE
 
 ## 5 Layout
 
-layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil and cmim PCells, and writes build/layout/core.gds. `make layout` runs it, and `make layout-png` draws doc/core_layout.png from the GDS. The script also prints the squares of the three emitter buses and of the R_t returns, and the drawn length of each rf input, and tests/test_layout.py holds the e_sq bus at a quarter of the e_ref and e_r buses.
+layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil and cmim PCells, and writes build/layout/core.gds. The pair (A, B), the replica (R) and Qr (D) form one 4 by 6 common-centroid array with a row of shorted dummies above and below, and Q5 and Q6 a 2 by 5 array with a dummy at each end. R_t is tapped at the array centre, and R_t, C_B and Qr's R_t return to one local ground bar on the C_B plate, strapped to the main ground apart from Q5's emitters. The script prints the squares of the three emitter buses and of the R_t returns (e_sq 6.16, e_ref and e_r 24.69), and tests/test_layout.py holds the e_sq bus at a quarter of the others.
 
-The rf inputs stay off the rows' Metal3 tracks. Each input reaches its eight bases through a Metal4 spine in the gap between the two pair columns on each side and a Metal5 feed between the emitter buses. The two feeds change sides between the replica and the right pair columns, so that each passes e_ref and e_r over about the same length. All rf wiring is drawn at the minimum width of 0.2 um, and each input is 141 to 143 um long.
+![core layout](doc/core_layout.png)
 
-The figures of the drawn core are given in the table below (signoff run signoff/core.toml, extracted layout).
+The rf inputs stay off the rows' Metal3 tracks. Each input reaches its eight bases through a Metal4 spine in the gap between the two pair columns on each side and a Metal5 feed between the emitter buses. The two feeds change sides between the replica and the right pair columns, so that each passes e_ref and e_r over about the same length. All rf wiring is drawn at the minimum width of 0.2 um, and each input is 141 to 143 um long. The match outside the core is centred on the extracted input (doc/design_notes.rst, note 9).
+
+The figures of the drawn core are given in the table below (`signoff run signoff/core.toml`, extracted layout, SIGNOFF PASS with DRC clean and LVS matched).
 
 | Figure | Value |
 |---|---|
-| outline | 126 by 97 um |
+| outline | 125.5 by 97.5 um |
 | area (core.area_um2) | 12,231 um2 |
-| wiring capacitance (core.wiring_fF) | 248 fF |
-| core IF bandwidth, worst | 3.45 GHz at slow_cold |
+| wiring capacitance (core.wiring_fF) | 253 fF |
+| core IF bandwidth, worst | 3.55 GHz at slow_cold |
 
-The wiring capacitance on each rf input is given in the table below (signoff extract signoff/core.toml core, extracted layout, in fF).
+The wiring capacitance on each rf input is given in the table below (`signoff extract signoff/core.toml core`, in fF).
 
 | Capacitance | rf_p | rf_n |
 |---|---|---|
-| total | 17.3 | 17.4 |
+| total | 17.5 | 17.6 |
+| to e_sq | 6.9 | 6.5 |
 | to gnd | 5.4 | 5.5 |
-| to e_sq | 6.7 | 6.4 |
 | to the other input | 2.1 | 2.1 |
-| to x_sq | 1.06 | 1.11 |
-| to e_ref and e_r | 1.03 | 1.34 |
+| to x_sq | 1.06 | 1.12 |
+| to e_ref and e_r | 1.05 | 1.36 |
 
-With this core extracted, the beat bench at typical gives a conversion gain of -9.65 dB, a base swing of 12.8 mV and an LO leak of -66.9 dBc (signoff sim signoff/verity_beat.toml beat --corner typical, match as on the schematic).
+The LO leaks to the output at -67 dBc with this core (beat bench, lo_leak_dbc, typical and slow_hot). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
