@@ -76,23 +76,44 @@ TRUNK_X = {"ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
            "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
 GND_BAR_X = 119.0
 
-# The rf inputs keep off the rows' Metal3 tracks. In the gap between the two
-# pair columns on each side, each input has a Metal4 spine joining its four
-# bases there, and the e_sq lines of those columns move out of the gap. The
-# spines join on a Metal5 feed from the left edge, midway between the
-# emitter buses, rf_p below e_sq and rf_n above. rf_p holds the outer spines.
-# The feeds change sides between the replica and the right pair columns, so
-# each runs about as far along e_ref as along e_r; rf_n steps under rf_p there.
-RB_X       = 4.5            # R_B column, right next to the feeds' entry
-RF_ENTRY_X = RB_X - 9.0
-RF_WIDTH   = {"spine": 0.2, "feed": 0.2, "stub": 0.2}
-RF_SPINE   = 1.8            # each spine's offset from the middle of its gap
-RF_FEED_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
-RF_FEED_Y["rf_n"] = 2 * CENTRE_Y - RF_FEED_Y["rf_p"]
-CROSS_X    = PAIR_X0 + 3.5 * PITCH_X
-CROSS_STEP = 1.6
-ESQ_SHIFT  = 0.5            # e_sq line offset away from the rf gap
-STUB_DROP  = 1.7
+# The rf inputs climb at each base to TopMetal1 spines in the gaps between
+# the pair columns, rf_p on the outer half of each gap and rf_n on the inner
+# half. The e_sq lines of those columns move out of the gaps. rf_p's spines
+# hang from a bar below the array and rf_n's from a bar above it, so neither
+# input crosses the other on TopMetal1. The R_B pairs sit astride their taps.
+RB_X      = 4.5             # R_B column, right next to the rf entries
+RF_TAP_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
+RF_TAP_Y["rf_n"] = 2 * CENTRE_Y - RF_TAP_Y["rf_p"]
+ESQ_SHIFT = 0.5             # e_sq line offset away from the rf gap
+
+RF_ENTRY_X  = 0.0           # 1.68 clear of the vbias TopMetal1 line
+RF_BAR      = {"rf_p": (4.0, 13.0)}
+RF_BAR["rf_n"] = (2 * CENTRE_Y - RF_BAR["rf_p"][1], 2 * CENTRE_Y - RF_BAR["rf_p"][0])
+RF_SPINE    = (0.82, 4.1)   # |x - gap centre| of a spine's edges
+RF_LOWER    = 3.49          # Metal1 to Metal3 edge
+RF_METAL4   = 3.2           # Metal4 edge, 0.5 clear of the column's e_sq line
+RF_METAL5   = 3.78          # Metal5 landing edge, under the spine's outer TopVia1
+RF_LOW      = (-4.0, -1.5)  # tower bands from the row centre
+RF_CROSS    = (-4.0, -1.7)
+RF_HIGH     = (-2.6, 1.2)
+RF_PATH     = (-4.6, -3.0)  # Metal1 path under a crossing, below the Metal3 tracks' reach
+RF_CROSSING = 0.8           # top of the Metal1 strap over a crossing
+RF_REACH    = 4.0           # Metal4 reach to a landing clear of the buses
+BASE_HALF   = 0.975         # half length of the npn13G2 base strip
+LANDING     = (1.46, 3.5)   # Metal5 landing height, two rows of TopVia1 at least
+BUS_CLEAR   = 0.5           # landing to emitter bus, for less coupling to it
+M1_SPACE    = 0.18
+TM1_SPACE   = 1.64
+TM1_EDGE    = 0.42          # TopMetal1 enclosure of TopVia1
+
+# Sheet and per-cut resistance, typical, ohm: CONDUCTOR RPSQ and VIA RPV of
+# the kit's parasitics file libs.tech/parasitics/itf/sg13g2_typ.itf.
+SHEET_OHM = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
+CUT_OHM   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+# Via cut size, space across, space along and metal enclosure, um. The wide
+# space is V*.b1 for arrays over 3 by 3, and the enclosure covers the endcap.
+CUT_RULE = {"via": (0.19, 0.22, 0.29, 0.06), "top": (0.42, 0.42, 0.42, 0.10)}
 
 
 def rt_terminal_x(net):
@@ -131,13 +152,6 @@ def tia_units():
     return [["X"] + row + ["X"] for row in picture(TIA_ARRAY)]
 
 
-def spine_x(net, column):
-    """x of the Metal4 spine that takes an rf input's bases in a column."""
-    gap = PAIR_X0 + (column // 2 * 2 + 0.5) * PITCH_X
-    side = -1 if (net == "rf_p") == (column < 3) else 1
-    return gap + side * RF_SPINE
-
-
 def emitter_x(offset, net, column):
     """Emitter line offset in a column, e_sq kept out of the rf gaps."""
     if net != "e_sq":
@@ -145,74 +159,247 @@ def emitter_x(offset, net, column):
     return offset[net] + (ESQ_SHIFT if column % 2 else -ESQ_SHIFT)
 
 
-def rf_stub(net, row, column):
-    """Spine x and stub height for an rf unit's base.
+# ----------------------------------------------------------------------------
+# rf feed geometry
+# ----------------------------------------------------------------------------
 
-    Where the stubs of both inputs cross the gap in one row, one of them
-    drops below the other. The dropping input alternates by row and side,
-    so each input has one stub under the e_sq bus.
+def rf_gap(column):
+    """Centre of the gap that takes a column's base, and its outward sign."""
+    if column < 3:
+        return PAIR_X0 + 0.5 * PITCH_X, -1
+    return PAIR_X0 + 4.5 * PITCH_X, 1
+
+
+def spine_side(net, outward):
+    return outward if net == "rf_p" else -outward
+
+
+def side_span(centre, side, near, far):
+    """x interval from near to far off a gap centre, on one side."""
+    a, b = centre + side * near, centre + side * far
+    return (min(a, b), max(a, b))
+
+
+def across(centre, side, own, spine):
+    """x interval from own on side's opposite to spine on side."""
+    return (min(centre - side * own, centre + side * spine), max(centre - side * own, centre + side * spine))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def cuts(box, rule):
+    """Centres of the largest via array of a rule that fits in a box."""
+    size, space_x, space_y, edge = CUT_RULE[rule]
+    x1, y1, x2, y2 = box
+    columns = int((x2 - x1 - 2 * edge - size) / (size + space_x) + 1e-9) + 1
+    rows = int((y2 - y1 - 2 * edge - size) / (size + space_y) + 1e-9) + 1
+    if x2 - x1 - 2 * edge < size or y2 - y1 - 2 * edge < size:
+        return []
+    x0 = snap((x1 + x2) / 2 - (columns - 1) * (size + space_x) / 2)
+    y0 = snap((y1 + y2) / 2 - (rows - 1) * (size + space_y) / 2)
+    return [(round(x0 + i * (size + space_x), 3), round(y0 + j * (size + space_y), 3))
+            for i in range(columns) for j in range(rows)]
+
+
+def metal5_blocks():
+    """Metal5 of the emitter buses, grown by the landing clearance."""
+    blocks = []
+    for net, width in BUS_WIDTH.items():
+        start = PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + 2 * PITCH_X - 0.85
+        blocks.append((start - BUS_CLEAR, BUS_Y[net] - width / 2 - BUS_CLEAR,
+                       rt_terminal_x(net) + 0.3 + BUS_CLEAR, BUS_Y[net] + width / 2 + BUS_CLEAR))
+    return blocks
+
+
+def free_pieces(x1, x2, low, high):
+    """y intervals in low..high where Metal5 from x1 to x2 is free."""
+    pieces = [(low, high)]
+    for bx1, by1, bx2, by2 in metal5_blocks():
+        if bx2 <= x1 or bx1 >= x2:
+            continue
+        pieces = [piece for a, b in pieces
+                  for piece in ((a, min(b, by1)), (max(a, by2), b)) if piece[1] > piece[0]]
+    return pieces
+
+
+def landing_band(x1, x2, low, high):
+    """Metal5 landing nearest a tower's band, clear of the emitter buses."""
+    middle = (low + high) / 2
+    pieces = [p for p in free_pieces(x1, x2, low - RF_REACH, high + RF_REACH) if p[1] - p[0] >= LANDING[0]]
+    a, b = min(pieces, key=lambda p: max(p[0] - middle, middle - p[1], 0))
+    centre = min(max(middle, a + LANDING[1] / 2), b - LANDING[1] / 2)
+    return (max(a, centre - LANDING[1] / 2), min(b, centre + LANDING[1] / 2))
+
+
+def topvia_band(low, high):
+    """Part of a landing where a spine may take TopVia1, clear of the other input's bar."""
+    floor = RF_BAR["rf_p"][1] + TM1_SPACE + TM1_EDGE - CUT_RULE["top"][3]
+    ceiling = RF_BAR["rf_n"][0] - TM1_SPACE - TM1_EDGE + CUT_RULE["top"][3]
+    return (max(low, floor), min(high, ceiling))
+
+
+def rf_towers():
+    """Metal boxes and via areas of every rf base, from the base up to TopMetal1.
+
+    A base whose column lies on its spine's half of the gap drops to a tower
+    below it. In the rows where both bases of a gap lie on the wrong half,
+    one crosses below the base line and the other above it, alternating by
+    row so each input crosses once each way in each gap.
     """
-    spine = spine_x(net, column)
-    level = PAIR_Y0 + row * PITCH_Y + BASE_PIN
-    crossing = abs(spine - PAIR_X0 - column * PITCH_X) > PITCH_X / 2
-    if crossing and (net == "rf_n") == ((row % 2 == 0) == (column < 3)):
-        level -= STUB_DROP
-    return spine, level
-
-
-def feed_y(net, x):
-    """Height of an rf feed where it meets a spine at x."""
-    other = {"rf_p": "rf_n", "rf_n": "rf_p"}[net]
-    return RF_FEED_Y[net] if x < CROSS_X else RF_FEED_Y[other]
-
-
-def feed_path(net, end):
-    """Corners of an rf feed from the left edge to x end."""
-    own, other = RF_FEED_Y[net], feed_y(net, CROSS_X)
-    if end < CROSS_X:
-        return [(RF_ENTRY_X, own), (end, own)]
-    if net == "rf_p":
-        return [(RF_ENTRY_X, own), (CROSS_X, own), (CROSS_X, other), (end, other)]
-    left, right, low = CROSS_X - CROSS_STEP, CROSS_X + CROSS_STEP, other - 1.0
-    return [(RF_ENTRY_X, own), (left, own), (left, low), (right, low), (right, other), (end, other)]
-
-
-def path_length(path):
-    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(path, path[1:]))
-
-
-def rf_stubs():
-    """Base position, spine x and stub height of every rf unit, by input."""
-    stubs = {"rf_p": [], "rf_n": []}
+    towers = []
     for r, row in enumerate(pair_units()):
         for c, kind in enumerate(row):
             net = {"A": "rf_p", "B": "rf_n"}.get(kind)
             if net:
-                base = (PAIR_X0 + c * PITCH_X, PAIR_Y0 + r * PITCH_Y + BASE_PIN)
-                stubs[net].append((base, *rf_stub(net, r, c)))
-    return stubs
+                towers.append(rf_tower(net, r, c))
+    return towers
 
 
-def rf_branch_lengths():
-    """Total path, um, from each rf entry to its eight bases."""
-    lengths = {}
-    for net, stubs in rf_stubs().items():
-        lengths[net] = sum(path_length(feed_path(net, spine)) + abs(feed_y(net, spine) - level)
-                           + abs(spine - x) + y - level for (x, y), spine, level in stubs)
-    return lengths
+def rf_tower(net, r, c):
+    x = PAIR_X0 + c * PITCH_X
+    y = PAIR_Y0 + r * PITCH_Y
+    gap, outward = rf_gap(c)
+    side = spine_side(net, outward)
+    own = 1 if x > gap else -1
+    strip = (x - BASE_HALF, y + BASE_PIN - 0.12, x + BASE_HALF, y + BASE_PIN + 0.12)
+    far = abs(x - gap) + BASE_HALF
+    near = abs(x - gap) - BASE_HALF
+
+    def half(edge, y1, y2):
+        x1, x2 = side_span(gap, side, RF_SPINE[0], edge)
+        return (x1, y1, x2, y2)
+
+    # tower band and the Metal1 from the base strip
+    if own == side:
+        y1, y2 = y + RF_LOW[0], y + RF_LOW[1]
+        edge = RF_LOWER
+        lead = side_span(gap, side, RF_SPINE[0], far)
+        m1 = [(lead[0], y1, lead[1], y2), (x - BASE_HALF, y2, x + BASE_HALF, strip[3])]
+    elif (net == "rf_p") != (r % 2 == 0):
+        # crossing under the other input's tower
+        y1, y2 = y + RF_CROSS[0], y + RF_CROSS[1]
+        edge = RF_LOWER
+        lead = across(gap, side, far, RF_LOWER)
+        path = (y + RF_PATH[0], y + RF_PATH[1])
+        m1 = [(lead[0], path[0], lead[1], path[1]), (x - BASE_HALF, path[1], x + BASE_HALF, strip[3]),
+              half(edge, path[0], y2)]
+    else:
+        # crossing over the other input's Metal1 path, clear of its base strip
+        y1, y2 = y + RF_HIGH[0], y + RF_HIGH[1]
+        edge = near - M1_SPACE
+        lead = across(gap, side, near + 0.4, RF_SPINE[0])
+        m1 = [(lead[0], strip[1], lead[1], y + RF_CROSSING), half(edge, y1, y2)]
+    tower = half(edge, y1, y2)
+
+    # Via4 and TopVia1 landing under the spine
+    low, top = landing_band(*side_span(gap, side, RF_SPINE[0], RF_METAL5), y1, y2)
+    topvia = side_span(gap, side, RF_SPINE[0] + TM1_EDGE - CUT_RULE["top"][3],
+                       RF_SPINE[1] - TM1_EDGE + CUT_RULE["top"][3])
+    return {
+        "net": net, "row": r, "column": c, "base": (x, y + BASE_PIN), "gap": gap, "side": side,
+        "metal": {1: m1, 2: [tower], 3: [tower], 4: [half(RF_METAL4, min(y1, low), max(y2, top))],
+                  5: [half(RF_METAL5, low, top)]},
+        "cuts": {1: cuts(tower, "via"), 2: cuts(tower, "via"), 3: cuts(half(min(edge, RF_METAL4), y1, y2), "via"),
+                 4: cuts(half(RF_METAL4, low, top), "via"),
+                 5: cuts((topvia[0], *topvia_band(low, top)[:1], topvia[1], topvia_band(low, top)[1]), "top")},
+    }
 
 
-def rf_wire_lengths():
-    """Drawn length, um, of each rf input's feed, spines and stubs."""
-    lengths = {}
-    for net, stubs in rf_stubs().items():
-        spines = {}
-        for (x, y), spine, level in stubs:
-            spines.setdefault(spine, [feed_y(net, spine)]).append(level)
-        lengths[net] = (path_length(feed_path(net, max(spines)))
-                        + sum(max(ys) - min(ys) for ys in spines.values())
-                        + sum(abs(spine - x) + y - level for (x, y), spine, level in stubs))
-    return lengths
+def rf_spines():
+    """TopMetal1 spine of each input in each gap, as (net, box)."""
+    spines = []
+    for net in ("rf_p", "rf_n"):
+        for column in (0, 5):
+            gap, outward = rf_gap(column)
+            side = spine_side(net, outward)
+            ys = [y for t in rf_towers() if t["net"] == net and t["gap"] == gap for x, y in t["cuts"][5]]
+            x1, x2 = side_span(gap, side, *RF_SPINE)
+            low, high = RF_BAR[net]
+            edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
+            y1, y2 = (low, max(ys) + edge) if net == "rf_p" else (min(ys) - edge, high)
+            spines.append((net, (x1, y1, x2, y2)))
+    return spines
+
+
+def rf_bars():
+    """TopMetal1 bar of each input from its entry to its far spine."""
+    bars = {}
+    for net, (x1, y1, x2, y2) in rf_spines():
+        low, high = RF_BAR[net]
+        bars[net] = (RF_ENTRY_X, low, max(x2, bars.get(net, (0, 0, RF_ENTRY_X))[2]), high)
+    return bars
+
+
+# ----------------------------------------------------------------------------
+# Effective series resistance
+# ----------------------------------------------------------------------------
+
+def effective_resistance(segments, stacks):
+    """Sum of R share^2 over wire segments (metal, squares, share) and via
+    stacks ({level: cuts}, share), with the kit's typical resistances."""
+    total = 0.0
+    for metal, squares, share in segments:
+        if squares < 0 or not 0 < share <= 1:
+            raise ValueError(f"bad segment {metal} {squares} {share}")
+        total += SHEET_OHM[metal] * squares * share ** 2
+    for levels, share in stacks:
+        if not 0 < share <= 1 or any(count < 1 for count in levels.values()):
+            raise ValueError(f"bad via stack {levels} {share}")
+        total += sum(CUT_OHM[level] / count for level, count in levels.items()) * share ** 2
+    return total
+
+
+def centre(points):
+    return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+
+def squares_between(a, b, box):
+    """Squares from point a to point b across a box, x run over its height and y run over its width."""
+    return abs(b[0] - a[0]) / (box[3] - box[1]) + abs(b[1] - a[1]) / (box[2] - box[0])
+
+
+def rf_segments(net):
+    """Wire segments and via stacks of an input, each with its share of the current."""
+    towers = [t for t in rf_towers() if t["net"] == net]
+    count = len(towers)
+    segments, stacks = [], []
+
+    # bar, entry to each spine
+    bar = rf_bars()[net]
+    spines = sorted(box for n, box in rf_spines() if n == net)
+    at, beyond = bar[0], count
+    for x1, y1, x2, y2 in spines:
+        middle = (x1 + x2) / 2
+        segments.append((6, (middle - at) / (bar[3] - bar[1]), beyond / count))
+        at = middle
+        beyond -= sum(1 for t in towers if x1 <= centre(t["cuts"][5])[0] <= x2)
+
+    # spines, bar to each landing in turn
+    for x1, y1, x2, y2 in spines:
+        level = (bar[1] + bar[3]) / 2
+        ys = sorted((centre(t["cuts"][5])[1] for t in towers if x1 <= centre(t["cuts"][5])[0] <= x2),
+                    key=lambda y: abs(y - level))
+        for k, y in enumerate(ys):
+            segments.append((6, abs(y - level) / (x2 - x1), (len(ys) - k) / count))
+            level = y
+
+    # each base, base strip to TopVia1
+    for t in towers:
+        share = 1 / count
+        points = {level: centre(t["cuts"][level]) for level in t["cuts"]}
+        segments.append((1, squares_between(t["base"], points[1], t["metal"][1][0]), share))
+        segments.append((3, squares_between(points[2], points[3], t["metal"][3][0]), share))
+        segments.append((4, squares_between(points[3], points[4], t["metal"][4][0]), share))
+        segments.append((5, squares_between(points[4], points[5], t["metal"][5][0]), share))
+        stacks.append(({level: len(c) for level, c in t["cuts"].items()}, share))
+    return segments, stacks
+
+
+def rf_resistance():
+    """Effective series resistance, ohm, of each rf input's feed."""
+    return {net: effective_resistance(*rf_segments(net)) for net in ("rf_p", "rf_n")}
 
 
 def return_squares():
@@ -299,8 +486,8 @@ class Core:
     # Transistor arrays
     # ------------------------------------------------------------------------
 
-    def unit(self, x, y, collector, base, emitter, emitter_x, stub=None):
-        """One npn13G2 with its terminals taken to the row's tracks or an rf spine."""
+    def unit(self, x, y, collector, base, emitter, emitter_x, tower=None):
+        """One npn13G2 with its terminals taken to the row's tracks or an rf tower."""
         self.place(self.npn, x, y)
         if collector is None:
             # dummy: Metal1 over C, B and E shorts the unit
@@ -314,14 +501,8 @@ class Core:
         if base == collector and base is not None:
             # diode: Metal1 strap from base to collector, clear of the emitter
             self.box(1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
-        elif stub is not None:
-            # the stub runs on Metal3, since on Metal2 it would lie along the emitter pin
-            spine, level = stub
-            self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
-            self.vwire(2, x, min(level - 0.2, y - 1.54), y - 1.04, 0.3)
-            self.stack(x, level, 2, 3, pads=False)
-            self.hwire(3, min(x, spine) - 0.15, max(x, spine) + 0.15, level, RF_WIDTH["stub"])
-            self.stack(spine, level, 3, 4)
+        elif tower is not None:
+            self.draw_tower(tower)
         elif base is not None:
             track = y + BASE_TRACK[base]
             self.box(0, x - 0.095, y - 1.235, x + 0.095, y - 1.045, CUT[1])
@@ -336,19 +517,17 @@ class Core:
                 "X": (None, None, "gnd")}
         offset = {"e_sq": 0.0, "e_ref": -0.55, "e_r": 0.55, "gnd": 0.0}
         left = PAIR_X0 - 3.35
-        used, spines = {}, {}
+        used = {}
         for r, row in enumerate(rows):
             y = PAIR_Y0 + r * PITCH_Y
             for c, kind in enumerate(row):
                 x = PAIR_X0 + c * PITCH_X
                 collector, base, emitter = nets[kind]
-                stub = rf_stub(base, r, c) if base in RF_FEED_Y else None
-                self.unit(x, y, collector, base, emitter, emitter_x(offset, emitter, c), stub)
+                tower = rf_tower(base, r, c) if base in RF_TAP_Y else None
+                self.unit(x, y, collector, base, emitter, emitter_x(offset, emitter, c), tower)
                 if collector:
                     used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
-                if stub:
-                    spines.setdefault((base, stub[0]), []).append(stub[1])
-                elif base and kind != "D":
+                if base and kind != "D" and not tower:
                     used.setdefault((base, y + BASE_TRACK[base]), []).append(x)
                 used.setdefault((emitter, c), []).append(y)
             if "X" in row:
@@ -367,16 +546,12 @@ class Core:
         for net, ys in spans.items():
             self.vwire(4, TRUNK_X[net], min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
-        # rf spines, Metal4, and their Metal5 feeds from the left edge
-        ends = {}
-        for (net, x), ys in spines.items():
-            ys = ys + [feed_y(net, x)]
-            self.vwire(4, x, min(ys) - 0.1, max(ys) + 0.1, RF_WIDTH["spine"])
-            self.stack(x, feed_y(net, x), 4, 5)
-            ends[net] = max(ends.get(net, x), x)
-        for net, x in ends.items():
-            self.feed(feed_path(net, x + 0.2))
-            self.label(5, net, RF_ENTRY_X + 0.5, RF_FEED_Y[net])
+        # rf spines and bars, TopMetal1
+        for net, box in rf_spines():
+            self.box(6, *box)
+        for net, box in rf_bars().items():
+            self.box(6, *box)
+            self.label(6, net, RF_ENTRY_X + 0.5, (box[1] + box[3]) / 2)
 
         # emitter lines, Metal4, and their Metal5 buses
         for (net, c), ys in used.items():
@@ -394,20 +569,15 @@ class Core:
         self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
         self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
 
-    def feed(self, path):
-        """An rf feed, Metal5 along the feed heights and Metal4 elsewhere."""
-        heights = set(RF_FEED_Y.values())
-        width = RF_WIDTH["feed"]
-        for (x1, y1), (x2, y2) in zip(path, path[1:]):
-            if y1 == y2 and y1 in heights:
-                self.hwire(5, x1, x2, y1, width)
-            elif y1 == y2:
-                self.hwire(4, x1 - width / 2, x2 + width / 2, y1, width)
-            else:
-                self.vwire(4, x1, min(y1, y2) - width / 2, max(y1, y2) + width / 2, width)
-        for (x1, y1), (x2, y2), (x3, y3) in zip(path, path[1:], path[2:]):
-            if y2 in heights and (x1 == x2) != (x2 == x3):
-                self.stack(x2, y2, 4, 5)
+    def draw_tower(self, tower):
+        """An rf base's metals and via arrays up to TopMetal1."""
+        for metal, boxes in tower["metal"].items():
+            for box in boxes:
+                self.box(metal, *box)
+        for level, centres in tower["cuts"].items():
+            half = CUT_RULE["top" if level == 5 else "via"][0] / 2
+            for x, y in centres:
+                self.box(0, x - half, y - half, x + half, y + half, CUT[level])
 
     def tia_array(self):
         rows = tia_units()
@@ -470,7 +640,7 @@ class Core:
         vbias_x, ref_m_x, ref_b_x = RB_X - 7.0, RB_X - 8.0, RB_X + 1.3
         half = float(RB_UNIT[0][:-1]) / 2
         units = [(y0, "ref_m", "ref_b"), (y0 + pitch, "ref_m", "vbias")]
-        for net, feed in RF_FEED_Y.items():
+        for net, feed in RF_TAP_Y.items():
             units += [(feed - pitch / 2 - half, "vbias", net), (feed + pitch / 2 - half, "vbias", net)]
         ends = {"vbias": [], "ref_m": []}
         rf_pins = {}
@@ -487,7 +657,7 @@ class Core:
 
             # right ends: rf to its feed, ref_b down to Metal3, vbias back over the unit
             x = right.center().x
-            if right_net in RF_FEED_Y:
+            if right_net in RF_TAP_Y:
                 rf_pins.setdefault(right_net, []).append(right)
             elif right_net == "ref_b":
                 self.hwire(1, right.left, ref_b_x + 0.2, y, 0.4)
@@ -503,10 +673,13 @@ class Core:
         self.vwire(2, ref_m_x, min(ends["ref_m"]) - 0.2, max(ends["ref_m"]) + 0.2, 0.3)
         self.vwire(2, vbias_x, y0 - 1.7, max(ends["vbias"]) + 0.2, 0.3)
 
-        # each R_B pair strapped on Metal1 and taken up to its feed
+        # each R_B pair strapped on Metal1 and taken up to its rf bar
         for net, pins in rf_pins.items():
+            x = pins[0].center().x
             self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
-            self.stack(pins[0].center().x, RF_FEED_Y[net], 1, 5)
+            self.stack(x, RF_TAP_Y[net], 1, 6)
+            bar = RF_BAR[net][1] if net == "rf_p" else RF_BAR[net][0]
+            self.vwire(6, x, min(bar, RF_TAP_Y[net]) - 0.82, max(bar, RF_TAP_Y[net]) + 0.82, TM1_SPACE)
 
         # vbias on TopMetal1 below the pair array to the C_B top plate
         plate_x = CB_ORIGIN[0] + 7.78
@@ -637,11 +810,8 @@ def main():
         print(f"bus_squares_{net} = {squares:.2f}")
     for net, squares in return_squares().items():
         print(f"return_squares_{net} = {squares:.2f}")
-    for net, length in rf_branch_lengths().items():
-        print(f"rf_branch_um_{net} = {length:.1f}")
-    for net, length in rf_wire_lengths().items():
-        print(f"rf_wire_um_{net} = {length:.1f}")
-
+    for net, ohm in rf_resistance().items():
+        print(f"rf_r_eff_ohm_{net} = {ohm:.3f}")
 
 if __name__ == "__main__":
     main()
