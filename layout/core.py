@@ -77,17 +77,20 @@ TRUNK_X = {"ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
 GND_BAR_X = 119.0
 
 # The rf inputs climb at each base to TopMetal1 spines in the gaps between
-# the pair columns, rf_p on the outer half of each gap and rf_n on the inner
-# half. The e_sq lines of those columns move out of the gaps. rf_p's spines
-# hang from a bar below the array and rf_n's from a bar above it, so neither
-# input crosses the other on TopMetal1. The R_B pairs sit astride their taps.
+# the pair columns, rf_p on the left half of each gap and rf_n on the right
+# half, so each input has one outer and one inner spine. The e_sq lines of
+# those columns move out of the gaps. rf_p's spines hang from a bar below the
+# array and rf_n's from a bar above it, so neither input crosses the other on
+# TopMetal1. The R_B pairs sit astride their taps.
 RB_X      = 4.5             # R_B column, right next to the rf entries
+VBIAS_Y   = -2.0            # vbias run below the rf_p bar, ref_b run above it
+REF_B_Y   = 12.5
 RF_TAP_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
 RF_TAP_Y["rf_n"] = 2 * CENTRE_Y - RF_TAP_Y["rf_p"]
 ESQ_SHIFT = 0.5             # e_sq line offset away from the rf gap
 
-RF_ENTRY_X  = 0.0           # 1.68 clear of the vbias TopMetal1 line
-RF_BAR      = {"rf_p": (4.0, 13.0)}
+RF_FEED_RUN = 13.24         # entry to the first spine's centre, full current
+RF_BAR      = {"rf_p": (2.0, 11.0)}
 RF_BAR["rf_n"] = (2 * CENTRE_Y - RF_BAR["rf_p"][1], 2 * CENTRE_Y - RF_BAR["rf_p"][0])
 RF_SPINE    = (0.82, 4.1)   # |x - gap centre| of a spine's edges
 RF_LOWER    = 3.49          # Metal1 to Metal3 edge
@@ -95,8 +98,8 @@ RF_METAL4   = 3.2           # Metal4 edge, 0.5 clear of the column's e_sq line
 RF_METAL5   = 3.78          # Metal5 landing edge, under the spine's outer TopVia1
 RF_LOW      = (-4.0, -1.5)  # tower bands from the row centre
 RF_CROSS    = (-4.0, -1.7)
-RF_HIGH     = (-2.6, 1.2)
-RF_PATH     = (-4.6, -3.0)  # Metal1 path under a crossing, below the Metal3 tracks' reach
+RF_HIGH     = (-2.5, 1.2)
+RF_PATH     = (-4.1, -2.9)  # Metal1 path under a crossing, below the Metal3 tracks' reach
 RF_CROSSING = 0.8           # top of the Metal1 strap over a crossing
 RF_REACH    = 4.0           # Metal4 reach to a landing clear of the buses
 BASE_HALF   = 0.975         # half length of the npn13G2 base strip
@@ -164,14 +167,12 @@ def emitter_x(offset, net, column):
 # ----------------------------------------------------------------------------
 
 def rf_gap(column):
-    """Centre of the gap that takes a column's base, and its outward sign."""
-    if column < 3:
-        return PAIR_X0 + 0.5 * PITCH_X, -1
-    return PAIR_X0 + 4.5 * PITCH_X, 1
+    """Centre of the gap that takes a column's base."""
+    return PAIR_X0 + (0.5 if column < 3 else 4.5) * PITCH_X
 
 
-def spine_side(net, outward):
-    return outward if net == "rf_p" else -outward
+def spine_side(net):
+    return -1 if net == "rf_p" else 1
 
 
 def side_span(centre, side, near, far):
@@ -246,7 +247,7 @@ def rf_towers():
     A base whose column lies on its spine's half of the gap drops to a tower
     below it. In the rows where both bases of a gap lie on the wrong half,
     one crosses below the base line and the other above it, alternating by
-    row so each input crosses once each way in each gap.
+    row so each input crosses twice each way.
     """
     towers = []
     for r, row in enumerate(pair_units()):
@@ -260,8 +261,8 @@ def rf_towers():
 def rf_tower(net, r, c):
     x = PAIR_X0 + c * PITCH_X
     y = PAIR_Y0 + r * PITCH_Y
-    gap, outward = rf_gap(c)
-    side = spine_side(net, outward)
+    gap = rf_gap(c)
+    side = spine_side(net)
     own = 1 if x > gap else -1
     strip = (x - BASE_HALF, y + BASE_PIN - 0.12, x + BASE_HALF, y + BASE_PIN + 0.12)
     far = abs(x - gap) + BASE_HALF
@@ -297,13 +298,14 @@ def rf_tower(net, r, c):
     low, top = landing_band(*side_span(gap, side, RF_SPINE[0], RF_METAL5), y1, y2)
     topvia = side_span(gap, side, RF_SPINE[0] + TM1_EDGE - CUT_RULE["top"][3],
                        RF_SPINE[1] - TM1_EDGE + CUT_RULE["top"][3])
+    band = topvia_band(low, top)
     return {
         "net": net, "row": r, "column": c, "base": (x, y + BASE_PIN), "gap": gap, "side": side,
         "metal": {1: m1, 2: [tower], 3: [tower], 4: [half(RF_METAL4, min(y1, low), max(y2, top))],
                   5: [half(RF_METAL5, low, top)]},
         "cuts": {1: cuts(tower, "via"), 2: cuts(tower, "via"), 3: cuts(half(min(edge, RF_METAL4), y1, y2), "via"),
                  4: cuts(half(RF_METAL4, low, top), "via"),
-                 5: cuts((topvia[0], *topvia_band(low, top)[:1], topvia[1], topvia_band(low, top)[1]), "top")},
+                 5: cuts((topvia[0], band[0], topvia[1], band[1]), "top")},
     }
 
 
@@ -312,8 +314,8 @@ def rf_spines():
     spines = []
     for net in ("rf_p", "rf_n"):
         for column in (0, 5):
-            gap, outward = rf_gap(column)
-            side = spine_side(net, outward)
+            gap = rf_gap(column)
+            side = spine_side(net)
             ys = [y for t in rf_towers() if t["net"] == net and t["gap"] == gap for x, y in t["cuts"][5]]
             x1, x2 = side_span(gap, side, *RF_SPINE)
             low, high = RF_BAR[net]
@@ -326,9 +328,10 @@ def rf_spines():
 def rf_bars():
     """TopMetal1 bar of each input from its entry to its far spine."""
     bars = {}
-    for net, (x1, y1, x2, y2) in rf_spines():
+    for net in ("rf_p", "rf_n"):
+        spines = sorted(box for n, box in rf_spines() if n == net)
         low, high = RF_BAR[net]
-        bars[net] = (RF_ENTRY_X, low, max(x2, bars.get(net, (0, 0, RF_ENTRY_X))[2]), high)
+        bars[net] = ((spines[0][0] + spines[0][2]) / 2 - RF_FEED_RUN, low, spines[-1][2], high)
     return bars
 
 
@@ -546,12 +549,15 @@ class Core:
         for net, ys in spans.items():
             self.vwire(4, TRUNK_X[net], min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
+        # ref_b trunk mirrored above the array, so the two rf bars see it alike
+        self.vwire(4, TRUNK_X["ref_b"], 2 * CENTRE_Y - REF_B_Y, PAIR_Y0 + 4 * PITCH_Y + BASE_TRACK["ref_b"], 0.5)
+
         # rf spines and bars, TopMetal1
         for net, box in rf_spines():
             self.box(6, *box)
         for net, box in rf_bars().items():
             self.box(6, *box)
-            self.label(6, net, RF_ENTRY_X + 0.5, (box[1] + box[3]) / 2)
+            self.label(6, net, box[0] + 0.5, (box[1] + box[3]) / 2)
 
         # emitter lines, Metal4, and their Metal5 buses
         for (net, c), ys in used.items():
@@ -662,10 +668,10 @@ class Core:
             elif right_net == "ref_b":
                 self.hwire(1, right.left, ref_b_x + 0.2, y, 0.4)
                 self.stack(ref_b_x, y, 1, 3)
-                self.vwire(3, ref_b_x, 4.85, y, 0.3)
-                self.hwire(3, ref_b_x - 0.15, TRUNK_X["ref_b"] + 0.2, 5.0, 0.3)
-                self.stack(TRUNK_X["ref_b"], 5.0, 3, 4)
-                self.vwire(4, TRUNK_X["ref_b"], 4.75, PAIR_Y0 + PITCH_Y + BASE_TRACK["ref_b"], 0.5)
+                self.vwire(3, ref_b_x, REF_B_Y - 0.15, y, 0.3)
+                self.hwire(3, ref_b_x - 0.15, TRUNK_X["ref_b"] + 0.2, REF_B_Y, 0.3)
+                self.stack(TRUNK_X["ref_b"], REF_B_Y, 3, 4)
+                self.vwire(4, TRUNK_X["ref_b"], REF_B_Y - 0.25, PAIR_Y0 + PITCH_Y + BASE_TRACK["ref_b"], 0.5)
             else:
                 self.box(0, x - 0.095, y - 0.095, x + 0.095, y + 0.095, CUT[1])
                 self.hwire(2, vbias_x, x + 0.15, y, 0.3)
@@ -678,15 +684,18 @@ class Core:
             x = pins[0].center().x
             self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
             self.stack(x, RF_TAP_Y[net], 1, 6)
+            entry = rf_bars()[net][0] + TM1_SPACE / 2
             bar = RF_BAR[net][1] if net == "rf_p" else RF_BAR[net][0]
-            self.vwire(6, x, min(bar, RF_TAP_Y[net]) - 0.82, max(bar, RF_TAP_Y[net]) + 0.82, TM1_SPACE)
+            self.hwire(6, min(x, entry) - 0.82, max(x, entry) + 0.82, RF_TAP_Y[net], TM1_SPACE)
+            self.vwire(6, entry, min(bar, RF_TAP_Y[net]), max(bar, RF_TAP_Y[net]), TM1_SPACE)
 
-        # vbias on TopMetal1 below the pair array to the C_B top plate
+        # vbias on Metal2 below the pair array, up to TopMetal1 at the C_B top plate.
+        # TopMetal1 there would run along the rf_p bar and couple to rf_p alone.
         plate_x = CB_ORIGIN[0] + 7.78
-        self.stack(vbias_x, y0 - 1.5, 2, 6)
-        self.vwire(6, vbias_x, 0.68, y0 - 0.68, 1.64)
-        self.hwire(6, vbias_x - 0.82, plate_x + 0.82, 1.5, 1.64)
-        self.vwire(6, plate_x, 0.68, CB_ORIGIN[1] + 1.5, 1.64)
+        self.vwire(2, vbias_x, VBIAS_Y - 0.5, y0 - 1.5, 0.3)
+        self.hwire(2, vbias_x - 0.15, plate_x + 0.2, VBIAS_Y, 1.0)
+        self.stack(plate_x, VBIAS_Y, 2, 6)
+        self.vwire(6, plate_x, VBIAS_Y - 0.82, CB_ORIGIN[1] + 1.5, 1.64)
 
         # Rbias between iref and C_B
         spans = self.resistor_row("rppd", RBIAS_UNIT, 58.6, 44.0, 3.6, [("vbias", "iref")],
