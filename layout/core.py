@@ -89,22 +89,29 @@ RF_TAP_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_
 RF_TAP_Y["rf_n"] = 2 * CENTRE_Y - RF_TAP_Y["rf_p"]
 ESQ_SHIFT = 0.5             # e_sq line offset away from the rf gap
 
-RF_FEED_RUN = 13.24         # entry to the first spine's centre, full current
-RF_BAR      = {"rf_p": (2.0, 11.0)}
+RF_ENTRY    = 6.1           # x of both climbs to the bars, clear of the R_B bodies
+RF_BAR      = {"rf_p": (7.0, 11.0)}
 RF_BAR["rf_n"] = (2 * CENTRE_Y - RF_BAR["rf_p"][1], 2 * CENTRE_Y - RF_BAR["rf_p"][0])
-RF_SPINE    = (0.82, 4.1)   # |x - gap centre| of a spine's edges
+RF_SPINE    = (2.0, 3.64)   # |x - gap centre| of a spine's edges, 4 um between the inputs
+RF_REACH_Y  = 16.0          # |y - array centre| of a spine's free end, past the outer rows' tracks
+
+# Input that crosses below the base line, by (right gap, row). The towers sit
+# below their bases in every row, so the two inputs are not mirror images and
+# this choice was set from the extracted couplings to x_sq and x_ref.
+RF_UNDER = {(False, 2): "rf_p", (False, 3): "rf_p", (True, 1): "rf_n", (True, 4): "rf_p"}
+
 RF_LOWER    = 3.49          # Metal1 to Metal3 edge
 RF_METAL4   = 3.2           # Metal4 edge, 0.5 clear of the column's e_sq line
-RF_METAL5   = 3.78          # Metal5 landing edge, under the spine's outer TopVia1
-RF_LOW      = (-4.0, -1.5)  # tower bands from the row centre
-RF_CROSS    = (-4.0, -1.7)
-RF_HIGH     = (-2.5, 1.2)
-RF_PATH     = (-4.1, -2.9)  # Metal1 path under a crossing, below the Metal3 tracks' reach
-RF_CROSSING = 0.8           # top of the Metal1 strap over a crossing
+RF_METAL5   = 3.64          # Metal5 landing edge, under the spine's outer TopVia1
+RF_LOW      = (-3.0, -1.5)  # tower bands from the row centre
+RF_CROSS    = (-3.4, -1.7)
+RF_HIGH     = (-2.5, 0.6)
+RF_PATH     = (-3.7, -3.0)  # Metal1 path under a crossing, below the Metal3 tracks' reach
+RF_CROSSING = -0.6          # top of the Metal1 strap over a crossing
 RF_REACH    = 4.0           # Metal4 reach to a landing clear of the buses
 BASE_HALF   = 0.975         # half length of the npn13G2 base strip
-LANDING     = (1.46, 3.5)   # Metal5 landing height, two rows of TopVia1 at least
-BUS_CLEAR   = 0.5           # landing to emitter bus, for less coupling to it
+LANDING     = (1.46, 2.5)   # Metal5 landing height, two rows of TopVia1 at least
+BUS_CLEAR   = 1.0           # landing to emitter bus, for less coupling to it
 M1_SPACE    = 0.18
 TM1_SPACE   = 1.64
 TM1_EDGE    = 0.42          # TopMetal1 enclosure of TopVia1
@@ -246,8 +253,7 @@ def rf_towers():
 
     A base whose column lies on its spine's half of the gap drops to a tower
     below it. In the rows where both bases of a gap lie on the wrong half,
-    one crosses below the base line and the other above it, alternating by
-    row so each input crosses twice each way.
+    the input RF_UNDER names crosses below the base line and the other above it.
     """
     towers = []
     for r, row in enumerate(pair_units()):
@@ -278,7 +284,7 @@ def rf_tower(net, r, c):
         edge = RF_LOWER
         lead = side_span(gap, side, RF_SPINE[0], far)
         m1 = [(lead[0], y1, lead[1], y2), (x - BASE_HALF, y2, x + BASE_HALF, strip[3])]
-    elif (net == "rf_p") != (r % 2 == 0):
+    elif RF_UNDER.get((c > 2, r)) == net:
         # crossing under the other input's tower
         y1, y2 = y + RF_CROSS[0], y + RF_CROSS[1]
         edge = RF_LOWER
@@ -320,19 +326,20 @@ def rf_spines():
             x1, x2 = side_span(gap, side, *RF_SPINE)
             low, high = RF_BAR[net]
             edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
-            y1, y2 = (low, max(ys) + edge) if net == "rf_p" else (min(ys) - edge, high)
+            reach = max(max(ys) + edge - CENTRE_Y, CENTRE_Y - min(ys) + edge, RF_REACH_Y)
+            y1, y2 = (low, CENTRE_Y + reach) if net == "rf_p" else (CENTRE_Y - reach, high)
             spines.append((net, (x1, y1, x2, y2)))
     return spines
 
 
 def rf_bars():
-    """TopMetal1 bar of each input from its entry to its far spine."""
-    bars = {}
-    for net in ("rf_p", "rf_n"):
-        spines = sorted(box for n, box in rf_spines() if n == net)
-        low, high = RF_BAR[net]
-        bars[net] = ((spines[0][0] + spines[0][2]) / 2 - RF_FEED_RUN, low, spines[-1][2], high)
-    return bars
+    """TopMetal1 bar of each input from its entry to past the far spines.
+
+    Both bars run to the outermost spine edge, so rf_p's has a short dead end
+    that matches rf_n's longer run.
+    """
+    end = max(box[2] for net, box in rf_spines())
+    return {net: (RF_ENTRY - TM1_SPACE / 2, RF_BAR[net][0], end, RF_BAR[net][1]) for net in ("rf_p", "rf_n")}
 
 
 # ----------------------------------------------------------------------------
@@ -549,8 +556,11 @@ class Core:
         for net, ys in spans.items():
             self.vwire(4, TRUNK_X[net], min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
-        # ref_b trunk mirrored above the array, so the two rf bars see it alike
-        self.vwire(4, TRUNK_X["ref_b"], 2 * CENTRE_Y - REF_B_Y, PAIR_Y0 + 4 * PITCH_Y + BASE_TRACK["ref_b"], 0.5)
+        # ref_b trunk and run mirrored above the array, so the two rf feeds see them alike
+        mirror = 2 * CENTRE_Y - REF_B_Y
+        self.vwire(4, TRUNK_X["ref_b"], mirror, PAIR_Y0 + 4 * PITCH_Y + BASE_TRACK["ref_b"], 0.5)
+        self.hwire(3, RB_X + 1.3 - 0.15, TRUNK_X["ref_b"] + 0.2, mirror, 0.3)
+        self.stack(TRUNK_X["ref_b"], mirror, 3, 4)
 
         # rf spines and bars, TopMetal1
         for net, box in rf_spines():

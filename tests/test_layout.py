@@ -13,7 +13,7 @@ import core
 
 RATIO     = 0.25
 TOLERANCE = 0.05    # relative, on e_sq over each quarter-current bus
-RF_OHM    = 0.3     # effective series resistance of each rf feed
+RF_OHM    = 1.0     # effective series resistance of each rf feed
 RF_MATCH  = 0.10    # relative, rf_p against rf_n
 
 
