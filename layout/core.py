@@ -83,16 +83,18 @@ GND_BAR_X = 119.0
 # array and rf_n's from a bar above it, so neither input crosses the other on
 # TopMetal1. The R_B pairs sit astride their taps.
 RB_X      = 4.5             # R_B column, right next to the rf entries
-VBIAS_Y   = -2.0            # vbias run below the rf_p bar, ref_b run above it
+VBIAS_Y   = -6.0            # vbias run below the rf_p bar, ref_b run above it
 REF_B_Y   = 12.5
 RF_TAP_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
 RF_TAP_Y["rf_n"] = 2 * CENTRE_Y - RF_TAP_Y["rf_p"]
 ESQ_SHIFT = 0.5             # e_sq line offset away from the rf gap
 
+# The towers hang below their bases, so rf_n's landings lie farther from its
+# bar than rf_p's. rf_n's bar is widened to match the two resistances, and
+# rf_p's bar a little more to match the two capacitances.
 RF_ENTRY    = 6.1           # x of both climbs to the bars, clear of the R_B bodies
-RF_BAR      = {"rf_p": (7.0, 11.0)}
-RF_BAR["rf_n"] = (2 * CENTRE_Y - RF_BAR["rf_p"][1], 2 * CENTRE_Y - RF_BAR["rf_p"][0])
-RF_SPINE    = (2.0, 3.64)   # |x - gap centre| of a spine's edges, 4 um between the inputs
+RF_BAR      = {"rf_p": (4.5, 11.0), "rf_n": (49.0, 55.0)}
+RF_SPINE    = (1.8, 3.44)   # |x - gap centre| of a spine's edges, 3.6 um between the inputs
 RF_REACH_Y  = 16.0          # |y - array centre| of a spine's free end, past the outer rows' tracks
 
 # Input that crosses below the base line, by (right gap, row). The towers sit
@@ -107,7 +109,7 @@ RF_LOW      = (-3.0, -1.5)  # tower bands from the row centre
 RF_CROSS    = (-3.4, -1.7)
 RF_HIGH     = (-2.5, 0.6)
 RF_PATH     = (-3.7, -3.0)  # Metal1 path under a crossing, below the Metal3 tracks' reach
-RF_CROSSING = -0.6          # top of the Metal1 strap over a crossing
+RF_CROSSING = -0.8          # top of the Metal1 strap over a crossing
 RF_REACH    = 4.0           # Metal4 reach to a landing clear of the buses
 BASE_HALF   = 0.975         # half length of the npn13G2 base strip
 LANDING     = (1.46, 2.5)   # Metal5 landing height, two rows of TopVia1 at least
