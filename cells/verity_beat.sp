@@ -6,7 +6,16 @@
 * A deck includes this file after match.sp, core.sp and buffer.sp; it
 * includes none of them itself, so a drawn core is never shadowed.
 .subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd
-xmatch  pad_p pad_n rf_p rf_n match
+xmatch  pad_p pad_n match_p match_n match
+
+* rf feed resistance inside the core, as layout/core.py computes it
+* Extraction is capacitance only, and at 60 GHz the feed sits in series with
+* the bases' capacitance, where each ohm costs about 0.7 dB of gain. So the
+* feed is carried here as an estimated wire load, held to the layout's
+* figure by tests/test_layout.py.
+rwire_p match_p rf_p 0.700
+rwire_n match_n rf_n 0.745
+
 xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core
 xbuffer tia_p tia_n out_p out_n vcc gnd buffer
 .ends verity_beat
