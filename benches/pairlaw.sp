@@ -6,12 +6,16 @@
 
 * collectors and feedback ends held at 0.8 V, so the TIA's Rf carries no
 * signal and the held sources read the pair current alone
-xmatch pad_p pad_n rf_p rf_n match
+xmatch pad_p pad_n match_p match_n match
 xcore  rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
 vsq    x_sq  0 0.8
 vfb_p  fb_p  0 0.8
 vref   x_ref 0 0.8
 vfb_n  fb_n  0 0.8
+
+* rf feed resistance inside the core, as in verity_beat.sp
+rwire_p match_p rf_p 0.700
+rwire_n match_n rf_n 0.745
 
 .options reltol=1e-4
 .save i(vsq)

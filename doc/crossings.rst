@@ -104,10 +104,10 @@ signoff/verity_beat.limits.toml.
    * - s11.s11_max_db
      - s11
      - at most -6 dB
-     - -10.00
-     - -10.48
-     - -7.68
-     - -9.49
+     - -8.21
+     - -8.80
+     - -7.52
+     - -9.24
    * - beat.beat_mhz
      - function
      - 450 to 550 MHz
@@ -118,17 +118,17 @@ signoff/verity_beat.limits.toml.
    * - beat.cg_db
      - conversion_gain
      - at least -17 dB
-     - -10.68
-     - -13.99
+     - -11.06
+     - -14.72
      - -12.49
-     - -5.18
+     - -5.59
    * - power.power_mw
      - power
      - at most 24 mW
-     - 17.67
-     - 16.86
-     - 20.00
-     - 20.81
+     - 17.65
+     - 16.83
+     - 19.99
+     - 20.80
    * - startup.started
      - startup
      - at least 1
@@ -139,38 +139,38 @@ signoff/verity_beat.limits.toml.
    * - stability.pm_deg
      - stability
      - at least 45 deg
-     - 108.9
-     - 111.8
-     - 106.8
-     - 113.4
+     - 113.7
+     - 116.5
+     - 109.5
+     - 115.2
    * - ifbw.bw_ghz
      - if_bandwidth
      - at least 2 GHz
-     - 4.92
-     - 3.68
-     - 5.69
-     - 4.60
+     - 4.89
+     - 3.65
+     - 5.71
+     - 4.61
    * - p1db.p1db_dbm
      - p1db
      - at least -28 dBm
-     - -22.31
+     - -22.19
      - not run
      - not run
-     - -24.09
+     - -23.86
    * - p1db.headroom_db
      - if_headroom
      - at least 0 dB
-     - 6.31
+     - 6.35
      - not run
      - not run
-     - 7.99
+     - 7.84
    * - p1db.q5_min_ratio
      - tia_crest_current
      - at least 0.5
-     - 0.538
+     - 0.545
      - not run
      - not run
-     - 0.593
+     - 0.591
 
 Every row is met at every crossing, and no block stopped working, so no
 crossing was added as a corner of the configuration.
@@ -178,10 +178,10 @@ crossing was added as a corner of the configuration.
 4 Remarks
 =========
 
-The lowest conversion gain at a crossing is -13.99 dB at slow_hot_wcs,
-1.6 dB above the -15.60 dB of the locked slow_hot corner, so slow_hot with
+The lowest conversion gain at a crossing is -14.72 dB at slow_hot_wcs,
+1.3 dB above the -16.04 dB of the locked slow_hot corner, so slow_hot with
 bcs resistors remains the gain corner. The smallest S11 margin is at
-fast_hot_low_vcc (-7.68 dB), close to the -7.66 dB of fast_hot.
-fast_cold_wcs gives the highest gain, -5.18 dB against -9.18 dB at typical.
+fast_hot_low_vcc (-7.52 dB), close to the -7.50 dB of fast_hot.
+fast_cold_wcs gives the highest gain, -5.59 dB against -9.62 dB at typical.
 The figures of the locked corners in this section come from
 ``signoff run signoff/verity_beat.toml`` on the extracted core.

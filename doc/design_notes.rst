@@ -229,7 +229,8 @@ the pair columns, fed on Metal5 between the emitter buses, and carry
 at 61 GHz, typical (yin bench: 2.18 mS in parallel with 30.3 fF), with the
 same topology and Q = 15: 159.4 pH with 4.07 ohm, and 36.3 fF of MIM a side
 (was 205 pH, 5.25 ohm and 32.5 fF). The values solve for 100 ohm at
-61 GHz with the inductor's loss included.
+61 GHz with the inductor's loss included. The feed was later redrawn for
+its resistance and the match re-centred twice more (notes 11 and 12).
 
 10 LO leak from unequal coupling
 ================================
@@ -241,3 +242,74 @@ nets alike. The first cut coupled rf_p to x_sq with 1.58 fF and rf_n with
 1.34 fF, and a later one ran rf_p along the e_ref bus and rf_n along e_r
 (-48 to -55 dBc). The two feeds now change sides between the replica and
 the right pair columns, and the leak is -67 dBc on the extracted core.
+
+11 Resistance of the rf feed
+============================
+
+Extraction is capacitance only, so no simulation saw the resistance of the
+minimum-width rf feed of note 9. Computed from the drawn geometry with the
+kit's typical sheet and via resistances, each input's feed had an effective
+series resistance of about 22 ohm. At 60 GHz that resistance sits in series
+with the bases' capacitance inside the input tank. A resistor at each core
+input, on the extracted core at typical, cost 1.5 dB of conversion gain at
+2 ohm, 3.5 dB at 5 ohm and 11.1 dB at 20 ohm (beat bench), about 0.7 dB an
+ohm. The figures of the narrow feed were therefore about 15 dB better than
+the layout.
+
+signoff's extraction with wiring resistance (parasitics = "rc") was tried
+on the same core. It put segments of 145 kohm to 4.3 Mohm into the ground
+net and 189 ohm into one branch of x_sq, which no metal on this cell can
+have, and is not used (signoff/pending, core_wire_resistance).
+
+Each input now reaches its bases on 1.64 um TopMetal1 spines, one per gap
+and input, with via arrays down to every base. layout/core.py computes the
+effective resistance from the geometry, with every base drawing an eighth
+of the input's current, as the sum over segments and via stacks of their
+resistance times the square of the share of current they carry: 0.700 ohm
+for rf_p and 0.745 ohm for rf_n. The top level carries these values as an
+estimated wire load between the match and each core input, and
+tests/test_layout.py holds them to the layout's figures. The feed is
+balanced against its capacitance: a first TopMetal1 feed of 0.29 ohm
+carried 57 fF an input, 12.5 fF of it to the other input, and cost more
+than it saved. The one drawn now carries 39.6 fF an input, 7.4 fF between
+the inputs, and leaks the LO at -62 dBc at typical (beat bench).
+
+12 Base feed resistors against S11
+==================================
+
+With the core's input capacitance at 44 fF differential, the match's
+inductor of Q = 15 takes about a third of the input power, and the 400 ohm
+base feed resistors R_B took more of it than the junctions did. The beat
+bench then gave -17.24 dB at slow_hot, below the specification's -17 dB.
+R_B was raised with the match re-centred each time, and the table below
+gives the results on the extracted core (beat and s11 benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_B a side
+     - Match centre
+     - Conversion gain, slow_hot
+     - Worst S11
+   * - 400 ohm
+     - 61 GHz
+     - -17.24 dB
+     - -8.15 dB, fast_hot
+   * - 520 ohm
+     - 61 GHz
+     - -16.69 dB
+     - -7.48 dB, fast_hot
+   * - 640 ohm
+     - 60.5 GHz
+     - -16.33 dB
+     - -7.95 dB, fast_hot
+   * - 800 ohm
+     - 60.5 GHz
+     - -16.04 dB
+     - -7.50 dB, fast_hot
+
+R_B is 800 ohm a side (rppd units of 2 by 12.05 um), which leaves about
+1 dB of margin on conversion gain and 1.5 dB on S11. The match is centred
+at 60.5 GHz because fast_hot is worst at 58 GHz and the slow corners at
+64 GHz: 121.0 pH with 3.09 ohm, and 37.9 fF of MIM a side.
+

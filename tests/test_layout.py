@@ -92,18 +92,19 @@ def test_rf_feeds_reach_every_base():
         assert all(len(t["cuts"][level]) >= 2 for t in mine for level in range(1, 6))
 
 
-def top_level_wires():
-    """Resistance of rwire_p and rwire_n in the top level, ohm."""
+def top_level_wires(path=ROOT / "cells" / "verity_beat.sp"):
+    """Resistance of rwire_p and rwire_n in a netlist, ohm."""
     found = {}
-    for line in (ROOT / "cells" / "verity_beat.sp").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         words = line.split()
         if words and words[0].lower() in ("rwire_p", "rwire_n"):
             found["rf_" + words[0][-1].lower()] = float(words[3])
     return found
 
 
-def test_top_level_carries_the_feed_resistance():
-    wires = top_level_wires()
+@pytest.mark.parametrize("path", [ROOT / "cells" / "verity_beat.sp", ROOT / "benches" / "pairlaw.sp"])
+def test_netlists_carry_the_feed_resistance(path):
+    wires = top_level_wires(path)
     assert set(wires) == {"rf_p", "rf_n"}
     for net, ohms in core.rf_resistance().items():
         assert wires[net] == pytest.approx(ohms, abs=0.01)

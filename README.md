@@ -16,27 +16,27 @@ verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-re
 
 ## 1 Results
 
-The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, beat line | 450 to 550 MHz | 500 MHz | typical | extracted core | met |
 | function, beat line | 450 to 550 MHz | 500 MHz | all four | extracted core | met |
-| conversion_gain at -35 dBm per tone | at least -17 dB | -15.60 dB | slow_hot | extracted core | met |
-| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.997 dB/dB | typical | extracted core | met |
-| p1db | at least -28 dBm | -23.80 dBm | slow_cold | extracted core | met |
-| if_headroom | at least 0 dB | 5.80 dB | slow_cold | extracted core | met |
-| if_bandwidth | at least 2 GHz | 3.65 GHz | slow_cold | extracted core | met |
-| s11, 58 to 64 GHz | at most -6 dB | -7.66 dB | fast_hot | extracted core | met |
+| conversion_gain at -35 dBm per tone | at least -17 dB | -16.04 dB | slow_hot | extracted core | met |
+| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.999 dB/dB | typical | extracted core | met |
+| p1db | at least -28 dBm | -23.54 dBm | slow_cold | extracted core | met |
+| if_headroom | at least 0 dB | 5.81 dB | slow_cold | extracted core | met |
+| if_bandwidth | at least 2 GHz | 3.60 GHz | slow_cold | extracted core | met |
+| s11, 58 to 64 GHz | at most -6 dB | -7.50 dB | fast_hot | extracted core | met |
 | mismatch_yield, 200 samples | at least 0.99 | 1.0 | slow_cold | extracted core | met |
-| power | at most 24 mW | 19.84 mW | typical | extracted core | met |
-| stability, phase margin | at least 45 deg | 105.9 deg | fast_hot | extracted core | met |
+| power | at most 24 mW | 19.82 mW | typical | extracted core | met |
+| stability, phase margin | at least 45 deg | 107.6 deg | fast_hot | extracted core | met |
 | startup | 1 | 1 | all four | extracted core | met |
 | model_agreement | at most 1 dB | none | | model not built | pending |
-| tia_crest_current (project row) | at least 0.5 | 0.534 | slow_cold | extracted core | met |
-| core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.55 GHz | slow_cold | extracted core | met |
+| tia_crest_current (project row) | at least 0.5 | 0.542 | slow_hot | extracted core | met |
+| core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.48 GHz | slow_cold | extracted core | met |
 
-The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.5 mV (16.8 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
+The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.4 mV (15.6 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
 ## 2 Gain budget
 
@@ -45,11 +45,11 @@ The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone,
 | Term | Plan, slow_hot | Bench, slow_hot | Bench, typical | Bench figure |
 |---|---|---|---|---|
 | Matched source amplitude | 7.95 mV | 7.95 mV | 7.95 mV | fixture |
-| Junction gain G_v | 1.4 to 1.7 | 1.60 at the base | 1.74 at the base | beat.gv |
-| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 6.5 uA | 11.2 uA | pairlaw.pair_beat_ua |
-| TIA transimpedance Z_T | 330 ohm | 290 ohm | 335 ohm | beat.tia_beat_mv over the beat current |
+| Junction gain G_v | 1.4 to 1.7 | 1.57 at the base | 1.71 at the base | beat.gv |
+| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 6.3 uA | 10.7 uA | pairlaw.pair_beat_ua |
+| TIA transimpedance Z_T | 330 ohm | 289 ohm | 333 ohm | beat.tia_beat_mv over the beat current |
 | Buffer gain into the load | 0.72 | 0.70 | 0.74 | beat.buffer_gain |
-| Conversion gain | -11.8 to -8.5 dB | -15.60 dB | -9.18 dB | beat.cg_db |
+| Conversion gain | -11.8 to -8.5 dB | -16.04 dB | -9.62 dB | beat.cg_db |
 
 The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6).
 
@@ -87,26 +87,26 @@ layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rs
 
 ![core layout](doc/core_layout.png)
 
-The rf inputs stay off the rows' Metal3 tracks. Each input reaches its eight bases through a Metal4 spine in the gap between the two pair columns on each side and a Metal5 feed between the emitter buses. The two feeds change sides between the replica and the right pair columns, so that each passes e_ref and e_r over about the same length. All rf wiring is drawn at the minimum width of 0.2 um, and each input is 141 to 143 um long. The match outside the core is centred on the extracted input (doc/design_notes.rst, note 9).
+Each rf input reaches its eight bases on 1.64 um TopMetal1 spines, one per input in each gap between pair columns, with via arrays down to every base. layout/core.py computes the feed's effective series resistance from the geometry and the kit's sheet and via resistances, 0.700 ohm for rf_p and 0.745 ohm for rf_n, and cells/verity_beat.sp carries it between the match and the core, because the extraction is capacitance only. The match outside the core is centred on the extracted input behind that resistance (doc/design_notes.rst, notes 9, 11 and 12).
 
 The figures of the drawn core are given in the table below (`signoff run signoff/core.toml`, extracted layout, SIGNOFF PASS with DRC clean and LVS matched).
 
 | Figure | Value |
 |---|---|
-| outline | 125.5 by 97.5 um |
-| area (core.area_um2) | 12,231 um2 |
-| wiring capacitance (core.wiring_fF) | 253 fF |
-| core IF bandwidth, worst | 3.55 GHz at slow_cold |
+| outline | 129.2 by 105.0 um |
+| area (core.area_um2) | 13,557 um2 |
+| wiring capacitance (core.wiring_fF) | 307 fF |
+| core IF bandwidth, worst | 3.48 GHz at slow_cold |
 
-The wiring capacitance on each rf input is given in the table below (`signoff extract signoff/core.toml core`, in fF).
+The wiring on each rf input is given in the table below (`signoff extract signoff/core.toml core` and `make layout`).
 
-| Capacitance | rf_p | rf_n |
+| Figure | rf_p | rf_n |
 |---|---|---|
-| total | 17.5 | 17.6 |
-| to e_sq | 6.9 | 6.5 |
-| to gnd | 5.4 | 5.5 |
-| to the other input | 2.1 | 2.1 |
-| to x_sq | 1.06 | 1.12 |
-| to e_ref and e_r | 1.05 | 1.36 |
+| effective series resistance | 0.700 ohm | 0.745 ohm |
+| capacitance, total | 39.6 fF | 39.6 fF |
+| to gnd | 18.2 fF | 18.3 fF |
+| to e_sq | 10.5 fF | 10.5 fF |
+| to the other input | 7.4 fF | 7.4 fF |
+| to x_sq | 1.27 fF | 1.25 fF |
 
-The LO leaks to the output at -67 dBc with this core (beat bench, lo_leak_dbc, typical and slow_hot). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
+The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (beat bench, lo_leak_dbc). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
