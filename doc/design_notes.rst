@@ -241,7 +241,9 @@ cancels at x_sq only while both inputs couple to it and to the replica's
 nets alike. The first cut coupled rf_p to x_sq with 1.58 fF and rf_n with
 1.34 fF, and a later one ran rf_p along the e_ref bus and rf_n along e_r
 (-48 to -55 dBc). The two feeds now change sides between the replica and
-the right pair columns, and the leak is -67 dBc on the extracted core.
+the right pair columns, and the leak fell to -67 dBc on the extracted
+core. The TopMetal1 feed of note 11 couples the inputs less evenly, and
+the leak is now -62.6 dBc at typical. No row covers it.
 
 11 Resistance of the rf feed
 ============================
