@@ -315,3 +315,19 @@ R_B is 800 ohm a side (rppd units of 2 by 12.05 um), which leaves about
 at 60.5 GHz because fast_hot is worst at 58 GHz and the slow corners at
 64 GHz: 121.0 pH with 3.09 ohm, and 37.9 fF of MIM a side.
 
+
+13 Cost of the drawn core
+=========================
+
+The same circuit on the schematic, with a match centred on its own input
+(212.4 pH with 5.43 ohm and 29.5 fF a side, at 60.5 GHz) and no feed
+resistance, gives -13.39 dB at slow_hot and -6.44 dB at typical
+(``signoff sim signoff/verity_beat.toml beat --schematic``). The drawn core
+gives -16.04 and -9.62 dB (signoff run), so the layout costs 2.65 dB at
+slow_hot, against the 1 dB the plan expected and above the 2.5 dB at which
+the plan asks for the cause. The match is centred (S11 -26 dB at 61 GHz,
+typical). The cost is the rf feed. Its capacitance raises the core's
+differential input from 21.2 to 44.7 fF, so the match's inductor, at
+Q = 15, takes a larger share of the input power, and its resistance of
+0.7 ohm costs about 0.5 dB more (note 11). A shorter feed needs a tighter
+pair array, which the present floorplan does not allow.

@@ -51,7 +51,7 @@ The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone,
 | Buffer gain into the load | 0.72 | 0.70 | 0.74 | beat.buffer_gain |
 | Conversion gain | -11.8 to -8.5 dB | -16.04 dB | -9.62 dB | beat.cg_db |
 
-The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6).
+The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6). The drawn core costs 2.65 dB at slow_hot against the same circuit on the schematic with its own centred match (-13.39 dB), mostly through the rf feed's capacitance and resistance (note 13).
 
 ## 3 Pins
 
