@@ -223,9 +223,9 @@ input came out at 34.6 fF differential against 20.5 fF on the schematic
 gave -11.08 dB at typical and S11 -2.76 dB. A still earlier cut, with the
 two inputs side by side, gave -24.4 dB.
 
-The rf inputs now reach their bases on minimum-width Metal4 spines between
-the pair columns, fed on Metal5 between the emitter buses, and carry
-17.3 fF each. The match was then re-centred on the extracted core's input
+The second drawn core took the rf inputs to their bases on minimum-width
+Metal4 spines between the pair columns, fed on Metal5 between the emitter
+buses, with 17.3 fF each. The match was then re-centred on the extracted core's input
 at 61 GHz, typical (yin bench: 2.18 mS in parallel with 30.3 fF), with the
 same topology and Q = 15: 159.4 pH with 4.07 ohm, and 36.3 fF of MIM a side
 (was 205 pH, 5.25 ohm and 32.5 fF). The values solve for 100 ohm at
