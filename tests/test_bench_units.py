@@ -24,10 +24,8 @@ def test_units_are_found():
     assert units(ROOT / "cells" / "tia.sp")["xrc1a"] == "rppd w=4e-6 l=2.4e-6"
 
 
-@pytest.mark.parametrize("bench_unit, cell, device", [(p1db.RC_UNIT, "tia.sp", "xrc1a"),
-                                                      (p1db.RF_UNIT, "tia.sp", "xrf1a")])
-def test_p1db_units_follow_the_tia(bench_unit, cell, device):
-    assert bench_unit == units(ROOT / "cells" / cell)[device]
+def test_p1db_unit_follows_rc():
+    assert p1db.RC_UNIT == units(ROOT / "cells" / "tia.sp")["xrc1a"]
 
 
 def test_mismatch_units_follow_r_t():

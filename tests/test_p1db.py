@@ -143,10 +143,9 @@ def test_top_level_needs_a_closed_loop(case_dir):
 
 
 def write_ports(path, time, current, vcc=1.425, x_sq=0.9, rc=82.0, rf=400.0):
-    """A Q5 run's port file whose Q5 current is current, and whose test resistors read rc and rf."""
+    """A Q5 run's port file whose Q5 current is current, with Rc reading rc and Rf of rf ohm."""
     tia_p = (vcc / rc + x_sq / rf - current) / (1 / rc + 1 / rf)
-    columns = [time, np.full_like(time, vcc), tia_p, np.full_like(time, rc * p1db.RC_CURRENT),
-               np.full_like(time, rf * p1db.RF_CURRENT), (tia_p - x_sq) / rf]
+    columns = [time, np.full_like(time, vcc), tia_p, np.full_like(time, rc * p1db.RC_CURRENT), (tia_p - x_sq) / rf]
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -166,11 +165,11 @@ def test_q5_ratio_follows_the_resistors(case_dir):
     assert bench.q5_ratio("run") == pytest.approx(0.5, rel=1e-3)
 
 
-BAD_PORTS = [("0 1.4 1.1 0.33 0.2 1e-3\n1e-12 1.4 garbled 0.33 0.2 1e-3\n", "numbers"),
-             ("0 1.4 0 1.1 0 0.33 0 0.2 0 1e-3\n1e-12 1.4 1e-12 1.1 1e-12 0.33 1e-12 0.2 1e-12 1e-3\n", "columns"),
-             ("0 1.4 1.1 0.33 0.2 1e-3\n", "fewer than two rows"),
-             ("0 1.4 1.1 0.33 0.2 1e-3\n1e-12 1.4 1.1 0.33 0.2 1e-3\n", "settling"),
-             ("0 1.4 1.1 0 0.2 1e-3\n1e-12 1.4 1.1 0 0.2 1e-3\n", "Rc reads")]
+BAD_PORTS = [("0 1.4 1.1 0.33 1e-3\n1e-12 1.4 garbled 0.33 1e-3\n", "numbers"),
+             ("0 1.4 0 1.1 0 0.33 0 1e-3\n1e-12 1.4 1e-12 1.1 1e-12 0.33 1e-12 1e-3\n", "columns"),
+             ("0 1.4 1.1 0.33 1e-3\n", "fewer than two rows"),
+             ("0 1.4 1.1 0.33 1e-3\n1e-12 1.4 1.1 0.33 1e-3\n", "settling"),
+             ("0 1.4 1.1 0 1e-3\n1e-12 1.4 1.1 0 1e-3\n", "Rc reads")]
 
 
 @pytest.mark.parametrize("text, problem", BAD_PORTS)

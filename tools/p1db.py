@@ -45,19 +45,17 @@ CHAIN_WINDOW  = 4e-9      # s
 CHAIN_CEILING = "20p"
 RF_OFF        = -300.0    # dBm per tone, keeps the sources and their 50 ohm
 
-# Rc and Rf at the run's corner: two kit units in parallel as in the core,
-# fed a known current, with a drop near the one they have there
+# Rc at the run's corner: two kit units in parallel as in the core, fed a
+# known current, with a drop near the one they have there
 RC_UNIT       = "rppd w=4e-6 l=2.4e-6"
 RC_CURRENT    = 4e-3      # A
-RF_UNIT       = "rppd w=2e-6 l=5.9e-6"
-RF_CURRENT    = 0.5e-3    # A
 
 # main loop probe, and the ports and test nodes of the Q5 run in the column
 # order of its file
 LOOP_CLOSED    = ["tia_p", "tia_n", "tia_p", "tia_n"]
 FEEDBACK_NET   = "fb_probe"
 FEEDBACK_PROBE = "vfb_probe"
-PORTS          = ("v(vcc)", "v(xdut.tia_p)", "v(rc_test)", "v(rf_test)", f"i(v.xdut.{FEEDBACK_PROBE})")
+PORTS          = ("v(vcc)", "v(xdut.tia_p)", "v(rc_test)", f"i(v.xdut.{FEEDBACK_PROBE})")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
@@ -240,13 +238,10 @@ class Bench:
             lines += [".param ichain=0",
                       f"itest xdut.x_sq 0 sin({{ichain}} {{ichain}} {FIF:g} 0 0 -90)"]
 
-        # Rc and Rf test units
+        # Rc test units
         lines += [f"irc_test 0 rc_test dc {RC_CURRENT:g}",
                   f"xrc_test_a rc_test 0 0 {RC_UNIT}",
-                  f"xrc_test_b rc_test 0 0 {RC_UNIT}",
-                  f"irf_test 0 rf_test dc {RF_CURRENT:g}",
-                  f"xrf_test_a rf_test 0 0 {RF_UNIT}",
-                  f"xrf_test_b rf_test 0 0 {RF_UNIT}"]
+                  f"xrc_test_b rc_test 0 0 {RC_UNIT}"]
         lines += [f".options reltol={RELTOL}",
                   ".save " + " ".join(saves),
                   ".control",
@@ -290,11 +285,10 @@ class Bench:
             amplitudes.append(abs(ifmeas.tone(time, value, FIF, settle, settle + span)))
         return amplitudes
 
-    def resistors(self, name, index=0):
-        """Rc and Rf at the run's corner, from the test units of a Q5 run."""
+    def collector_resistor(self, name, index=0):
+        """Rc at the run's corner, from the test units of a Q5 run."""
         _, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
-        return (measured_resistance(volts["v(rc_test)"], RC_CURRENT, "Rc"),
-                measured_resistance(volts["v(rf_test)"], RF_CURRENT, "Rf"))
+        return measured_resistance(volts["v(rc_test)"], RC_CURRENT, "Rc")
 
     def q5_ratio(self, name, index=0):
         """Least Q5 collector current after settling over its operating point at the start.
@@ -302,7 +296,7 @@ class Bench:
         Every source starts from zero at t = 0, so the first sample is the idle bias.
         """
         time, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
-        rc, _ = self.resistors(name, index)
+        rc = self.collector_resistor(name, index)
         current = q5_current(volts["v(vcc)"], volts["v(xdut.tia_p)"], rc, volts[f"i(v.xdut.{FEEDBACK_PROBE})"])
         idle = current[0]
         if not idle > 0:
@@ -345,7 +339,7 @@ def measure(bench):
     at_p1db = bench.if_amplitudes("rf_p1db", "prf", [p1db], RF_CEILING, RF_SETTLE, RF_WINDOW, q5=True)
     pout = ifmeas.power_dbm(at_p1db[0])
     ratio = bench.q5_ratio("rf_p1db")
-    rc, rf = bench.resistors("rf_p1db")
+    rc = bench.collector_resistor("rf_p1db")
 
     squeeze = find_compression(chain)
     log_table(bench.folder / "chain.csv", "current_a,if_amplitude_v,departure_db",
@@ -354,7 +348,7 @@ def measure(bench):
                                          CHAIN_SETTLE, CHAIN_WINDOW)
     chain_dbm = ifmeas.power_dbm(at_compression[0])
 
-    figures = {"p1db_dbm": p1db, "pout_p1db_dbm": pout, "q5_min_ratio": ratio, "rc_ohm": rc, "rf_ohm": rf,
+    figures = {"p1db_dbm": p1db, "pout_p1db_dbm": pout, "q5_min_ratio": ratio, "rc_ohm": rc,
                "chain_1db_dbm": chain_dbm, "chain_1db_ua": squeeze["amplitude"] * 1e6,
                "headroom_db": chain_dbm - pout}
     if search["foldback"] is not None:
