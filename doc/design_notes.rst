@@ -331,3 +331,30 @@ differential input from 21.2 to 44.7 fF, so the match's inductor, at
 Q = 15, takes a larger share of the input power, and its resistance of
 0.7 ohm costs about 0.5 dB more (note 11). A shorter feed needs a tighter
 pair array, which the present floorplan does not allow.
+
+14 Bench faults
+===============
+
+The startup bench printed settle_ns = -1 at every corner. It took the time
+at which the nodes entered their band, and they do so at 99 ns, before the
+100 ns ramp ends. settle_ns now counts from the ramp's end and reads 0 at
+every corner (signoff run, extracted core). Its watch on vbias, a net
+inside the core, became the iref port.
+
+The mismatch bench read each squaring VCE from collector to ground, though
+R_t lifts the emitters, and probed Q1's units by name, which the extracted
+core does not keep. It now reads x_sq - e_sq and x_ref - e_ref at core test
+ports, and i0_ua is half of v(e_sq) over R_t, with R_t measured on kit units
+in the same deck.
+
+Q5's current taken as (vcc - tia_p)/Rc - (tia_p - x_sq)/Rf left out Cf's
+current, 0.1 to 0.2 mA at the crest, and read the least current over idle
+about 0.04 high (0.317 against 0.281 from the device probe at slow_cold, on
+the schematic with R_t = 10 ohm). The p1db bench now reads the feedback
+current at the fb_p port through a 0 V source in its own top level.
+
+Raising R_t left the mismatch bench's own R_t units at the old length, so
+i0_ua read twice the current. tests/test_bench_units.py now holds every
+bench's test resistors to the units in cells/. Each longer R_t unit also
+lengthened the e_sq bus, and its width was widened each time to hold the
+1:4 ratio that tests/test_layout.py checks.

@@ -98,7 +98,7 @@ The figures of the drawn core are given in the table below (`signoff run signoff
 | wiring capacitance (core.wiring_fF) | 307 fF |
 | core IF bandwidth, worst | 3.48 GHz at slow_cold |
 
-The wiring on each rf input is given in the table below (`signoff extract signoff/core.toml core` and `make layout`).
+The wiring on each rf input is given in the table below. The resistance is computed from the drawn geometry by `make layout`, and the capacitance is read from the extracted layout of `signoff extract signoff/core.toml core`.
 
 | Figure | rf_p | rf_n |
 |---|---|---|
@@ -109,4 +109,4 @@ The wiring on each rf input is given in the table below (`signoff extract signof
 | to the other input | 7.4 fF | 7.4 fF |
 | to x_sq | 1.27 fF | 1.25 fF |
 
-The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (beat bench, lo_leak_dbc). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
+The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
