@@ -354,7 +354,7 @@ the schematic with R_t = 10 ohm). The p1db bench now reads the feedback
 current at the fb_p port through a 0 V source in its own top level.
 
 Raising R_t left the mismatch bench's own R_t units at the old length, so
-i0_ua read twice the current. tests/test_bench_units.py now holds every
+i0_ua would have read twice the current. tests/test_bench_units.py holds every
 bench's test resistors to the units in cells/. Each longer R_t unit also
 lengthened the e_sq bus, and its width was widened each time to hold the
 1:4 ratio that tests/test_layout.py checks.
