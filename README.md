@@ -79,7 +79,7 @@ The project needs these tools on the PATH:
 | KLayout, Magic and netgen | called by signoff for DRC, LVS and extraction |
 | Python 3 with numpy, pytest and klayout | measurement scripts, the layout script and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone spent 248 s in `make check` on 8 cores, well inside the 30-minute aim.
+The last CI run of `.ci/run` on a clean clone spent 257 s in `make check` on 8 cores, well inside the 30-minute aim.
 
 ## 5 Layout
 
