@@ -7,6 +7,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 RUNS    := build/signoff/verity_beat.sim
 
+comma := ,
+
+# S11 curves at the four corners, and the PNGs whose records are committed
+S11_RUNS    := build/signoff/s11curve
+S11_CORNERS := typical,slow_cold,slow_hot,fast_hot
+S11_NOTE    := made by make s11curve: signoff sim $(CONFIG) s11 --corner $(S11_CORNERS), extracted core
+PLOTS       := s11
+
 CROSSING_RUNS    := build/signoff/crossings
 CROSSING_BENCHES := s11 beat power startup stability ifbw
 CROSSINGS        := slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs
@@ -53,7 +61,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings test check clean
+.PHONY: all beat pairlaw layout layout-png crossings s11curve plots test check clean
 
 all: beat
 
@@ -86,6 +94,17 @@ crossings: layout
 	{ echo "# made by make crossings: spec/values.csv of signoff sim build/crossings.toml, core extracted"; \
 	  cat $(CROSSING_RUNS)/spec/values.csv; } > build/crossings.csv && \
 	cp build/crossings.csv doc/crossings.csv && exit $$status
+
+# S11 against frequency at every corner, run once and never in CI
+# The CSV is written even when the row misses, and make then fails.
+s11curve: layout
+	mkdir -p build doc
+	signoff sim $(CONFIG) s11 --corner $(S11_CORNERS) -j 2 --out $(S11_RUNS); status=$$?; \
+	$(PYTHON) tools/plots.py s11csv --out doc/s11.csv --note "$(S11_NOTE)" \
+	  $(addprefix $(S11_RUNS)/spec/s11/,$(subst $(comma), ,$(S11_CORNERS))) && exit $$status
+
+plots:
+	$(PYTHON) tools/plots.py png $(PLOTS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -30,6 +30,7 @@ let vd  = v(pad_p) - v(pad_n)
 let id  = ((v(srf_p) - v(pad_p)) - (v(srf_n) - v(pad_n))) / 100
 let s11 = (vd - 100*id) / (vd + 100*id)
 let s11_db = db(s11)
+wrdata s11_curve.dat s11_db
 
 meas ac s11_max_db max  s11_db from=58g to=64g
 meas ac s11_58g_db find s11_db at=58g

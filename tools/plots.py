@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py  datasheet curves from the recorded CSVs
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import sys
+import textwrap
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import matplotlib.ticker
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Figure settings
+# ----------------------------------------------------------------------------
+
+GENERATOR     = "tools/plots.py"
+SIZE          = (6.4, 4.0)    # inches
+DPI           = 100
+MAX_BYTES     = 300_000
+S11_LIMIT     = -6.0          # dB
+BAND          = (58.0, 64.0)  # GHz
+IF_LIMIT      = -3.0          # dB
+BEAT_RANGE    = (0.1, 4.0)    # GHz
+BEAT_TICKS    = [0.1, 0.2, 0.5, 1, 2, 4]
+SQUARE_LAW    = 2.0           # dB/dB
+SOURCES       = ("transistor", "model")
+CORNER_COLORS = {"typical": "tab:green", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_hot": "tab:orange"}
+SPARE_COLORS  = ["tab:purple", "tab:brown", "tab:pink", "tab:gray", "tab:olive", "tab:cyan"]
+
+
+class PlotError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def read_record(path, columns, numbers):
+    """The origin comment and the rows of a CSV, each row a dict of the named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    origin = None
+    header = None
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            if origin is None and header is None:
+                origin = text.lstrip("#").strip()
+            continue
+        fields = [field.strip() for field in text.split(",")]
+        if header is None:
+            header = fields
+            missing = [column for column in columns if column not in header]
+            if missing:
+                raise PlotError(f"{path}:{number}: no column {', '.join(missing)}")
+            continue
+        if len(fields) != len(header):
+            raise PlotError(f"{path}:{number}: {len(fields)} fields under a header of {len(header)}")
+        row = {}
+        for column in columns:
+            value = fields[header.index(column)]
+            if column in numbers:
+                try:
+                    value = float(value)
+                except ValueError:
+                    raise PlotError(f"{path}:{number}: {column} '{value}' is not a number") from None
+                if not math.isfinite(value):
+                    raise PlotError(f"{path}:{number}: {column} is not finite")
+            elif not value:
+                raise PlotError(f"{path}:{number}: {column} is empty")
+            row[column] = value
+        row["line"] = number
+        rows.append(row)
+    if header is None:
+        raise PlotError(f"{path}: no header line")
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    if not origin:
+        raise PlotError(f"{path}: no comment naming the run before the header")
+    return origin, rows
+
+
+def curves(path, rows, key, x, y):
+    """Rows grouped by key in order of first appearance, each curve sorted by x."""
+    grouped = {}
+    for row in rows:
+        grouped.setdefault(tuple(row[name] for name in key), []).append(row)
+    result = {}
+    for group, members in grouped.items():
+        members.sort(key=lambda row: row[x])
+        if len(members) < 2:
+            raise PlotError(f"{path}:{members[0]['line']}: {' '.join(group)} has a single point")
+        for before, after in zip(members, members[1:]):
+            if after[x] == before[x]:
+                raise PlotError(f"{path}:{after['line']}: {' '.join(group)} repeats {x} {after[x]:g}")
+        result[group] = ([row[x] for row in members], [row[y] for row in members])
+    return result
+
+
+def square_law_line(inputs, outputs):
+    """Ends of the square-law line through the lowest input's point, across the inputs."""
+    low = min(range(len(inputs)), key=inputs.__getitem__)
+    high = max(range(len(inputs)), key=inputs.__getitem__)
+    rise = SQUARE_LAW * (inputs[high] - inputs[low])
+    return [inputs[low], inputs[high]], [outputs[low], outputs[low] + rise]
+
+
+def check_sources(path, rows):
+    for row in rows:
+        if row["source"] not in SOURCES:
+            raise PlotError(f"{path}:{row['line']}: source '{row['source']}' is not one of {', '.join(SOURCES)}")
+
+
+# ----------------------------------------------------------------------------
+# Figure frame
+# ----------------------------------------------------------------------------
+
+def corner_colors(corners):
+    spare = iter(SPARE_COLORS)
+    return {corner: CORNER_COLORS.get(corner) or next(spare, "black") for corner in corners}
+
+
+def shown_name(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def save(figure, axes, out, sources):
+    """Write the PNG with its generator and sources in a footnote and in its metadata."""
+    names = ", ".join(f"{shown_name(path)} ({origin})" for path, origin in sources)
+    note = f"{GENERATOR} from {names}"
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="best")
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 150)), fontsize=5.5, color="dimgray",
+                va="bottom", ha="left")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=DPI, metadata={"Software": GENERATOR, "Source": names})
+    plt.close(figure)
+    size = out.stat().st_size
+    if size > MAX_BYTES:
+        raise PlotError(f"{out}: {size} bytes, over {MAX_BYTES}")
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot_s11(source, out):
+    path = Path(source) / "s11.csv"
+    origin, rows = read_record(path, ["corner", "freq_ghz", "s11_db"], {"freq_ghz", "s11_db"})
+    traces = curves(path, rows, ["corner"], "freq_ghz", "s11_db")
+    colors = corner_colors([corner for corner, in traces])
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axvspan(*BAND, color="0.9", label=f"band {BAND[0]:g} to {BAND[1]:g} GHz")
+    axes.axhline(S11_LIMIT, color="black", linestyle="--", linewidth=1, label=f"limit, {S11_LIMIT:g} dB")
+    for (corner,), (frequency, s11) in traces.items():
+        axes.plot(frequency, s11, color=colors[corner], linewidth=1.2, label=corner)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.set_title("Differential input reflection", fontsize=10)
+    return save(figure, axes, Path(out) / "s11.png", [(path, origin)])
+
+
+def plot_sweep(source, out):
+    path = Path(source) / "sweep.csv"
+    origin, rows = read_record(path, ["corner", "source", "input_dbm", "if_dbm"], {"input_dbm", "if_dbm"})
+    check_sources(path, rows)
+    traces = curves(path, rows, ["corner", "source"], "input_dbm", "if_dbm")
+    p1db_path = Path(source) / "sweep_p1db.csv"
+    p1db_origin, p1db_rows = read_record(p1db_path, ["corner", "p1db_dbm", "pout_dbm"], {"p1db_dbm", "pout_dbm"})
+
+    corners = list(dict.fromkeys(corner for corner, _ in traces))
+    points = {}
+    for row in p1db_rows:
+        if row["corner"] in points:
+            raise PlotError(f"{p1db_path}:{row['line']}: a second P1dB for {row['corner']}")
+        if (row["corner"], "transistor") not in traces:
+            raise PlotError(f"{p1db_path}:{row['line']}: {row['corner']} has no transistor curve in {path}")
+        points[row["corner"]] = (row["p1db_dbm"], row["pout_dbm"])
+    for corner in corners:
+        if (corner, "transistor") not in traces:
+            raise PlotError(f"{path}: {corner} has no transistor curve")
+        if corner not in points:
+            raise PlotError(f"{p1db_path}: no P1dB for {corner}")
+    colors = corner_colors(corners)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        color = colors[corner]
+        inputs, outputs = traces[(corner, "transistor")]
+        axes.plot(inputs, outputs, color=color, marker="o", markersize=3, linewidth=1.2,
+                  label=f"{corner}, transistors")
+        if (corner, "model") in traces:
+            model_inputs, model_outputs = traces[(corner, "model")]
+            axes.plot(model_inputs, model_outputs, color=color, linestyle="--", linewidth=1,
+                      label=f"{corner}, model")
+
+        axes.plot(*square_law_line(inputs, outputs), color=color, linestyle=":", linewidth=1)
+        axes.plot(*points[corner], color=color, marker="D", markersize=6, markerfacecolor="none",
+                  linestyle="none")
+    axes.plot([], [], color="black", linestyle=":", linewidth=1, label="square law, 2 dB/dB")
+    axes.plot([], [], color="black", marker="D", markerfacecolor="none", linestyle="none", label="P1dB")
+    axes.set_xlabel("Input power per tone (dBm)")
+    axes.set_ylabel("IF output power (dBm)")
+    axes.set_title("IF output against input power", fontsize=10)
+    return save(figure, axes, Path(out) / "if_output.png", [(path, origin), (p1db_path, p1db_origin)])
+
+
+def plot_ifresponse(source, out):
+    path = Path(source) / "ifresponse.csv"
+    origin, rows = read_record(path, ["corner", "source", "beat_ghz", "if_db"], {"beat_ghz", "if_db"})
+    check_sources(path, rows)
+    for row in rows:
+        if row["beat_ghz"] <= 0:
+            raise PlotError(f"{path}:{row['line']}: beat_ghz {row['beat_ghz']:g} is not positive")
+    traces = curves(path, rows, ["corner", "source"], "beat_ghz", "if_db")
+    colors = corner_colors(list(dict.fromkeys(corner for corner, _ in traces)))
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axhline(IF_LIMIT, color="black", linestyle="--", linewidth=1, label=f"{IF_LIMIT:g} dB")
+    for (corner, kind), (beat, response) in traces.items():
+        if kind == "transistor":
+            axes.plot(beat, response, color=colors[corner], marker="o", markersize=3, linewidth=1.2,
+                      label=f"{corner}, transistors")
+        else:
+            axes.plot(beat, response, color=colors[corner], linestyle="--", linewidth=1,
+                      label=f"{corner}, model")
+    axes.set_xscale("log")
+    axes.set_xlim(*BEAT_RANGE)
+    axes.set_xticks(BEAT_TICKS, [f"{tick:g}" for tick in BEAT_TICKS])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("Beat frequency (GHz)")
+    axes.set_ylabel("IF response (dB)")
+    axes.set_title("IF response against beat frequency", fontsize=10)
+    return save(figure, axes, Path(out) / "if_response.png", [(path, origin)])
+
+
+PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse}
+
+
+# ----------------------------------------------------------------------------
+# S11 record
+# ----------------------------------------------------------------------------
+
+def read_s11_curve(path):
+    """Frequency (Hz) and S11 (dB) rows of an s11_curve.dat written by the s11 bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            frequency, s11 = (float(word) for word in line.split())
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not two numbers") from None
+        if not (math.isfinite(frequency) and math.isfinite(s11)):
+            raise PlotError(f"{path}:{number}: a value is not finite")
+        if rows and frequency <= rows[-1][0]:
+            raise PlotError(f"{path}:{number}: frequency does not increase")
+        rows.append((frequency, s11))
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    return rows
+
+
+def write_s11_csv(folders, out, note):
+    """doc/s11.csv from each corner's run folder, the corner named by its folder."""
+    lines = [f"# {note}", "corner,freq_ghz,s11_db"]
+    corners = set()
+    for folder in folders:
+        corner = Path(folder).name
+        if corner in corners:
+            raise PlotError(f"{folder}: corner {corner} given twice")
+        corners.add(corner)
+        for frequency, s11 in read_s11_curve(Path(folder) / "s11_curve.dat"):
+            lines.append(f"{corner},{frequency / 1e9:.4f},{s11:.4f}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet curves from the recorded CSVs")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    s11csv = commands.add_parser("s11csv", help="write the S11 record from the s11 bench's run folders")
+    s11csv.add_argument("folders", nargs="+", help="one run folder a corner, named by its corner")
+    s11csv.add_argument("--out", default=str(ROOT / "doc" / "s11.csv"))
+    s11csv.add_argument("--note", required=True, help="first comment line, naming the run")
+
+    png = commands.add_parser("png", help="write PNGs from their CSVs")
+    png.add_argument("plots", nargs="+", choices=sorted(PLOTS))
+    png.add_argument("--source", default=str(ROOT / "doc"), help="folder of the CSVs")
+    png.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNGs")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "s11csv":
+            print(write_s11_csv(arguments.folders, arguments.out, arguments.note))
+        else:
+            for name in arguments.plots:
+                print(PLOTS[name](arguments.source, arguments.out))
+    except (PlotError, OSError) as problem:
+        print(f"plots: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
