@@ -53,7 +53,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings test check clean
+.PHONY: all beat pairlaw layout layout-png crossings test test-model check clean
 
 all: beat
 
@@ -87,10 +87,15 @@ crossings: layout
 	  cat $(CROSSING_RUNS)/spec/values.csv; } > build/crossings.csv && \
 	cp build/crossings.csv doc/crossings.csv && exit $$status
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the model tests once, through test-model
+test: test-model
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py
 
-check: test layout
+# real-number model in Icarus and Verilator, built under build/model
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+check: test-model test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
