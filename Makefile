@@ -61,7 +61,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings s11curve plots test check clean
+.PHONY: all beat pairlaw layout layout-png crossings s11curve plots test test-model check clean
 
 all: beat
 
@@ -106,10 +106,15 @@ s11curve: layout
 plots:
 	$(PYTHON) tools/plots.py png $(PLOTS)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the model tests once, through test-model
+test: test-model
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py
 
-check: test layout
+# real-number model in Icarus and Verilator, built under build/model
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+check: test-model test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
