@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# records.py  model records beside a signoff run's transistor figures
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import ifmeas
+import model
+from ifmeas import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Record settings
+# ----------------------------------------------------------------------------
+
+SWEEP_LOW    = -45.0     # dBm per tone
+SWEEP_HIGH   = -10.0     # dBm per tone
+SWEEP_STEP   = 1.0       # dB
+FLO          = 60e9      # Hz
+BEAT_LOW     = 0.1e9     # Hz
+BEAT_HIGH    = 4e9       # Hz
+BEAT_POINTS  = 23        # log spaced
+MIN_WINDOW   = 4e-9      # s, rounded up to whole beat periods
+FIGURE       = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def corners(run, bench):
+    folders = sorted(path for path in (Path(run) / "spec" / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise MeasureError(f"{run}: no run folders of the {bench} bench")
+    return folders
+
+
+def printed_figures(folder):
+    """Figures a command bench printed, from its command.log."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
+
+
+def read_sweep(path):
+    """Input and IF power columns of the p1db bench's sweep.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split(",")[:2] != ["input_dbm", "if_dbm"]:
+        raise MeasureError(f"{path}: no input_dbm,if_dbm header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            rows.append([float(word) for word in line.split(",")[:2]])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
+def whole_window(beat):
+    periods = math.ceil(MIN_WINDOW * beat - 1e-9)
+    return periods / beat
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def sweep(run, build):
+    """Rows of doc/sweep.csv and doc/sweep_p1db.csv, and the corners that failed."""
+    program = model.compile_model(build)
+    rows, points, failures = [], [], []
+    for folder in corners(run, "p1db"):
+        corner = folder.name
+        try:
+            figures = printed_figures(folder)
+            for name in ("p1db_dbm", "pout_p1db_dbm"):
+                if name not in figures:
+                    raise MeasureError(f"{folder}/command.log: no {name}")
+            transistor = read_sweep(folder / "sweep.csv")
+            parameters = Path(run) / "spec" / "model" / corner / "model.params"
+            modelled = []
+            for power in np.arange(SWEEP_LOW, SWEEP_HIGH + SWEEP_STEP / 2, SWEEP_STEP):
+                figures_model = model.run_model(program, parameters, power, power)
+                modelled.append((power, ifmeas.power_dbm(figures_model["beat_mv"] * 1e-3)))
+        except MeasureError as problem:
+            failures.append(f"{corner}: {problem}")
+            continue
+        rows += [(corner, "transistor", power, level) for power, level in transistor]
+        rows += [(corner, "model", power, level) for power, level in modelled]
+        points.append((corner, figures["p1db_dbm"], figures["pout_p1db_dbm"]))
+    return rows, points, failures
+
+
+def ifresponse(run, build):
+    """Rows of doc/ifresponse.csv, each curve in dB from its lowest beat, and the corners that failed."""
+    program = model.compile_model(build)
+    beats = np.geomspace(BEAT_LOW, BEAT_HIGH, BEAT_POINTS)
+    rows, failures = [], []
+    for folder in corners(run, "model"):
+        corner = folder.name
+        try:
+            levels = []
+            for beat in beats:
+                stop = model.SETTLE + whole_window(beat)
+                figures = model.run_model(program, folder / "model.params", model.AGREEMENT, model.AGREEMENT,
+                                          stop=stop, frf=FLO + beat)
+                levels.append(20 * math.log10(figures["beat_mv"]))
+            data = ifmeas.read_columns(folder / "chain_ac.dat")
+            frequency, magnitude = data[:, 0], data[:, -1]
+            chain = np.interp(beats, frequency, magnitude)
+        except MeasureError as problem:
+            failures.append(f"{corner}: {problem}")
+            continue
+        rows += [(corner, "model", beat / 1e9, level - levels[0]) for beat, level in zip(beats, levels)]
+        rows += [(corner, "transistor", beat / 1e9, 20 * math.log10(value / chain[0]))
+                 for beat, value in zip(beats, chain)]
+    return rows, failures
+
+
+def write_csv(path, note, failures, header, rows):
+    lines = [f"# {note}"] + [f"# failed: {failure}" for failure in failures] + [header]
+    lines += [",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model records beside a signoff run")
+    parser.add_argument("record", choices=["sweep", "ifresponse"])
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "verity_beat"),
+                        help="folder of the signoff run")
+    parser.add_argument("--build", default=str(ROOT / "build" / "records"), help="folder of the model build")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--note", required=True, help="first comment line, naming the run")
+    arguments = parser.parse_args(argv)
+    Path(arguments.build).mkdir(parents=True, exist_ok=True)
+    out = Path(arguments.out)
+
+    try:
+        if arguments.record == "sweep":
+            rows, points, failures = sweep(arguments.run, arguments.build)
+            write_csv(out / "sweep.csv", arguments.note, failures, "corner,source,input_dbm,if_dbm", rows)
+            write_csv(out / "sweep_p1db.csv", arguments.note, failures, "corner,p1db_dbm,pout_dbm", points)
+        else:
+            rows, failures = ifresponse(arguments.run, arguments.build)
+            write_csv(out / "ifresponse.csv", arguments.note, failures, "corner,source,beat_ghz,if_db", rows)
+    except (MeasureError, OSError) as problem:
+        print(f"records: {problem}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"records: failed at {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
