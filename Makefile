@@ -13,7 +13,11 @@ comma := ,
 S11_RUNS    := build/signoff/s11curve
 S11_CORNERS := typical,slow_cold,slow_hot,fast_hot
 S11_NOTE    := made by make s11curve: signoff sim $(CONFIG) s11 --corner $(S11_CORNERS), extracted core
-PLOTS       := s11
+PLOTS       := s11 sweep ifresponse
+
+# model records beside the transistor figures of the last signoff run
+SIGNOFF_RUN  := build/signoff/verity_beat
+RECORD_NOTE   = of signoff run $(SIGNOFF_RUN) at commit $$(git rev-parse --short HEAD), core extracted
 
 CROSSING_RUNS    := build/signoff/crossings
 CROSSING_BENCHES := s11 beat power startup stability ifbw
@@ -61,7 +65,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings s11curve plots test test-model check clean
+.PHONY: all beat pairlaw layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
 
 all: beat
 
@@ -102,6 +106,20 @@ s11curve: layout
 	signoff sim $(CONFIG) s11 --corner $(S11_CORNERS) -j 2 --out $(S11_RUNS); status=$$?; \
 	$(PYTHON) tools/plots.py s11csv --out doc/s11.csv --note "$(S11_NOTE)" \
 	  $(addprefix $(S11_RUNS)/spec/s11/,$(subst $(comma), ,$(S11_CORNERS))) && exit $$status
+
+# IF output against input power, transistors and model, every corner
+# Both read a finished signoff run, and a corner that fails is written into
+# the CSV before make fails.
+sweep:
+	$(PYTHON) tools/records.py sweep --run $(SIGNOFF_RUN) \
+	  --note "made by make sweep: transistors from the p1db bench's sweep.csv and P1dB $(RECORD_NOTE); model from that run's model.params, -45 to -10 dBm"; \
+	status=$$?; $(PYTHON) tools/plots.py png sweep && exit $$status
+
+# IF response against beat frequency, model and transistor chain
+ifresponse:
+	$(PYTHON) tools/records.py ifresponse --run $(SIGNOFF_RUN) \
+	  --note "made by make ifresponse: model from model.params $(RECORD_NOTE), at -35 dBm per tone; transistors from the model bench's AC run of the chain from x_sq to the output"; \
+	status=$$?; $(PYTHON) tools/plots.py png ifresponse && exit $$status
 
 plots:
 	$(PYTHON) tools/plots.py png $(PLOTS)

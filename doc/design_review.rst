@@ -2,9 +2,9 @@
 .. design_review.rst  faults found in the plan and their cover
 .. ---------------------------------------------------------------------------
 
-=======================
+=========================
 verity-beat design review
-=======================
+=========================
 
 1 Result
 ========
@@ -246,8 +246,15 @@ below gives its findings, numbered L1 to L4.
      - serious
      - A model fitted at -40 dBm with no R_t compression misses by 0.35 dB
        at slow_hot and cannot show the fold-back.
-     - Open. It belongs to the real-number model, which is not built yet.
-     - model_agreement row (pending)
+     - The squaring term carries k_sq x^2 / (1 + x^2/x_c^2), with k_sq and
+       x_c fitted at each corner from the pair's beat current at -40 and
+       -28 dBm, and the DC rise passes the one-sided clip. The model agrees
+       within 0.122 dB at -35 dBm (fast_hot) and within 0.4 dB up to
+       -20 dBm at every corner. The datasheet's output curve is the p1db
+       sweep on transistors with the model beside it, and shows the
+       transistors folding back further than the model above -16 dBm.
+     - model_agreement row at every corner (signoff run of commit
+       7f5149f), make sweep (doc/sweep.csv)
    * - L3
      - minor
      - CI had no time margin once extraction, dummies and faults were

@@ -142,16 +142,18 @@ def shown_name(path):
 
 def save(figure, axes, out, sources):
     """Write the PNG with its generator and sources in a footnote and in its metadata."""
-    names = ", ".join(f"{shown_name(path)} ({origin})" for path, origin in sources)
-    note = f"{GENERATOR} from {names}"
+    names = ", ".join(shown_name(path) for path, _ in sources)
+    origins = list(dict.fromkeys(origin for _, origin in sources))
+    origin = f"{names} ({'; '.join(origins)})"
+    note = f"{GENERATOR} from {origin}"
+    lines = textwrap.wrap(note, 150)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="best")
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 150)), fontsize=5.5, color="dimgray",
-                va="bottom", ha="left")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="dimgray", va="bottom", ha="left")
+    figure.tight_layout(rect=(0, 0.02 + 0.022 * len(lines), 1, 1))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=DPI, metadata={"Software": GENERATOR, "Source": names})
+    figure.savefig(out, dpi=DPI, metadata={"Software": GENERATOR, "Source": origin})
     plt.close(figure)
     size = out.stat().st_size
     if size > MAX_BYTES:

@@ -16,7 +16,7 @@ verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-re
 
 ## 1 Results
 
-The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` of commit 7f5149f (SIGNOFF PASS) with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -32,11 +32,12 @@ The table below gives every row with its limit and its worst value over the corn
 | power | at most 24 mW | 19.82 mW | typical | extracted core | met |
 | stability, phase margin | at least 45 deg | 107.6 deg | fast_hot | extracted core | met |
 | startup | 1 | 1 | all four | extracted core | met |
-| model_agreement | at most 1 dB | none | | model not built | pending |
+| model_agreement | at most 1 dB | 0.122 dB | fast_hot | model against extracted core | met |
 | tia_crest_current (project row) | at least 0.5 | 0.542 | slow_hot | extracted core | met |
+| rppd_noise, rsil_noise (project rows) | 0.9 to 1.1 | 1.000006 | slow_cold | kit resistor units | met |
 | core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.48 GHz | slow_cold | extracted core | met |
 
-The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.4 mV (15.6 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
+The full datasheet, with every figure's range over the corners, the overdrive curves, noise, the model and the layout, is doc/datasheet.rst. The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.4 mV (15.6 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
 ## 2 Gain budget
 
@@ -67,7 +68,9 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 
 ## 4 Use
 
-`make` runs the main job, the beat bench at typical, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core, `make layout-png` draws its picture, and `make check` draws it before the sign-off. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI.
+`make` runs the main job, the beat bench at typical, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core, `make layout-png` draws its picture, and `make check` draws it before the sign-off. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. `make test-model` runs the real-number model's tests in Icarus Verilog and Verilator, and `make check` includes them.
+
+The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat and run the model beside its transistor figures, `make s11curve` runs the s11 bench at the four corners, and each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
 
 The project needs these tools on the PATH:
 
@@ -77,7 +80,8 @@ The project needs these tools on the PATH:
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under $PDK_ROOT | device models, the npn13G2 cell and the PCells of the layout |
 | KLayout, Magic and netgen | called by signoff for DRC, LVS and extraction |
-| Python 3 with numpy, pytest and klayout | measurement scripts, the layout script and their tests (requirements.txt) |
+| Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
+| Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
 The last CI run of `.ci/run` on a clean clone spent 257 s in `make check` on 8 cores, well inside the 30-minute aim.
 
@@ -109,4 +113,4 @@ The wiring on each rf input is given in the table below. The resistance is compu
 | to the other input | 7.4 fF | 7.4 fF |
 | to x_sq | 1.27 fF | 1.25 fF |
 
-The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). Two faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS) and one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row).
+The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
