@@ -83,7 +83,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone spent 257 s in `make check` on 8 cores, well inside the 30-minute aim.
+The last CI run of `.ci/run` on a clean clone (commit 41208e8) spent 619 s in `make check` on 8 cores, inside the 30-minute aim.
 
 ## 5 Layout
 
