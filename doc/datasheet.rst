@@ -191,7 +191,8 @@ Neither curve carries the match's response as the RF tone moves up to
 
 The differential input reflection at the pads, against a 100 ohm
 reference, is shown below, made by ``make s11curve`` (``signoff sim
-signoff/verity_beat.toml s11`` at the four corners, extracted core).
+signoff/verity_beat.toml s11`` at the four corners, extracted core). The
+match and core in that run are those of run A.
 
 .. image:: s11.png
 
@@ -277,8 +278,10 @@ chain's softer compression. It carries no noise, no mismatch and no LO leak.
 The drawn core holds the squaring pair, the replica, the bias mirror and the
 TIA with its feedback resistors, made from the kit's npn13G2 cell and its
 rppd, rsil and cmim PCells by layout/core.py. It is clean in DRC and LVS
-and is extracted for every run (``signoff run signoff/core.toml``, SIGNOFF
-PASS). Its figures are listed in the table below.
+and is extracted for every run. Its figures are listed in the table below,
+from ``signoff run signoff/core.toml`` of commit 7f5149f (SIGNOFF PASS,
+extracted layout). The rf feed resistance is computed from the drawn
+geometry by ``make layout``.
 
 ================================= ======================
 Figure                            Value
@@ -318,7 +321,8 @@ Match series MIMs sized for the differential 19 fF     s11 row
 
 With the third fault the model bench's k_sq falls from 10.45 to 7.06 1/V at
 typical (pair beat current 3.41 to 2.31 uA at -40 dBm), and the conversion
-gain at slow_hot falls to -18.48 dB (``signoff sim`` of the patched copy).
+gain at slow_hot falls to -18.48 dB (``signoff sim`` of the model and beat
+benches on the patched copy of commit 7f5149f, extracted core).
 
 11 Not covered
 ==============

@@ -358,3 +358,22 @@ i0_ua would have read twice the current. tests/test_bench_units.py holds every
 bench's test resistors to the units in cells/. Each longer R_t unit also
 lengthened the e_sq bus, and its width was widened each time to hold the
 1:4 ratio that tests/test_layout.py checks.
+
+15 Planted fault for the model bench
+====================================
+
+The first fault aimed at the IF pole set Nx=8 on every follower instance,
+so each side had 96 emitter units on tia_p and tia_n. The IF bandwidth only
+fell to 4.38 GHz at typical (``signoff sim`` of ifbw on the patched copy,
+extracted core), far above the 2 GHz row. The follower's base-emitter
+capacitance is bootstrapped by the emitter, so the extra units add little
+more than their collector-base capacitance. A slip in Cf or Rf cannot serve
+either, because verity_beat.toml simulates the core from its GDS and a
+patch to cells/tia.sp reaches no bench there.
+
+The fault kept sizes the match's series MIMs for the differential 19 fF in
+place of 37.9 fF a side. At typical the model bench's k_sq falls from 10.45
+to 7.06 1/V, S11 rises to -2.87 dB at typical and -4.23 dB at slow_hot, and
+conversion gain falls to -18.48 dB at slow_hot (``signoff sim`` of s11, beat
+and model on the patched copy of commit 7f5149f, extracted core). The s11
+row, the shortest that catches it, is named in the [[fault]] entry.

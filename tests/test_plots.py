@@ -119,7 +119,7 @@ def test_s11_record_in_ghz_with_its_sign(case_dir):
 
 def test_s11_record_garbled_curve_fails_with_line(case_dir):
     write_curve(case_dir / "typical", " 5.8e10 -7.25 \n 6.1e10 nonsense \n")
-    with pytest.raises(PlotError, match=r"typical/s11_curve.dat:2: not two numbers"):
+    with pytest.raises(PlotError, match=r"typical/s11_curve.dat:2: not a row of numbers"):
         plots.write_s11_csv([case_dir / "typical"], case_dir / "s11.csv", "made by a test")
 
 

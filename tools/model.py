@@ -130,15 +130,7 @@ def pole_from_response(frequency, magnitude):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-class Bench:
-    def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
-
+class Bench(p1db.DeckBench):
     def _run(self, name, body, saves, control):
         lines = [f"* verity_beat model {name}",
                  f'.include "{self.header}"',
@@ -156,17 +148,7 @@ class Bench:
                  *control,
                  ".endc",
                  ".end"]
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text("\n".join(lines) + "\n")
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        problem = p1db.FAILURE.search(text)
-        if done.returncode or problem:
-            cause = problem[0].strip() if problem else f"exit {done.returncode}"
-            raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
+        self.run_deck(name, "\n".join(lines) + "\n")
 
     def _transients(self, name, parameter, values, vector, ceiling, settle, span):
         control = [f"alterparam prf={RF_OFF:g}"] if parameter == "ichain" else []

@@ -215,7 +215,9 @@ def measured_resistance(voltage, current, name):
     return resistance
 
 
-class Bench:
+class DeckBench:
+    """A command bench's run folder, corner header and netlist, and its ngspice runs."""
+
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = Path(header).resolve()
@@ -224,6 +226,21 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
 
+    def run_deck(self, name, text):
+        """Write name.sp in the run folder and run it, failing on an error in its log."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        problem = FAILURE.search(log.read_text(errors="replace"))
+        if done.returncode or problem:
+            cause = problem[0].strip() if problem else f"exit {done.returncode}"
+            raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
+
+
+class Bench(DeckBench):
     def _deck(self, name, control, saves, chain):
         lines = [f"* verity_beat p1db {name}",
                  f'.include "{self.header}"',
@@ -253,17 +270,7 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def _run(self, name, control, saves, chain=False):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(self._deck(name, control, saves, chain))
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        problem = FAILURE.search(text)
-        if done.returncode or problem:
-            cause = problem[0].strip() if problem else f"exit {done.returncode}"
-            raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
+        self.run_deck(name, self._deck(name, control, saves, chain))
 
     def if_amplitudes(self, name, parameter, values, ceiling, settle, span, q5=False):
         """The IF output amplitude of one transient at each parameter value."""

@@ -8,7 +8,10 @@ import sys
 import textwrap
 from pathlib import Path
 
+import ifmeas
+
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -265,25 +268,15 @@ PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse}
 
 def read_s11_curve(path):
     """Frequency (Hz) and S11 (dB) rows of an s11_curve.dat written by the s11 bench."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            frequency, s11 = (float(word) for word in line.split())
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not two numbers") from None
-        if not (math.isfinite(frequency) and math.isfinite(s11)):
-            raise PlotError(f"{path}:{number}: a value is not finite")
-        if rows and frequency <= rows[-1][0]:
-            raise PlotError(f"{path}:{number}: frequency does not increase")
-        rows.append((frequency, s11))
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two rows")
-    return rows
+    try:
+        data = ifmeas.read_columns(path)
+    except ifmeas.MeasureError as problem:
+        raise PlotError(str(problem)) from None
+    if data.shape[1] != 2:
+        raise PlotError(f"{path}: {data.shape[1]} columns, expected frequency and S11")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: frequency does not increase")
+    return [tuple(row) for row in data]
 
 
 def write_s11_csv(folders, out, note):

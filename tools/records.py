@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -28,7 +27,6 @@ BEAT_LOW     = 0.1e9     # Hz
 BEAT_HIGH    = 4e9       # Hz
 BEAT_POINTS  = 23        # log spaced
 MIN_WINDOW   = 4e-9      # s, rounded up to whole beat periods
-FIGURE       = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def corners(run, bench):
@@ -43,7 +41,13 @@ def printed_figures(folder):
     path = Path(folder) / "command.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
+    figures = {}
+    for name, value in model.MODEL_OUT.findall(path.read_text(errors="replace")):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value} is not a number") from None
+    return figures
 
 
 def read_sweep(path):
