@@ -7,6 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 RUNS    := build/signoff/verity_beat.sim
 
+# The kit's PCell library writes a fixed file in the temporary folder while it
+# loads, so each checkout draws with its own to keep parallel runs apart.
+LAYOUT_TMP := $(CURDIR)/build/tmp
+
 comma := ,
 
 # S11 curves at the four corners, and the PNGs whose records are committed
@@ -70,21 +74,22 @@ export CROSSINGS_TOML
 all: beat
 
 # main job: the 500 MHz beat at typical
-beat:
-	mkdir -p build
-	signoff sim $(CONFIG) beat --corner typical | tee build/beat.txt
+beat: layout
+	signoff sim $(CONFIG) beat --corner typical > build/beat.txt; status=$$?; \
+	cat build/beat.txt; exit $$status
 	@grep -hE '^(beat_mhz|if_dbm|cg_db) = ' $(RUNS).beat/spec/beat/typical/*.log
 
 # squaring pair alone against square law, every corner
-pairlaw:
+pairlaw: layout
 	signoff sim $(CONFIG) pairlaw --corner typical,slow_cold,slow_hot,fast_hot
 
 # drawn core from the kit's cells, and its picture
 layout:
-	$(PYTHON) layout/core.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/core.py
 
 layout-png: layout
-	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
 
 # each block's shortest bench at the crossings, run once and never in CI
 # The CSV is written even when a row misses, and make then fails.
