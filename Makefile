@@ -23,6 +23,11 @@ PLOTS       := s11 sweep ifresponse
 SIGNOFF_RUN  := build/signoff/verity_beat
 RECORD_NOTE   = of signoff run $(SIGNOFF_RUN) at commit $$(git rev-parse --short HEAD), core extracted
 
+# LO leak over mismatch samples at typical
+LEAK_RUNS    := build/signoff/leak
+LEAK_SAMPLES := 32
+LEAK_COMMAND := signoff sim $(CONFIG) beat --corner typical --samples $(LEAK_SAMPLES) -j 2 --out $(LEAK_RUNS)
+
 CROSSING_RUNS    := build/signoff/crossings
 CROSSING_BENCHES := s11 beat power startup stability ifbw
 CROSSINGS        := slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs
@@ -69,7 +74,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
 
 all: beat
 
@@ -90,6 +95,15 @@ layout:
 
 layout-png: layout
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+
+# LO leak of every mismatch sample, run once and never in CI
+# The record is written only when every sample has its figure.
+leak: layout
+	mkdir -p doc
+	$(LEAK_COMMAND); status=$$?; \
+	$(PYTHON) tools/records.py leak --run $(LEAK_RUNS) --samples $(LEAK_SAMPLES) \
+	  --note "made by make leak: $(LEAK_COMMAND) at commit $$(git describe --always --dirty), core extracted" \
+	  && exit $$status
 
 # each block's shortest bench at the crossings, run once and never in CI
 # The CSV is written even when a row misses, and make then fails.

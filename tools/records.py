@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# records.py  model records beside a signoff run's transistor figures
+# records.py  datasheet records from signoff runs and the model
 # ----------------------------------------------------------------------------
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +28,10 @@ BEAT_LOW     = 0.1e9     # Hz
 BEAT_HIGH    = 4e9       # Hz
 BEAT_POINTS  = 23        # log spaced
 MIN_WINDOW   = 4e-9      # s, rounded up to whole beat periods
+LEAK_BENCH   = "beat"
+LEAK_FIGURE  = "lo_leak_dbc"
+EXTRACTED    = "* core, extracted by Magic"
+SAMPLE       = re.compile(r"^\w+_sample_(\d+)$")
 
 
 def corners(run, bench):
@@ -36,9 +41,9 @@ def corners(run, bench):
     return folders
 
 
-def printed_figures(folder):
-    """Figures a command bench printed, from its command.log."""
-    path = Path(folder) / "command.log"
+def printed_figures(folder, log="command.log"):
+    """Figures a bench printed, from its command.log or post.log."""
+    path = Path(folder) / log
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     figures = {}
@@ -130,6 +135,40 @@ def ifresponse(run, build):
     return rows, failures
 
 
+def sample_number(folder):
+    """Number of a mismatch sample's run folder, or None for a nominal run."""
+    found = SAMPLE.match(Path(folder).name)
+    return int(found.group(1)) if found else None
+
+
+def lo_leak(run, samples=None):
+    """The LO leak of each mismatch sample of the beat bench, in sample order."""
+    folders = [path for path in (Path(run) / "spec" / LEAK_BENCH).glob("*")
+               if path.is_dir() and sample_number(path) is not None]
+    if not folders:
+        raise MeasureError(f"{run}: no mismatch samples of the {LEAK_BENCH} bench")
+    if samples is not None and len(folders) != samples:
+        raise MeasureError(f"{run}: {len(folders)} of {samples} samples")
+
+    rows = []
+    for folder in sorted(folders, key=sample_number):
+        netlist = folder / "cells.spice"
+        if not netlist.is_file() or EXTRACTED not in netlist.read_text(errors="replace").splitlines():
+            raise MeasureError(f"{netlist}: no extracted core")
+        value = printed_figures(folder, "post.log").get(LEAK_FIGURE)
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{folder}/post.log: no {LEAK_FIGURE}")
+        rows.append((sample_number(folder), value))
+    return rows
+
+
+def leak_summary(values):
+    """Median, worst (highest), best (lowest) and count of LO leaks in dBc."""
+    values = np.asarray(values, dtype=float)
+    return {"median": float(np.median(values)), "worst": float(values.max()),
+            "best": float(values.min()), "count": len(values)}
+
+
 def write_csv(path, note, failures, header, rows):
     lines = [f"# {note}"] + [f"# failed: {failure}" for failure in failures] + [header]
     lines += [",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
@@ -141,18 +180,27 @@ def write_csv(path, note, failures, header, rows):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model records beside a signoff run")
-    parser.add_argument("record", choices=["sweep", "ifresponse"])
+    parser = argparse.ArgumentParser(description="datasheet records from a signoff run")
+    parser.add_argument("record", choices=["sweep", "ifresponse", "leak"])
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "verity_beat"),
                         help="folder of the signoff run")
     parser.add_argument("--build", default=str(ROOT / "build" / "records"), help="folder of the model build")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--samples", type=int, help="mismatch samples the leak record must hold")
     parser.add_argument("--note", required=True, help="first comment line, naming the run")
     arguments = parser.parse_args(argv)
     Path(arguments.build).mkdir(parents=True, exist_ok=True)
     out = Path(arguments.out)
 
     try:
+        if arguments.record == "leak":
+            rows = lo_leak(arguments.run, arguments.samples)
+            write_csv(out / "lo_leak.csv", arguments.note, [], f"sample,{LEAK_FIGURE}", rows)
+            summary = leak_summary([value for _, value in rows])
+            print(f"lo_leak_samples = {summary['count']}")
+            for name in ("median", "worst", "best"):
+                print(f"lo_leak_{name}_dbc = {summary[name]:.2f}")
+            return 0
         if arguments.record == "sweep":
             rows, points, failures = sweep(arguments.run, arguments.build)
             write_csv(out / "sweep.csv", arguments.note, failures, "corner,source,input_dbm,if_dbm", rows)
