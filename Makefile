@@ -102,7 +102,7 @@ leak: layout
 	mkdir -p doc
 	$(LEAK_COMMAND); status=$$?; \
 	$(PYTHON) tools/records.py leak --run $(LEAK_RUNS) --samples $(LEAK_SAMPLES) \
-	  --note "made by make leak: $(LEAK_COMMAND) at commit $$(git describe --always --dirty), core extracted" \
+	  --note "made by make leak: $(LEAK_COMMAND) at commit $(shell git describe --always --dirty), core extracted" \
 	  && exit $$status
 
 # each block's shortest bench at the crossings, run once and never in CI
