@@ -272,3 +272,107 @@ below gives its findings, numbered L1 to L4.
        layout/core.py prints the squares of each emitter bus and of each
        return.
      - tests/test_layout.py holds the 1:4 bus ratio
+
+5 Review of the margin and receiver plan
+========================================
+
+The plan for more margin on the extracted core, a receiver front end and
+power-down was reviewed from the specification, the plan, the as-built
+netlists and the datasheet, with short ngspice runs of the schematic core
+and buffer and of the thick-oxide switches. The table below gives its
+findings, numbered B1 to B5. B1 bears on the down-converter and is covered
+on the extracted core. B2 to B5 bear on the front end (LNA, balun and
+power-down), which is not built yet, so they stay open with the rows that
+will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - A DC feed into x_sq lets Rf grow, but the swing across Rc limits Q5
+       before if_headroom does. At slow_cold, Rf raised 1.12, 1.26 and 1.41
+       times, with Cf lowered in proportion and the feed holding tia_p,
+       leaves Q5 0.508, 0.471 and 0.432 of its idle current at P1dB for
+       +0.9, +1.9 and +2.8 dB of Z_T. A feed resistor from vcc also tracks
+       the supply. At fast_hot it lowers tia_p by a further 92 mV, out_p
+       falls from 0.258 to 0.180 V and the followers lose 30 % of their
+       current.
+     - The feed is a mirror of iref, not a resistor from vcc, and is sized
+       on the swing across Rc with tia_crest_current held. It carries about
+       0.1 mA more than the hold point (tia_p 43 mV lower), which gives
+       about +1.6 dB at 1.26 times Rf. R_E is re-sized if out_p moves.
+     - tia_crest_current, if_headroom and conversion_gain rows and the
+       project rows conversion_gain_margin, p1db_margin and
+       if_headroom_margin, on the extracted core, and the mismatch bench
+       carrying the feed's units
+   * - B2
+     - serious
+     - The beat stays below the converter's own output noise. The receiver
+       gain is rx CG = 2 G_net - 20 dB + CG(-35 dBm), with G_net the LNA
+       gain less the balun loss. An 18 dB LNA and a 2 dB balun give
+       +2.4 dB at typical and -4.0 dB at slow_hot. At -55 dBm per tone the
+       beat is then -52.6 dBm against -48.5 dBm of output noise in 2 GHz
+       (26.5 nV/rtHz), an SNR of -4 dB. The LNA's own noise at 6 dB NF
+       would allow +14 dB, so the converter's noise dominates by 18 dB and
+       a noise figure row alone says nothing about the link.
+     - The LNA is budgeted from an rx SNR row, the beat over the output
+       noise from 0.1 to 2 GHz with the LNA's noise beaten against the
+       carrier added, stated as an estimate. 10 dB of SNR at -55 dBm per
+       tone needs G_net near 23 dB at typical and 25 dB at slow_hot, which
+       takes two cascode stages or three stages.
+     - Open until the front end is built: rx_snr and rx_conversion_gain
+       rows at every corner
+   * - B3
+     - serious
+     - Every bench drives iref from an ideal 150 uA source. In power-down
+       a shunt switch still draws the 150 uA, 15 times the limit. A series
+       switch lets ngspice force the node into junction breakdown (NMOS)
+       or to vcc + 0.6 V through the n-well (PMOS), which reads as a false
+       pass. A thick-oxide NMOS series switch also fails when on, because
+       at slow_cold it conducts nothing with 0.545 V of VGS. A DC feed left
+       on the unswitched vcc drives 0.2 to 0.4 mA into Q5's base in
+       power-down.
+     - The power-down benches model the reference as a real source, a PMOS
+       mirror output with compliance and its own power-down, and the row
+       states that condition. A series switch in the iref path is a PMOS
+       sized for at most 0.1 V at slow_cold. The DC feed sits behind the
+       supply header.
+     - Open until power-down is built: pd_current row with the real
+       reference source, and pd_wake row
+   * - B4
+     - serious
+     - The LNA compresses before the squarer at the hot corners. The
+       squarer's P1dB at its pads is -19.0 dBm at slow_hot and -19.2 dBm
+       at fast_hot, so the LNA must deliver -17 dBm per tone. With -30 dBm
+       input P1dB and 18 dB of gain its single-tone output P1dB is near
+       -13 dBm. Two equal tones compress it 4.8 dB earlier and the beat
+       loses 2 dB for each dB, so the receiver would depart near -38 dBm
+       per tone at rf_in, set by the LNA.
+     - The LNA is budgeted by its output P1dB at every corner, at least
+       -6 dBm for one tone, and is checked with two tones.
+     - Open until the LNA is built: lna_op1db and rx_p1db rows
+   * - B5
+     - serious
+     - Common-emitter stages with inductive loads to vcc idle at a VCE of
+       1.56 V at 1.575 V. The tones swing each collector by 0.13 to 0.18 V
+       at the top of the range, so VCE peaks at 1.69 to 1.74 V, above the
+       npn13G2's 1.6 V and the specification's rule that no HBT sees its
+       breakdown voltage.
+     - Cascoded or stacked stages keep every idle VCE near 1.0 V or less.
+       The largest VCE of each LNA device is printed from a transient at
+       fast_hot at the receiver's P1dB.
+     - Open until the LNA is built: lna_vce row
+
+The same review found these sound: a thick-oxide PMOS header of about
+4.5 mm gives 3 ohm at typical, which Rc absorbs, a thick-oxide NMOS foot
+switch gives 3.4 ohm per mm at slow_cold, off leakage is about 13 nA per mm
+at fast_hot, and C_B recharges in about 12 ns after power-down. The compact
+pair array and the DC feed together are estimated at -14.1 to -13.0 dB of
+conversion gain at slow_hot, and neither alone reaches -14 dB.
