@@ -106,7 +106,7 @@ IF -3 dB bandwidth             3.60     4.77     6.13     GHz      ifbw.bw_ghz
 Beat droop, 2 GHz over 0.5 GHz -1.17    -0.69    -0.21    dB       ifbw.drop_2ghz_db
 Transimpedance, x_sq to output 200.5    244.8    257.7    ohm      ifbw.zt_lf_ohm
 S11, worst from 58 to 64 GHz   -10.42   -10.42   -7.50    dB       s11.s11_max_db
-LO leak at the output          -65.8    -62.6    -57.9    dBc      beat.lo_leak_dbc
+LO leak, no mismatch           -65.8    -62.6    -57.9    dBc      beat.lo_leak_dbc
 Power at 1.5 V, 27 C           (typical only)    19.82    mW       power
 TIA phase margin, worst loop   107.6    113.0    119.2    deg      stability.pm_deg
 Start-up                       1        1        1                 startup.started
@@ -139,6 +139,24 @@ Output offset, mean               2.0 mV
 Output offset, sigma              6.40 mV
 Output offset, largest magnitude  15.6 mV
 Least squaring VCE                0.838 V
+================================= =========
+
+The LO leak in the first table of this section is without mismatch. The
+fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch
+sets the leak of a real part. ``make leak`` runs the beat bench at typical
+over 32 fixed-seed mismatch samples of the extracted core and writes each
+sample's leak to doc/lo_leak.csv. Its figures are given in the table below.
+They are placeholders from ``make leak`` at commit 00e1d87, on the layout
+before its redraw, and are to be replaced by the record of the final
+layout.
+
+================================= =========
+Figure                            Value
+================================= =========
+LO leak, median                   -43.0 dBc
+LO leak, worst                    -31.6 dBc
+LO leak, best                     -60.7 dBc
+Samples                           32
 ================================= =========
 
 5 Overdrive behaviour

@@ -120,4 +120,4 @@ The wiring on each rf input is given in the table below. The resistance is compu
 | to the other input | 7.4 fF | 7.4 fF |
 | to x_sq | 1.27 fF | 1.25 fF |
 
-The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
+Without mismatch, the LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -43.0 dBc and spreads from -60.7 to -31.6 dBc over the 32 samples. These are placeholder figures from `make leak` at commit 00e1d87 on the layout before its redraw, and the record is to be made again from the final layout. Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
