@@ -7,6 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 RUNS    := build/signoff/verity_beat.sim
 
+# The kit's PCell library writes a fixed file in the temporary folder while it
+# loads, so each checkout draws with its own to keep parallel runs apart.
+LAYOUT_TMP := $(CURDIR)/build/tmp
+
 comma := ,
 
 # S11 curves at the four corners, and the PNGs whose records are committed
@@ -18,6 +22,11 @@ PLOTS       := s11 sweep ifresponse
 # model records beside the transistor figures of the last signoff run
 SIGNOFF_RUN  := build/signoff/verity_beat
 RECORD_NOTE   = of signoff run $(SIGNOFF_RUN) at commit $$(git rev-parse --short HEAD), core extracted
+
+# LO leak over mismatch samples at typical
+LEAK_RUNS    := build/signoff/leak
+LEAK_SAMPLES := 32
+LEAK_COMMAND := signoff sim $(CONFIG) beat --corner typical --samples $(LEAK_SAMPLES) -j 2 --out $(LEAK_RUNS)
 
 CROSSING_RUNS    := build/signoff/crossings
 CROSSING_BENCHES := s11 beat power startup stability ifbw
@@ -65,26 +74,36 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
 
 all: beat
 
 # main job: the 500 MHz beat at typical
-beat:
-	mkdir -p build
-	signoff sim $(CONFIG) beat --corner typical | tee build/beat.txt
+beat: layout
+	signoff sim $(CONFIG) beat --corner typical > build/beat.txt; status=$$?; \
+	cat build/beat.txt; exit $$status
 	@grep -hE '^(beat_mhz|if_dbm|cg_db) = ' $(RUNS).beat/spec/beat/typical/*.log
 
 # squaring pair alone against square law, every corner
-pairlaw:
+pairlaw: layout
 	signoff sim $(CONFIG) pairlaw --corner typical,slow_cold,slow_hot,fast_hot
 
 # drawn core from the kit's cells, and its picture
 layout:
-	$(PYTHON) layout/core.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/core.py
 
 layout-png: layout
-	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+
+# LO leak of every mismatch sample, run once and never in CI
+# The record is written only when every sample has its figure.
+leak: layout
+	mkdir -p doc
+	$(LEAK_COMMAND); status=$$?; \
+	$(PYTHON) tools/records.py leak --run $(LEAK_RUNS) --samples $(LEAK_SAMPLES) \
+	  --note "made by make leak: $(LEAK_COMMAND) at commit $(shell git describe --always --dirty), core extracted" \
+	  && exit $$status
 
 # each block's shortest bench at the crossings, run once and never in CI
 # The CSV is written even when a row misses, and make then fails.

@@ -68,9 +68,16 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 
 ## 4 Use
 
-`make` runs the main job, the beat bench at typical, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core, `make layout-png` draws its picture, and `make check` draws it before the sign-off. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. `make test-model` runs the real-number model's tests in Icarus Verilog and Verilator, and `make check` includes them.
+The two commands below set up a fresh clone and run the main job or the tests. tools/setup.sh installs make and the Python packages of requirements.txt, as .ci/run does, and stops with the name of any tool or kit in the table below that is missing. It calls apt-get through sudo unless it runs as root.
 
-The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat and run the model beside its transistor figures, `make s11curve` runs the s11 bench at the four corners, and each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
+```
+tools/setup.sh && make
+tools/setup.sh && make test
+```
+
+`make` draws the core and runs the main job, the beat bench at typical with the core extracted, and prints the recovered beat, the IF power and the conversion gain. `make test` runs the project's tests, with the real-number model's tests in Icarus Verilog and Verilator (`make test-model` runs those alone). `make check` runs the same tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core and `make layout-png` draws its picture. Every target that simulates the core draws it first. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. CI (.ci/run) calls tools/setup.sh, runs `make` and then `make check`.
+
+The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
 
 The project needs these tools on the PATH:
 
@@ -113,4 +120,4 @@ The wiring on each rf input is given in the table below. The resistance is compu
 | to the other input | 7.4 fF | 7.4 fF |
 | to x_sq | 1.27 fF | 1.25 fF |
 
-The LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
+Without mismatch, the LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -43.0 dBc and spreads from -60.7 to -31.6 dBc over the 32 samples. These are placeholder figures from `make leak` at commit 00e1d87 on the layout before its redraw, and the record is to be made again from the final layout. Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
