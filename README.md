@@ -68,14 +68,14 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 
 ## 4 Use
 
-The two commands below set up a fresh clone and run the main job or the tests. tools/setup.sh installs make and the Python packages of requirements.txt, as .ci/run does, and stops with the name of any tool or kit in the table below that is missing. It calls apt-get through sudo unless it runs as root.
+The two commands below set up a fresh clone and run the main job or the tests and sign-off that CI runs. tools/setup.sh installs make and the Python packages of requirements.txt, as .ci/run does, and stops with the name of any tool or kit in the table below that is missing. It calls apt-get through sudo unless it runs as root.
 
 ```
 tools/setup.sh && make
-tools/setup.sh && make test
+tools/setup.sh && make check
 ```
 
-`make` draws the core and runs the main job, the beat bench at typical with the core extracted, and prints the recovered beat, the IF power and the conversion gain. `make test` runs the project's tests, with the real-number model's tests in Icarus Verilog and Verilator (`make test-model` runs those alone). `make check` runs the same tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core and `make layout-png` draws its picture. Every target that simulates the core draws it first. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. CI (.ci/run) calls tools/setup.sh, runs `make` and then `make check`.
+`make` draws the core and runs the main job, the beat bench at typical with the core extracted, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests, with the real-number model's tests in Icarus Verilog and Verilator, and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make test` runs the tests alone and `make test-model` the model's tests alone. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core and `make layout-png` draws its picture. Every target that simulates the core draws it first. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. CI (.ci/run) calls tools/setup.sh, runs `make` and then `make check`.
 
 The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
 
