@@ -1,9 +1,13 @@
 # ----------------------------------------------------------------------------
 # core.py  layout of the drawn core from kit cells
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import sys
 from pathlib import Path
+
+import rf_feed
+from rf_feed import RF_NETS
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT  = ROOT / "build" / "layout" / "core.gds"
@@ -20,16 +24,34 @@ RT_UNIT    = ("1u", "5.68u")    # R_t, rsil
 CF_UNIT    = ("2.6u", "2.6u")   # Cf, cap_cmim
 CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim
 
+
+
+def unit_width(size):
+    return float(size[0][:-1])
+
+
+def unit_length(size):
+    return float(size[1][:-1])
+
+
 # ----------------------------------------------------------------------------
 # Array pictures
 # ----------------------------------------------------------------------------
 
-# A Q1, B Q2, R replica Q3/Q4, D diode Qr; a row of dummies above and below
+# A Q1, B Q2; R replica Q3/Q4, D diode Qr in their own columns right of the
+# pair; a row of dummies above and below both
 PAIR_ARRAY = """
-    A B R D B A
-    B A D R A B
-    B A D R A B
-    A B R D B A
+    B A A B
+    B A A B
+    A B B A
+    A B B A
+"""
+
+REPLICA_ARRAY = """
+    R D
+    D R
+    D R
+    R D
 """
 
 # 5 Q5, 6 Q6; a dummy at each end of a row
@@ -52,76 +74,67 @@ CF_ROW = "M M M M R"
 PITCH_X, PITCH_Y = 7.4, 8.0
 PAIR_X0, PAIR_Y0 = 12.0, 10.0
 TIA_X0,  TIA_Y0  = 66.0, 54.0
-CENTRE_X = PAIR_X0 + 2.5 * PITCH_X
-CENTRE_Y = PAIR_Y0 + 2.5 * PITCH_Y
+PAIR_COLUMNS = 4
+CENTRE_X  = PAIR_X0 + (PAIR_COLUMNS - 1) / 2 * PITCH_X
+CENTRE_Y  = PAIR_Y0 + 2.5 * PITCH_Y
+REPLICA_X = PAIR_X0 + (PAIR_COLUMNS + 0.5) * PITCH_X
 
-# Emitter buses run on Metal5 from the array centre to the R_t column. The
-# R_t strings end on one line at the ground bar, so e_sq runs one unit
-# further and is widened to keep a quarter of the quarter-current buses.
+# Emitter buses run from each array's centre to the R_t column, e_sq on
+# Metal4 under the pair and Metal5 beyond it. The R_t strings end on one line
+# at the ground bar and the pair's centre lies farther out, so e_sq is the
+# longer bus, widened to keep a quarter of the squares of the
+# quarter-current buses. e_sq runs between the third and fourth pair rows,
+# where both inputs cross it with two spines of the same width.
 RT_X       = 60.0
-RT_LENGTH  = float(RT_UNIT[1][:-1])
+RT_LENGTH  = unit_length(RT_UNIT)
 RT_CONTACT = 0.2            # rsil contact centre beyond each end of the body
 RT_PITCH   = RT_LENGTH + 1.63
 RT_SERIES  = {"e_sq": 1, "e_ref": 2, "e_r": 2}
-BUS_WIDTH  = {"e_sq": 6.0, "e_ref": 1.2, "e_r": 1.2}
-BUS_Y      = {"e_sq": CENTRE_Y, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y + PITCH_Y}
+BUS_WIDTH  = {"e_sq": 3.0, "e_ref": 0.26, "e_r": 0.26}
+BUS_START  = {"e_sq": CENTRE_X, "e_ref": REPLICA_X, "e_r": REPLICA_X}
+BUS_Y      = {"e_sq": CENTRE_Y + PITCH_Y - 2.05, "e_ref": CENTRE_Y - PITCH_Y, "e_r": CENTRE_Y}
 
 # Track offsets from a unit centre, Metal3, collectors up and bases down
 COLLECTOR_TRACK = {"x_sq": 1.7, "iref": 2.6, "x_ref": 3.5, "tia_p": 1.7, "tia_n": 2.6}
 BASE_TRACK      = {"ref_b": -2.6, "x_sq": -1.7, "x_ref": -2.6}
-BASE_PIN        = -1.14
 
 # Metal4 trunks beside the arrays
-TRUNK_X = {"ref_b": CENTRE_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
+TRUNK_X = {"ref_b": REPLICA_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
            "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
 GND_BAR_X = 119.0
 
-# The rf inputs climb at each base to TopMetal1 spines in the gaps between
-# the pair columns, rf_p on the left half of each gap and rf_n on the right
-# half, so each input has one outer and one inner spine. The e_sq lines of
-# those columns move out of the gaps. rf_p's spines hang from a bar below the
-# array and rf_n's from a bar above it, so neither input crosses the other on
-# TopMetal1. The R_B pairs sit astride their taps.
-RB_X      = 4.5             # R_B column, right next to the rf entries
-VBIAS_Y   = -6.0            # vbias run below the rf_p bar, ref_b run above it
+# The gaps beside the pair columns take TopMetal1 spines, rf_p's in gaps 0,
+# 1, 3 and 4 and rf_n's in gaps 0, 2 and 4, counted from the left. Every base
+# drops to a via tower on its own side of the nearer gap of its input, so no
+# input crosses the other. Both inputs share the outer gaps end to end, rf_p
+# in the lower two rows and rf_n in the upper two. rf_p enters from below
+# onto a bar under the array and rf_n from above onto a bar over it, each
+# input's R_B pair beyond its bar. rf_n's middle spine takes the bases of two
+# columns and keeps the minimum width, with TopMetal1 pads over the vias of
+# each side.
+#
+# The two inputs must carry the same capacitance to well under 1 %, because
+# the fundamental cancels at x_sq only while the bases see equal and opposite
+# drive. rf_p has four spines against rf_n's three, so rf_n's bar is widened
+# until the extracted totals agree.
+SPINE_GAPS = {"rf_p": (0, 1, 3, 4), "rf_n": (0, 2, 4)}
+RF_BAR     = {"rf_p": (9.36, 11.0), "rf_n": (49.0, 54.2)}
+
+TOWER_Y   = (-3.2, -0.9)    # TopVia1 landing from the row centre, under the base strip
+LEAD      = 0.6             # Metal1 lead along the near end of the base strip
+VIA_Y     = (-3.0, -1.5)    # Via1 to Via4 arrays
+TOWER_X   = (0.1, 1.9)      # Via1 to Via4 arrays from the gap centre, own side
+TOPVIA_X  = (0.2, 0.84)     # one TopVia1 column from the gap centre, own side
+BASE_TOP  = -1.02           # top of the npn13G2 base strip from the unit centre
+BASE_HALF = 0.975           # half length of the base strip
+
+RB_X      = 4.5             # replica R_B column, left of the array
+VBIAS_Y   = -6.0            # vbias run below the rf_p R_B, ref_b run above it
 REF_B_Y   = 12.5
-RF_TAP_Y  = {"rf_p": CENTRE_Y - (BUS_WIDTH["e_sq"] / 2 + PITCH_Y - BUS_WIDTH["e_ref"] / 2) / 2}
-RF_TAP_Y["rf_n"] = 2 * CENTRE_Y - RF_TAP_Y["rf_p"]
-ESQ_SHIFT = 0.5             # e_sq line offset away from the rf gap
-
-# The towers hang below their bases, so rf_n's landings lie farther from its
-# bar than rf_p's. rf_n's bar is widened to match the two resistances, and
-# rf_p's bar a little more to match the two capacitances.
-RF_ENTRY    = 6.1           # x of both climbs to the bars, clear of the R_B bodies
-RF_BAR      = {"rf_p": (4.5, 11.0), "rf_n": (49.0, 55.0)}
-RF_SPINE    = (1.8, 3.44)   # |x - gap centre| of a spine's edges, 3.6 um between the inputs
-RF_REACH_Y  = 16.0          # |y - array centre| of a spine's free end, past the outer rows' tracks
-
-# Input that crosses below the base line, by (right gap, row). The towers sit
-# below their bases in every row, so the two inputs are not mirror images and
-# this choice was set from the extracted couplings to x_sq and x_ref.
-RF_UNDER = {(False, 2): "rf_p", (False, 3): "rf_p", (True, 1): "rf_n", (True, 4): "rf_p"}
-
-RF_LOWER    = 3.49          # Metal1 to Metal3 edge
-RF_METAL4   = 3.2           # Metal4 edge, 0.5 clear of the column's e_sq line
-RF_METAL5   = 3.64          # Metal5 landing edge, under the spine's outer TopVia1
-RF_LOW      = (-3.0, -1.5)  # tower bands from the row centre
-RF_CROSS    = (-3.0, -1.7)
-RF_HIGH     = (-2.5, 0.2)
-RF_PATH     = (-3.7, -3.0)  # Metal1 path under a crossing, below the Metal3 tracks' reach
-RF_CROSSING = -0.8          # top of the Metal1 strap over a crossing
-RF_REACH    = 4.0           # Metal4 reach to a landing clear of the buses
-BASE_HALF   = 0.975         # half length of the npn13G2 base strip
-LANDING     = (1.46, 2.5)   # Metal5 landing height, two rows of TopVia1 at least
-BUS_CLEAR   = 1.0           # landing to emitter bus, for less coupling to it
-M1_SPACE    = 0.18
-TM1_SPACE   = 1.64
-TM1_EDGE    = 0.42          # TopMetal1 enclosure of TopVia1
-
-# Sheet and per-cut resistance, typical, ohm: CONDUCTOR RPSQ and VIA RPV of
-# the kit's parasitics file libs.tech/parasitics/itf/sg13g2_typ.itf.
-SHEET_OHM = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
-CUT_OHM   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+RB_TAP    = 5.8             # R_B tap beyond the outer edge of its bar
+TM1_SPACE = 1.64
+TM1_WIDTH = 1.64
+TM1_EDGE  = 0.42            # TopMetal1 enclosure of TopVia1
 
 # Via cut size, space across, space along and metal enclosure, um. The wide
 # space is V*.b1 for arrays over 3 by 3, and the enclosure covers the endcap.
@@ -143,9 +156,17 @@ GROUND_X  = max(rt_return_x(net) for net in RT_SERIES) + 0.7
 CB_ORIGIN = (GROUND_X + 1.4, 6.0)
 
 
-def bus_squares():
-    """Squares of each Metal5 emitter bus, array centre to R_t."""
-    return {net: (rt_terminal_x(net) - CENTRE_X) / width for net, width in BUS_WIDTH.items()}
+def bus_squares(widths=BUS_WIDTH, starts=BUS_START):
+    """Squares of each Metal5 emitter bus, its array's centre to R_t."""
+    squares = {}
+    for net in RT_SERIES:
+        if net not in widths or net not in starts:
+            raise ValueError(f"emitter bus {net} has no width or start")
+        length = rt_terminal_x(net) - starts[net]
+        if widths[net] <= 0 or length <= 0:
+            raise ValueError(f"emitter bus {net} is {length:.2f} um long and {widths[net]} um wide")
+        squares[net] = length / widths[net]
+    return squares
 
 
 def picture(text):
@@ -154,8 +175,8 @@ def picture(text):
 
 
 def pair_units():
-    """Pair array with its dummy rows, X a shorted dummy."""
-    rows = picture(PAIR_ARRAY)
+    """Pair and replica columns with their dummy rows, X a shorted dummy."""
+    rows = [pair + replica for pair, replica in zip(picture(PAIR_ARRAY), picture(REPLICA_ARRAY))]
     return [["X"] * len(rows[0])] + rows + [["X"] * len(rows[0])]
 
 
@@ -164,35 +185,21 @@ def tia_units():
     return [["X"] + row + ["X"] for row in picture(TIA_ARRAY)]
 
 
-def emitter_x(offset, net, column):
-    """Emitter line offset in a column, e_sq kept out of the rf gaps."""
-    if net != "e_sq":
-        return offset[net]
-    return offset[net] + (ESQ_SHIFT if column % 2 else -ESQ_SHIFT)
-
-
 # ----------------------------------------------------------------------------
 # rf feed geometry
 # ----------------------------------------------------------------------------
 
-def rf_gap(column):
-    """Centre of the gap that takes a column's base."""
-    return PAIR_X0 + (0.5 if column < 3 else 4.5) * PITCH_X
+def gap_x(gap):
+    """Centre of a gap, gap 0 left of the first pair column."""
+    return PAIR_X0 + (gap - 0.5) * PITCH_X
 
 
-def spine_side(net):
-    return -1 if net == "rf_p" else 1
-
-
-def side_span(centre, side, near, far):
-    """x interval from near to far off a gap centre, on one side."""
-    a, b = centre + side * near, centre + side * far
-    return (min(a, b), max(a, b))
-
-
-def across(centre, side, own, spine):
-    """x interval from own on side's opposite to spine on side."""
-    return (min(centre - side * own, centre + side * spine), max(centre - side * own, centre + side * spine))
+def tower_gap(net, column):
+    """Gap whose spine takes a base, the outer one where both gaps beside it qualify."""
+    mine = [gap for gap in (column, column + 1) if gap in SPINE_GAPS[net]]
+    if not mine:
+        raise ValueError(f"{net} has no spine beside pair column {column}")
+    return max(mine, key=lambda gap: abs(gap_x(gap) - CENTRE_X))
 
 
 def snap(value):
@@ -213,50 +220,13 @@ def cuts(box, rule):
             for i in range(columns) for j in range(rows)]
 
 
-def metal5_blocks():
-    """Metal5 of the emitter buses, grown by the landing clearance."""
-    blocks = []
-    for net, width in BUS_WIDTH.items():
-        start = PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + 2 * PITCH_X - 0.85
-        blocks.append((start - BUS_CLEAR, BUS_Y[net] - width / 2 - BUS_CLEAR,
-                       rt_terminal_x(net) + 0.3 + BUS_CLEAR, BUS_Y[net] + width / 2 + BUS_CLEAR))
-    return blocks
-
-
-def free_pieces(x1, x2, low, high):
-    """y intervals in low..high where Metal5 from x1 to x2 is free."""
-    pieces = [(low, high)]
-    for bx1, by1, bx2, by2 in metal5_blocks():
-        if bx2 <= x1 or bx1 >= x2:
-            continue
-        pieces = [piece for a, b in pieces
-                  for piece in ((a, min(b, by1)), (max(a, by2), b)) if piece[1] > piece[0]]
-    return pieces
-
-
-def landing_band(x1, x2, low, high):
-    """Metal5 landing nearest a tower's band, clear of the emitter buses."""
-    middle = (low + high) / 2
-    pieces = [p for p in free_pieces(x1, x2, low - RF_REACH, high + RF_REACH) if p[1] - p[0] >= LANDING[0]]
-    a, b = min(pieces, key=lambda p: max(p[0] - middle, middle - p[1], 0))
-    centre = min(max(middle, a + LANDING[1] / 2), b - LANDING[1] / 2)
-    return (max(a, centre - LANDING[1] / 2), min(b, centre + LANDING[1] / 2))
-
-
-def topvia_band(low, high):
-    """Part of a landing where a spine may take TopVia1, clear of the other input's bar."""
-    floor = RF_BAR["rf_p"][1] + TM1_SPACE + TM1_EDGE - CUT_RULE["top"][3]
-    ceiling = RF_BAR["rf_n"][0] - TM1_SPACE - TM1_EDGE + CUT_RULE["top"][3]
-    return (max(low, floor), min(high, ceiling))
+def bus_left(net):
+    """Left end of a Metal5 emitter bus, at its array's first column."""
+    return PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + PAIR_COLUMNS * PITCH_X - 0.85
 
 
 def rf_towers():
-    """Metal boxes and via areas of every rf base, from the base up to TopMetal1.
-
-    A base whose column lies on its spine's half of the gap drops to a tower
-    below it. In the rows where both bases of a gap lie on the wrong half,
-    the input RF_UNDER names crosses below the base line and the other above it.
-    """
+    """Metal boxes and via centres of every rf base, from the base strip up to TopMetal1."""
     towers = []
     for r, row in enumerate(pair_units()):
         for c, kind in enumerate(row):
@@ -269,149 +239,99 @@ def rf_towers():
 def rf_tower(net, r, c):
     x = PAIR_X0 + c * PITCH_X
     y = PAIR_Y0 + r * PITCH_Y
-    gap = rf_gap(c)
-    side = spine_side(net)
-    own = 1 if x > gap else -1
-    strip = (x - BASE_HALF, y + BASE_PIN - 0.12, x + BASE_HALF, y + BASE_PIN + 0.12)
-    far = abs(x - gap) + BASE_HALF
-    near = abs(x - gap) - BASE_HALF
+    gap = tower_gap(net, c)
+    centre = gap_x(gap)
+    side = 1 if centre > x else -1
 
-    def half(edge, y1, y2):
-        x1, x2 = side_span(gap, side, RF_SPINE[0], edge)
+    def span(near, far, y1, y2):
+        a, b = centre - side * near, centre - side * far
+        return (min(a, b), max(a, b), y1, y2)
+
+    def box(x1, x2, y1, y2):
         return (x1, y1, x2, y2)
 
-    # tower band and the Metal1 from the base strip
-    if own == side:
-        y1, y2 = y + RF_LOW[0], y + RF_LOW[1]
-        edge = RF_LOWER
-        lead = side_span(gap, side, RF_SPINE[0], far)
-        m1 = [(lead[0], y1, lead[1], y2), (x - BASE_HALF, y2, x + BASE_HALF, strip[3])]
-    elif RF_UNDER.get((c > 2, r)) == net:
-        # crossing under the other input's tower
-        y1, y2 = y + RF_CROSS[0], y + RF_CROSS[1]
-        edge = RF_LOWER
-        lead = across(gap, side, far, RF_LOWER)
-        path = (y + RF_PATH[0], y + RF_PATH[1])
-        m1 = [(lead[0], path[0], lead[1], path[1]), (x - BASE_HALF, path[1], x + BASE_HALF, strip[3]),
-              half(edge, path[0], y2)]
-    else:
-        # crossing over the other input's Metal1 path, clear of its base strip
-        y1, y2 = y + RF_HIGH[0], y + RF_HIGH[1]
-        edge = near - M1_SPACE
-        lead = across(gap, side, near + 0.4, RF_SPINE[0])
-        m1 = [(lead[0], strip[1], lead[1], y + RF_CROSSING), half(edge, y1, y2)]
-    tower = half(edge, y1, y2)
-
-    # Via4 and TopVia1 landing under the spine
-    low, top = landing_band(*side_span(gap, side, RF_SPINE[0], RF_METAL5), y1, y2)
-    topvia = side_span(gap, side, RF_SPINE[0] + TM1_EDGE - CUT_RULE["top"][3],
-                       RF_SPINE[1] - TM1_EDGE + CUT_RULE["top"][3])
-    band = topvia_band(low, top)
+    # Metal1 from the near end of the base strip down to the via arrays
+    edge = CUT_RULE["via"][3]
+    vias = box(*span(*TOWER_X, y + VIA_Y[0], y + VIA_Y[1]))
+    metal = box(*span(0.0, TOWER_X[1] + edge, y + VIA_Y[0] - edge, y + VIA_Y[1] + edge))
+    near = x + side * (BASE_HALF - LEAD)
+    lead = box(min(near, metal[0]), max(near, metal[2]), y + VIA_Y[1], y + BASE_TOP)
+    topvias = box(*span(*TOPVIA_X, y + TOWER_Y[0], y + TOWER_Y[1]))
+    landing = box(*span(0.0, TOPVIA_X[1], y + TOWER_Y[0], y + TOWER_Y[1]))
     return {
-        "net": net, "row": r, "column": c, "base": (x, y + BASE_PIN), "gap": gap, "side": side,
-        "metal": {1: m1, 2: [tower], 3: [tower], 4: [half(RF_METAL4, min(y1, low), max(y2, top))],
-                  5: [half(RF_METAL5, low, top)]},
-        "cuts": {1: cuts(tower, "via"), 2: cuts(tower, "via"), 3: cuts(half(min(edge, RF_METAL4), y1, y2), "via"),
-                 4: cuts(half(RF_METAL4, low, top), "via"),
-                 5: cuts((topvia[0], band[0], topvia[1], band[1]), "top")},
+        "net": net, "row": r, "column": c, "gap": gap, "base": (x, y + BASE_TOP - 0.12),
+        "metal": {1: [metal, lead], 2: [metal], 3: [metal], 4: [metal], 5: [metal, landing]},
+        "cuts": {1: cuts(vias, "via"), 2: cuts(vias, "via"), 3: cuts(vias, "via"), 4: cuts(vias, "via"),
+                 5: cuts(topvias, "top")},
     }
 
 
 def rf_spines():
-    """TopMetal1 spine of each input in each gap, as (net, box)."""
+    """TopMetal1 spine of each input in each of its gaps, as (net, gap, box)."""
+    towers = rf_towers()
     spines = []
-    for net in ("rf_p", "rf_n"):
-        for column in (0, 5):
-            gap = rf_gap(column)
-            side = spine_side(net)
-            ys = [y for t in rf_towers() if t["net"] == net and t["gap"] == gap for x, y in t["cuts"][5]]
-            x1, x2 = side_span(gap, side, *RF_SPINE)
-            low, high = RF_BAR[net]
+    for net in RF_NETS:
+        low, high = RF_BAR[net]
+        for gap in SPINE_GAPS[net]:
+            ys = [y for t in towers if t["net"] == net and t["gap"] == gap for x, y in t["cuts"][5]]
+            if not ys:
+                raise ValueError(f"{net} spine in gap {gap} reaches no base")
+            xs = [x for t in towers if t["net"] == net and t["gap"] == gap for x, y in t["cuts"][5]]
             edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
-            reach = max(max(ys) + edge - CENTRE_Y, CENTRE_Y - min(ys) + edge, RF_REACH_Y)
-            y1, y2 = (low, CENTRE_Y + reach) if net == "rf_p" else (CENTRE_Y - reach, high)
-            spines.append((net, (x1, y1, x2, y2)))
+            y1, y2 = (low, max(ys) + edge) if net == "rf_p" else (min(ys) - edge, high)
+            middle = (min(xs) + max(xs)) / 2
+            spines.append((net, gap, (middle - TM1_WIDTH / 2, y1, middle + TM1_WIDTH / 2, y2)))
+
+    # inputs that share a gap meet end to end
+    for gap in SPINE_GAPS["rf_p"]:
+        if gap in SPINE_GAPS["rf_n"]:
+            top = max(box[3] for net, g, box in spines if net == "rf_p" and g == gap)
+            bottom = min(box[1] for net, g, box in spines if net == "rf_n" and g == gap)
+            if bottom - top < TM1_SPACE:
+                raise ValueError(f"rf_p and rf_n spines in gap {gap} lie {bottom - top:.2f} um apart")
     return spines
 
 
-def rf_bars():
-    """TopMetal1 bar of each input from its entry to past the far spines.
+def rf_pads():
+    """TopMetal1 over each tower's TopVia1 column, for spines too narrow to enclose both sides."""
+    edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
+    pads = []
+    for t in rf_towers():
+        xs, ys = [x for x, y in t["cuts"][5]], [y for x, y in t["cuts"][5]]
+        pads.append((min(xs) - edge, min(ys) - edge, max(xs) + edge, max(ys) + edge))
+    return pads
 
-    Both bars run to the outermost spine edge, so rf_p's has a short dead end
-    that matches rf_n's longer run.
-    """
-    end = max(box[2] for net, box in rf_spines())
-    return {net: (RF_ENTRY - TM1_SPACE / 2, RF_BAR[net][0], end, RF_BAR[net][1]) for net in ("rf_p", "rf_n")}
+
+def rf_entry(net):
+    """Point where an input enters its bar, at the middle of its spines."""
+    boxes = [box for n, g, box in rf_spines() if n == net]
+    bar = RF_BAR[net]
+    return (sum((box[0] + box[2]) / 2 for box in boxes) / len(boxes), (bar[0] + bar[1]) / 2)
+
+
+def rf_bars():
+    """TopMetal1 bar of each input across its spines."""
+    bars = {}
+    for net in RF_NETS:
+        boxes = [box for n, g, box in rf_spines() if n == net]
+        bars[net] = (min(b[0] for b in boxes), RF_BAR[net][0], max(b[2] for b in boxes), RF_BAR[net][1])
+    return bars
 
 
 # ----------------------------------------------------------------------------
 # Effective series resistance
 # ----------------------------------------------------------------------------
 
-def effective_resistance(segments, stacks):
-    """Sum of R share^2 over wire segments (metal, squares, share) and via
-    stacks ({level: cuts}, share), with the kit's typical resistances."""
-    total = 0.0
-    for metal, squares, share in segments:
-        if squares < 0 or not 0 < share <= 1:
-            raise ValueError(f"bad segment {metal} {squares} {share}")
-        total += SHEET_OHM[metal] * squares * share ** 2
-    for levels, share in stacks:
-        if not 0 < share <= 1 or any(count < 1 for count in levels.values()):
-            raise ValueError(f"bad via stack {levels} {share}")
-        total += sum(CUT_OHM[level] / count for level, count in levels.items()) * share ** 2
-    return total
-
-
-def centre(points):
-    return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
-
-
-def squares_between(a, b, box):
-    """Squares from point a to point b across a box, x run over its height and y run over its width."""
-    return abs(b[0] - a[0]) / (box[3] - box[1]) + abs(b[1] - a[1]) / (box[2] - box[0])
-
-
-def rf_segments(net):
-    """Wire segments and via stacks of an input, each with its share of the current."""
-    towers = [t for t in rf_towers() if t["net"] == net]
-    count = len(towers)
-    segments, stacks = [], []
-
-    # bar, entry to each spine
-    bar = rf_bars()[net]
-    spines = sorted(box for n, box in rf_spines() if n == net)
-    at, beyond = bar[0], count
-    for x1, y1, x2, y2 in spines:
-        middle = (x1 + x2) / 2
-        segments.append((6, (middle - at) / (bar[3] - bar[1]), beyond / count))
-        at = middle
-        beyond -= sum(1 for t in towers if x1 <= centre(t["cuts"][5])[0] <= x2)
-
-    # spines, bar to each landing in turn
-    for x1, y1, x2, y2 in spines:
-        level = (bar[1] + bar[3]) / 2
-        ys = sorted((centre(t["cuts"][5])[1] for t in towers if x1 <= centre(t["cuts"][5])[0] <= x2),
-                    key=lambda y: abs(y - level))
-        for k, y in enumerate(ys):
-            segments.append((6, abs(y - level) / (x2 - x1), (len(ys) - k) / count))
-            level = y
-
-    # each base, base strip to TopVia1
-    for t in towers:
-        share = 1 / count
-        points = {level: centre(t["cuts"][level]) for level in t["cuts"]}
-        segments.append((1, squares_between(t["base"], points[1], t["metal"][1][0]), share))
-        segments.append((3, squares_between(points[2], points[3], t["metal"][3][0]), share))
-        segments.append((4, squares_between(points[3], points[4], t["metal"][4][0]), share))
-        segments.append((5, squares_between(points[4], points[5], t["metal"][5][0]), share))
-        stacks.append(({level: len(c) for level, c in t["cuts"].items()}, share))
-    return segments, stacks
-
-
 def rf_resistance():
-    """Effective series resistance, ohm, of each rf input's feed."""
-    return {net: effective_resistance(*rf_segments(net)) for net in ("rf_p", "rf_n")}
+    """Effective series resistance, ohm, of each rf input's feed from its entry."""
+    towers = rf_towers()
+    ohms = {}
+    for net in RF_NETS:
+        spines = [box for n, g, box in rf_spines() if n == net]
+        mine = [t for t in towers if t["net"] == net]
+        segments = rf_feed.feed_segments(mine, spines, rf_bars()[net], rf_entry(net))
+        ohms[net] = rf_feed.effective_resistance(*segments)
+    return ohms
 
 
 def return_squares():
@@ -535,8 +455,8 @@ class Core:
             for c, kind in enumerate(row):
                 x = PAIR_X0 + c * PITCH_X
                 collector, base, emitter = nets[kind]
-                tower = rf_tower(base, r, c) if base in RF_TAP_Y else None
-                self.unit(x, y, collector, base, emitter, emitter_x(offset, emitter, c), tower)
+                tower = rf_tower(base, r, c) if base in RF_NETS else None
+                self.unit(x, y, collector, base, emitter, offset[emitter], tower)
                 if collector:
                     used.setdefault((collector, y + COLLECTOR_TRACK[collector]), []).append(x)
                 if base and kind != "D" and not tower:
@@ -565,24 +485,35 @@ class Core:
         self.stack(TRUNK_X["ref_b"], mirror, 3, 4)
 
         # rf spines and bars, TopMetal1
-        for net, box in rf_spines():
+        for net, gap, box in rf_spines():
+            self.box(6, *box)
+        for box in rf_pads():
             self.box(6, *box)
         for net, box in rf_bars().items():
             self.box(6, *box)
-            self.label(6, net, box[0] + 0.5, (box[1] + box[3]) / 2)
+            self.label(6, net, *rf_entry(net))
 
         # emitter lines, Metal4, and their Metal5 buses
         for (net, c), ys in used.items():
             if net not in BUS_WIDTH:
                 continue
-            x = PAIR_X0 + c * PITCH_X + emitter_x(offset, net, c)
+            x = PAIR_X0 + c * PITCH_X + offset[net]
             width = 1.0 if net == "e_sq" else 0.5
             ys = ys + [BUS_Y[net]]
             self.vwire(4, x, min(ys) - 0.8, max(ys) + 0.8, width)
-            self.stack(x, BUS_Y[net], 4, 5)
-        for net, width in BUS_WIDTH.items():
-            start = PAIR_X0 - 0.5 if net == "e_sq" else PAIR_X0 + 2 * PITCH_X - 0.85
-            self.hwire(5, start, rt_terminal_x(net) + 0.3, BUS_Y[net], width)
+            if net != "e_sq":
+                self.stack(x, BUS_Y[net], 4, 5)
+        for net in ("e_ref", "e_r"):
+            self.hwire(5, bus_left(net), rt_terminal_x(net) + 0.3, BUS_Y[net], BUS_WIDTH[net])
+
+        # The e_sq bus runs on Metal4 under the rf spines, a level farther from
+        # them than Metal5, and climbs to Metal5 past the last pair column.
+        y, width = BUS_Y["e_sq"], BUS_WIDTH["e_sq"]
+        climb = (PAIR_X0 + (PAIR_COLUMNS - 0.5) * PITCH_X - 3.0, PAIR_X0 + PAIR_COLUMNS * PITCH_X - 1.2)
+        self.hwire(4, bus_left("e_sq"), climb[1], y, width)
+        self.hwire(5, climb[0], rt_terminal_x("e_sq") + 0.3, y, width)
+        for cx, cy in cuts((climb[0], y - width / 2, climb[1], y + width / 2), "via"):
+            self.box(0, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, CUT[4])
         self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 - 0.3, PAIR_Y0 + 5 * PITCH_Y + 0.3, 0.5)
         self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
         self.hwire(5, TRUNK_X["dummy"] - 0.3, GROUND_X + 1.0, PAIR_Y0, 0.6)
@@ -635,7 +566,7 @@ class Core:
             x = x0 + i * pitch
             trans = self.place(cell, x, y0)
             low, high = sorted(self.pins(cell, trans), key=lambda b: b.bottom)
-            centre = x + float(size[0][:-1]) / 2
+            centre = x + unit_width(size) / 2
             for net, pin, tracks in ((bottom, low, below), (top, high, above)):
                 if net is None:
                     continue
@@ -652,16 +583,13 @@ class Core:
             self.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
 
     def bias_column(self):
-        """R_B pairs astride the rf feeds, the replica series below, and Rbias beside C_B."""
+        """Replica R_B series beside the array, rf R_B pairs beyond the bars, and Rbias beside C_B."""
         rppd = self.pcell("rppd", RB_UNIT)
         pitch, y0 = 3.0, 11.5
         vbias_x, ref_m_x, ref_b_x = RB_X - 7.0, RB_X - 8.0, RB_X + 1.3
-        half = float(RB_UNIT[0][:-1]) / 2
+        half = unit_width(RB_UNIT) / 2
         units = [(y0, "ref_m", "ref_b"), (y0 + pitch, "ref_m", "vbias")]
-        for net, feed in RF_TAP_Y.items():
-            units += [(feed - pitch / 2 - half, "vbias", net), (feed + pitch / 2 - half, "vbias", net)]
         ends = {"vbias": [], "ref_m": []}
-        rf_pins = {}
         for origin, left_net, right_net in units:
             trans = self.place(rppd, RB_X, origin, 90)
             left, right = sorted(self.pins(rppd, trans), key=lambda b: b.left)
@@ -673,11 +601,9 @@ class Core:
             self.stack(line, y, 1, 2)
             ends[left_net].append(y)
 
-            # right ends: rf to its feed, ref_b down to Metal3, vbias back over the unit
+            # right ends: ref_b down to Metal3, vbias back over the unit
             x = right.center().x
-            if right_net in RF_TAP_Y:
-                rf_pins.setdefault(right_net, []).append(right)
-            elif right_net == "ref_b":
+            if right_net == "ref_b":
                 self.hwire(1, right.left, ref_b_x + 0.2, y, 0.4)
                 self.stack(ref_b_x, y, 1, 3)
                 self.vwire(3, ref_b_x, REF_B_Y - 0.15, y, 0.3)
@@ -688,23 +614,32 @@ class Core:
                 self.box(0, x - 0.095, y - 0.095, x + 0.095, y + 0.095, CUT[1])
                 self.hwire(2, vbias_x, x + 0.15, y, 0.3)
                 ends["vbias"].append(y)
-        self.vwire(2, ref_m_x, min(ends["ref_m"]) - 0.2, max(ends["ref_m"]) + 0.2, 0.3)
-        self.vwire(2, vbias_x, y0 - 1.7, max(ends["vbias"]) + 0.2, 0.3)
 
-        # each R_B pair strapped on Metal1 and taken up to its rf bar
-        for net, pins in rf_pins.items():
-            x = pins[0].center().x
+        # each input's R_B pair beyond its bar, its rf ends under the entry
+        offset = sorted(self.pins(rppd, self.db.DCplxTrans(1.0, 90, False, 0, 0)), key=lambda b: b.left)[1].center().x
+        for net in RF_NETS:
+            entry = rf_entry(net)[0]
+            edge, outward = (RF_BAR[net][0], -1) if net == "rf_p" else (RF_BAR[net][1], 1)
+            tap = edge + outward * RB_TAP
+            pins = []
+            for origin in (tap - pitch / 2 - half, tap + pitch / 2 - half):
+                trans = self.place(rppd, entry - offset, origin, 90)
+                left, right = sorted(self.pins(rppd, trans), key=lambda b: b.left)
+                y = left.center().y
+                self.hwire(1, vbias_x - 0.2, left.right, y, 0.4)
+                self.stack(vbias_x, y, 1, 2)
+                ends["vbias"].append(y)
+                pins.append(right)
             self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
-            self.stack(x, RF_TAP_Y[net], 1, 6)
-            entry = rf_bars()[net][0] + TM1_SPACE / 2
-            bar = RF_BAR[net][1] if net == "rf_p" else RF_BAR[net][0]
-            self.hwire(6, min(x, entry) - 0.82, max(x, entry) + 0.82, RF_TAP_Y[net], TM1_SPACE)
-            self.vwire(6, entry, min(bar, RF_TAP_Y[net]), max(bar, RF_TAP_Y[net]), TM1_SPACE)
+            self.stack(entry, tap, 1, 6)
+            self.vwire(6, entry, min(tap, edge), max(tap, edge), TM1_SPACE)
+        self.vwire(2, ref_m_x, min(ends["ref_m"]) - 0.2, max(ends["ref_m"]) + 0.2, 0.3)
 
-        # vbias on Metal2 below the pair array, up to TopMetal1 at the C_B top plate.
-        # TopMetal1 there would run along the rf_p bar and couple to rf_p alone.
+        # vbias on Metal2 left of the array and below it, up to TopMetal1 at the
+        # C_B top plate. TopMetal1 there would run along the rf_p bar and couple
+        # to rf_p alone.
         plate_x = CB_ORIGIN[0] + 7.78
-        self.vwire(2, vbias_x, VBIAS_Y - 0.5, y0 - 1.5, 0.3)
+        self.vwire(2, vbias_x, VBIAS_Y - 0.5, max(ends["vbias"]) + 0.2, 0.3)
         self.hwire(2, vbias_x - 0.15, plate_x + 0.2, VBIAS_Y, 1.0)
         self.stack(plate_x, VBIAS_Y, 2, 6)
         self.vwire(6, plate_x, VBIAS_Y - 0.82, CB_ORIGIN[1] + 1.5, 1.64)
@@ -731,46 +666,51 @@ class Core:
             self.label(4, net, TRUNK_X[net], y)
         self.label(2, "vcc", 60.2, 74.5)
 
+        # Rf row; its upper tracks and the Cf row above follow the unit length
+        rf_y0 = 80.0
+        rf_top = rf_y0 + unit_length(RF_UNIT) + 1.1
         below = {"x_sq": 78.9, "x_ref": 78.3, "fb_n": 77.7}
-        above = {"fb_p": 87.0, "rf2_m": 87.6}
+        above = {"fb_p": rf_top, "rf2_m": rf_top + 0.6}
         main, series = ("x_sq", "fb_p"), [("fb_n", "rf2_m"), ("x_ref", "rf2_m")]
         units = [main if k == "F" else series.pop(0) for k in RF_ROW.split()]
-        spans = self.resistor_row("rppd", RF_UNIT, 66.0, 80.0, 3.6, units, below, above)
+        spans = self.resistor_row("rppd", RF_UNIT, 66.0, rf_y0, 3.6, units, below, above)
         fb_x = 90.0
         self.tracks(spans, {"x_sq": [TRUNK_X["x_sq"]], "x_ref": [TRUNK_X["x_ref"]],
                             "fb_n": [fb_x], "fb_p": [63.0]})
         for net in ("x_sq", "x_ref"):
             self.stack(TRUNK_X[net], below[net], 2, 4)
 
-        # Cf row, top plates on TopMetal1, bottom plates on Metal5
+        # Cf row, top plates on TopMetal1, bottom plates on Metal5, replica last
         cap = self.pcell("cmim", CF_UNIT)
-        y0, plate = 92.0, float(CF_UNIT[0][:-1])
-        for i, kind in enumerate(CF_ROW.split()):
-            x = 66.0 + 4.6 * i
-            self.place(cap, x, y0)
-            middle = x + plate / 2
+        y0, plate = rf_top + 5.0, unit_width(CF_UNIT)
+        kinds = CF_ROW.split()
+        centres = [66.0 + 4.6 * i + plate / 2 for i in range(len(kinds))]
+        last_main = max(x for x, kind in zip(centres, kinds) if kind == "M")
+        fb_p_y, x_sq_y, x_ref_y = y0 + 5.32, y0 - 1.5, y0 - 3.5
+        for x, kind in zip(centres, kinds):
+            self.place(cap, x - plate / 2, y0)
             if kind == "M":
-                self.vwire(6, middle, y0 + 1.0, 98.14, 1.64)
-                self.vwire(5, middle, 90.2, y0, 1.0)
+                self.vwire(6, x, y0 + 1.0, fb_p_y + 0.82, 1.64)
+                self.vwire(5, x, x_sq_y - 0.3, y0, 1.0)
             else:
-                self.hwire(6, middle - 0.82, fb_x + 0.82, y0 + 1.3, 1.64)
-                self.vwire(5, middle, 88.2, y0, 1.0)
-        self.hwire(6, 62.18, 66.0 + 4.6 * 3 + plate / 2 + 0.82, 97.32, 1.64)
-        self.hwire(5, TRUNK_X["x_sq"] - 0.3, 66.0 + 4.6 * 3 + plate / 2 + 0.5, 90.5, 0.6)
-        self.hwire(5, TRUNK_X["x_ref"] - 0.3, 66.0 + 4.6 * 4 + plate / 2 + 0.5, 88.5, 0.6)
+                self.hwire(6, x - 0.82, fb_x + 0.82, y0 + 1.3, 1.64)
+                self.vwire(5, x, x_ref_y - 0.3, y0, 1.0)
+                self.hwire(5, TRUNK_X["x_ref"] - 0.3, x + 0.5, x_ref_y, 0.6)
+        self.hwire(6, 62.18, last_main + 0.82, fb_p_y, 1.64)
+        self.hwire(5, TRUNK_X["x_sq"] - 0.3, last_main + 0.5, x_sq_y, 0.6)
 
         # feedback nodes and the x_sq / x_ref trunks up to the TIA rows
         self.stack(fb_x, y0 + 1.3, 4, 6)
         self.vwire(4, fb_x, below["fb_n"] - 0.25, y0 + 1.3 + 0.25, 0.5)
         self.stack(fb_x, below["fb_n"], 2, 4)
         self.stack(63.0, above["fb_p"], 2, 4)
-        self.vwire(4, 63.0, above["fb_p"] - 0.25, 97.32 + 0.25, 0.5)
-        self.stack(63.0, 97.32, 4, 6)
-        for net, y in (("x_sq", 90.5), ("x_ref", 88.5)):
+        self.vwire(4, 63.0, above["fb_p"] - 0.25, fb_p_y + 0.25, 0.5)
+        self.stack(63.0, fb_p_y, 4, 6)
+        for net, y in (("x_sq", x_sq_y), ("x_ref", x_ref_y)):
             self.vwire(4, TRUNK_X[net], PAIR_Y0 + PITCH_Y + COLLECTOR_TRACK[net] - 0.25, y + 0.25, 0.5)
             self.stack(TRUNK_X[net], y, 4, 5)
             self.label(4, net, TRUNK_X[net], 50.0)
-        self.label(6, "fb_p", 63.0, 97.32)
+        self.label(6, "fb_p", 63.0, fb_p_y)
         self.label(4, "fb_n", fb_x, 85.0)
         self.label(4, "iref", TRUNK_X["iref"], 30.0)
 
@@ -789,7 +729,7 @@ class Core:
                 for k in range(count):
                     # rotated so the current runs along x, away from the array
                     x = rt_terminal_x(net) + RT_LENGTH + RT_CONTACT + k * RT_PITCH
-                    trans = self.place(rsil, x, row - 0.5, 90)
+                    trans = self.place(rsil, x, row - unit_width(RT_UNIT) / 2, 90)
                     ends.append(sorted(self.pins(rsil, trans), key=lambda b: b.left))
             for k in range(count - 1):
                 self.box(1, ends[k][1].left, ends[k][1].bottom, ends[k + 1][0].right, ends[k + 1][0].top)
@@ -800,12 +740,12 @@ class Core:
                 self.stack(x, y, 1, 5)
             self.hwire(5, last[0].center().x - 0.3, GROUND_X + 1.0, y, BUS_WIDTH[net])
             if net != "e_r":
-                self.label(5, net, CENTRE_X + 3.0, y)
+                self.label(5, net, REPLICA_X + 3.0, y)
 
         # local ground bar on the C_B plate
-        self.box(5, GROUND_X, PAIR_Y0 - 0.3, GROUND_X + 1.2, BUS_Y["e_r"] + 0.5)
+        self.box(5, GROUND_X, PAIR_Y0 - 0.3, GROUND_X + 1.2, max(BUS_Y.values()) + 2.0)
         self.place(self.pcell("cmim", CB_UNIT), *CB_ORIGIN)
-        self.hwire(5, CB_ORIGIN[0] + float(CB_UNIT[0][:-1]), GND_BAR_X + 1.0, PAIR_Y0, 1.0)
+        self.hwire(5, CB_ORIGIN[0] + unit_width(CB_UNIT), GND_BAR_X + 1.0, PAIR_Y0, 1.0)
 
         # ground bar, substrate tie and the Q5 strap
         top = TIA_Y0 + PITCH_Y + 4.5
@@ -825,14 +765,29 @@ class Core:
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Draw the core, or read its rf wiring from an extraction.")
+    parser.add_argument("--extracted", metavar="SPICE", help="extracted core netlist to read instead of drawing")
+    args = parser.parse_args()
+
+    ohms = rf_resistance()
+    if args.extracted:
+        try:
+            table = rf_feed.wiring_capacitance(args.extracted)
+        except ValueError as error:
+            sys.exit(f"core.py: {error}")
+        print(f"rf wiring of {args.extracted}, fF, and computed series resistance, ohm")
+        print("\n".join(rf_feed.report(table, ohms)))
+        return
+
     Core().write()
     print(f"wrote {OUT.relative_to(ROOT)}")
     for net, squares in bus_squares().items():
         print(f"bus_squares_{net} = {squares:.2f}")
     for net, squares in return_squares().items():
         print(f"return_squares_{net} = {squares:.2f}")
-    for net, ohm in rf_resistance().items():
+    for net, ohm in ohms.items():
         print(f"rf_r_eff_ohm_{net} = {ohm:.3f}")
+
 
 if __name__ == "__main__":
     main()

@@ -10,11 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import core
+import rf_feed
 
 RATIO     = 0.25
 TOLERANCE = 0.05    # relative, on e_sq over each quarter-current bus
-RF_OHM    = 1.0     # effective series resistance of each rf feed
-RF_MATCH  = 0.10    # relative, rf_p against rf_n
+RF_OHM    = 0.7     # effective series resistance of each rf feed
+RF_MATCH  = 0.06    # relative, rf_p against rf_n
 
 
 def test_bus_ratio():
@@ -33,10 +34,16 @@ def test_returns_positive():
     assert all(squares > 0 for squares in core.return_squares().values())
 
 
-def test_missing_bus_fails(monkeypatch):
-    monkeypatch.delitem(core.BUS_WIDTH, "e_ref")
-    with pytest.raises(KeyError):
-        core.bus_squares()["e_ref"]
+def test_bus_without_width_fails():
+    widths = {net: width for net, width in core.BUS_WIDTH.items() if net != "e_ref"}
+    with pytest.raises(ValueError, match="e_ref"):
+        core.bus_squares(widths=widths)
+
+
+def test_bus_starting_past_its_rt_fails():
+    starts = dict(core.BUS_START, e_sq=core.rt_terminal_x("e_sq") + 1.0)
+    with pytest.raises(ValueError, match="e_sq"):
+        core.bus_squares(starts=starts)
 
 
 def test_doubled_width_fails(monkeypatch):
@@ -53,35 +60,33 @@ def test_rf_resistance_low_and_matched():
     assert ohm["rf_p"] == pytest.approx(ohm["rf_n"], rel=RF_MATCH)
 
 
-def test_rf_resistance_missing_fails(monkeypatch):
-    monkeypatch.delattr(core, "rf_resistance")
-    with pytest.raises(AttributeError):
+def test_column_without_spine_fails(monkeypatch):
+    monkeypatch.setitem(core.SPINE_GAPS, "rf_n", (0, 4))
+    with pytest.raises(ValueError, match="no spine beside pair column"):
         core.rf_resistance()
 
 
-def test_effective_resistance_known():
-    # ten squares of TopMetal1 carrying the whole current
-    assert core.effective_resistance([(6, 10.0, 1.0)], []) == pytest.approx(0.18)
-    # eight single-cut Via1 stacks, each carrying an eighth
-    stacks = [({1: 1}, 1 / 8)] * 8
-    assert core.effective_resistance([], stacks) == pytest.approx(9.0 / 8)
-    # half the current through two cuts of TopVia1
-    assert core.effective_resistance([], [({5: 2}, 0.5)]) == pytest.approx(2.2 / 2 / 4)
+def test_spines_sharing_a_gap_too_close_fail(monkeypatch):
+    monkeypatch.setattr(core, "TM1_SPACE", 20.0)
+    with pytest.raises(ValueError, match="apart"):
+        core.rf_spines()
 
 
-def test_effective_resistance_share_squared():
-    whole = core.effective_resistance([(4, 4.0, 1.0)], [])
-    half = core.effective_resistance([(4, 4.0, 0.5)], [])
-    assert half == pytest.approx(whole / 4)
+def test_base_off_its_spine_fails():
+    net = "rf_p"
+    towers = [t for t in core.rf_towers() if t["net"] == net]
+    spines = [box for n, gap, box in core.rf_spines() if n == net and gap != 1]
+    with pytest.raises(ValueError, match="reaches no spine"):
+        rf_feed.feed_segments(towers, spines, core.rf_bars()[net], core.rf_entry(net))
 
 
-def test_effective_resistance_garbled_fails():
-    with pytest.raises(ValueError):
-        core.effective_resistance([], [({2: 0}, 0.125)])
-    with pytest.raises(ValueError):
-        core.effective_resistance([(3, 2.0, 1.5)], [])
-    with pytest.raises(KeyError):
-        core.effective_resistance([(9, 2.0, 1.0)], [])
+def test_entry_off_the_bar_fails():
+    net = "rf_n"
+    towers = [t for t in core.rf_towers() if t["net"] == net]
+    spines = [box for n, gap, box in core.rf_spines() if n == net]
+    bar = core.rf_bars()[net]
+    with pytest.raises(ValueError, match="off the bar"):
+        rf_feed.feed_segments(towers, spines, bar, (bar[2] + 5.0, bar[1]))
 
 
 def test_rf_feeds_reach_every_base():
@@ -90,6 +95,12 @@ def test_rf_feeds_reach_every_base():
         mine = [t for t in towers if t["net"] == net]
         assert len(mine) == 8
         assert all(len(t["cuts"][level]) >= 2 for t in mine for level in range(1, 6))
+
+
+def test_rf_feeds_use_every_spine():
+    towers = core.rf_towers()
+    for net, gaps in core.SPINE_GAPS.items():
+        assert {t["gap"] for t in towers if t["net"] == net} == set(gaps)
 
 
 def top_level_wires(path=ROOT / "cells" / "verity_beat.sp"):
