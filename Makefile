@@ -65,7 +65,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
+.PHONY: all beat pairlaw layout layout-png rf-feed crossings s11curve sweep ifresponse plots test test-model check clean
 
 all: beat
 
@@ -85,6 +85,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/layout/core.gds doc/core_layout.png
+
+# each rf input's wiring capacitance from the extracted core, and its computed resistance
+rf-feed: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/core.py --extracted build/extracted/core.spice
 
 # each block's shortest bench at the crossings, run once and never in CI
 # The CSV is written even when a row misses, and make then fails.

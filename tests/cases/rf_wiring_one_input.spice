@@ -1,0 +1,5 @@
+* rf wiring case: rf_n carries no capacitance
+.subckt core rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd
+Cw0 gnd rf_p 1e-14
+Cw1 e_sq x_sq 1.2e-14
+.ends core
