@@ -15,7 +15,7 @@ vfb_n  fb_n  0 0.8
 
 * rf feed resistance inside the core, as in verity_beat.sp
 rwire_p match_p rf_p 0.574
-rwire_n match_n rf_n 0.608
+rwire_n match_n rf_n 0.584
 
 .options reltol=1e-4
 .save i(vsq)

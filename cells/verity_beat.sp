@@ -14,7 +14,7 @@ xmatch  pad_p pad_n match_p match_n match
 * feed is carried here as an estimated wire load, held to the layout's
 * figure by tests/test_layout.py.
 rwire_p match_p rf_p 0.574
-rwire_n match_n rf_n 0.608
+rwire_n match_n rf_n 0.584
 
 xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core
 xbuffer tia_p tia_n out_p out_n vcc gnd buffer

@@ -110,15 +110,16 @@ GND_BAR_X = 119.0
 # in the lower two rows and rf_n in the upper two. rf_p enters from below
 # onto a bar under the array and rf_n from above onto a bar over it, each
 # input's R_B pair beyond its bar. rf_n's middle spine takes the bases of two
-# columns and keeps the minimum width, with TopMetal1 pads over the vias of
-# each side.
+# columns, so it is wide enough to enclose the vias of both sides, which
+# also brings rf_n's resistance to rf_p's.
 #
 # The two inputs must carry the same capacitance to well under 1 %, because
 # the fundamental cancels at x_sq only while the bases see equal and opposite
 # drive. rf_p has four spines against rf_n's three, so rf_n's bar is widened
 # until the extracted totals agree.
-SPINE_GAPS = {"rf_p": (0, 1, 3, 4), "rf_n": (0, 2, 4)}
-RF_BAR     = {"rf_p": (9.36, 11.0), "rf_n": (49.0, 54.2)}
+SPINE_GAPS  = {"rf_p": (0, 1, 3, 4), "rf_n": (0, 2, 4)}
+SPINE_WIDTH = {2: 2.3}      # by gap, the minimum elsewhere
+RF_BAR      = {"rf_p": (9.36, 11.0), "rf_n": (49.0, 53.5)}
 
 TOWER_Y   = (-3.2, -0.9)    # TopVia1 landing from the row centre, under the base strip
 LEAD      = 0.6             # Metal1 lead along the near end of the base strip
@@ -280,7 +281,8 @@ def rf_spines():
             edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
             y1, y2 = (low, max(ys) + edge) if net == "rf_p" else (min(ys) - edge, high)
             middle = (min(xs) + max(xs)) / 2
-            spines.append((net, gap, (middle - TM1_WIDTH / 2, y1, middle + TM1_WIDTH / 2, y2)))
+            half = SPINE_WIDTH.get(gap, TM1_WIDTH) / 2
+            spines.append((net, gap, (middle - half, y1, middle + half, y2)))
 
     # inputs that share a gap meet end to end
     for gap in SPINE_GAPS["rf_p"]:
@@ -290,16 +292,6 @@ def rf_spines():
             if bottom - top < TM1_SPACE:
                 raise ValueError(f"rf_p and rf_n spines in gap {gap} lie {bottom - top:.2f} um apart")
     return spines
-
-
-def rf_pads():
-    """TopMetal1 over each tower's TopVia1 column, for spines too narrow to enclose both sides."""
-    edge = CUT_RULE["top"][0] / 2 + TM1_EDGE
-    pads = []
-    for t in rf_towers():
-        xs, ys = [x for x, y in t["cuts"][5]], [y for x, y in t["cuts"][5]]
-        pads.append((min(xs) - edge, min(ys) - edge, max(xs) + edge, max(ys) + edge))
-    return pads
 
 
 def rf_entry(net):
@@ -486,8 +478,6 @@ class Core:
 
         # rf spines and bars, TopMetal1
         for net, gap, box in rf_spines():
-            self.box(6, *box)
-        for box in rf_pads():
             self.box(6, *box)
         for net, box in rf_bars().items():
             self.box(6, *box)
