@@ -74,7 +74,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw leak layout layout-png crossings s11curve sweep ifresponse plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse plots test test-model check clean
 
 all: beat
 
@@ -104,6 +104,11 @@ leak: layout
 	$(PYTHON) tools/records.py leak --run $(LEAK_RUNS) --samples $(LEAK_SAMPLES) \
 	  --note "made by make leak: $(LEAK_COMMAND) at commit $(shell git describe --always --dirty), core extracted" \
 	  && exit $$status
+
+# each rf input's wiring capacitance from the extracted core, and its computed resistance
+rf-feed: layout
+	signoff extract signoff/core.toml core
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON) layout/core.py --extracted build/extracted/core.spice
 
 # each block's shortest bench at the crossings, run once and never in CI
 # The CSV is written even when a row misses, and make then fails.
