@@ -29,15 +29,15 @@ xq4a x_ref ref_b e_ref gnd npn13G2 Nx=1
 xq4b x_ref ref_b e_ref gnd npn13G2 Nx=1
 
 * base feed, R_B = 2 units in parallel, replica 4 R_B = 2 in series
-* unit rppd 2u x 12.05u, about 1.6 kohm, so R_B is 800 ohm a side. R_B
-* takes input power from the junctions, so it is as high as the S11
-* bandwidth allows once the match is centred on the drawn core.
-xrb1a rf_p  vbias  gnd rppd w=2e-6 l=12.05e-6
-xrb1b rf_p  vbias  gnd rppd w=2e-6 l=12.05e-6
-xrb2a rf_n  vbias  gnd rppd w=2e-6 l=12.05e-6
-xrb2b rf_n  vbias  gnd rppd w=2e-6 l=12.05e-6
-xrb3a ref_b ref_m  gnd rppd w=2e-6 l=12.05e-6
-xrb3b ref_m vbias  gnd rppd w=2e-6 l=12.05e-6
+* unit rppd 2u x 9.04u, about 1.2 kohm, so R_B is 600 ohm a side. R_B
+* takes input power from the junctions but lowers the input's Q, so it is
+* as high as the S11 margin over the four corners allows.
+xrb1a rf_p  vbias  gnd rppd w=2e-6 l=9.04e-6
+xrb1b rf_p  vbias  gnd rppd w=2e-6 l=9.04e-6
+xrb2a rf_n  vbias  gnd rppd w=2e-6 l=9.04e-6
+xrb2b rf_n  vbias  gnd rppd w=2e-6 l=9.04e-6
+xrb3a ref_b ref_m  gnd rppd w=2e-6 l=9.04e-6
+xrb3b ref_m vbias  gnd rppd w=2e-6 l=9.04e-6
 
 * R_t = 24 ohm, 2 rsil units of 48 ohm in parallel; replica 4 R_t, 2 in series
 * The pair's IF current feeds back on both junctions through R_t, so the

@@ -16,7 +16,7 @@ OUT  = ROOT / "build" / "layout" / "core.gds"
 # Unit sizes, um
 # ----------------------------------------------------------------------------
 
-RB_UNIT    = ("2u", "12.05u")     # R_B, rppd w, l
+RB_UNIT    = ("2u", "9.04u")      # R_B, rppd w, l
 RBIAS_UNIT = ("2u", "1u")       # diode RC, rppd
 RF_UNIT    = ("2u", "5.9u")     # Rf, rppd
 RC_UNIT    = ("4u", "2.4u")     # Rc, rppd
