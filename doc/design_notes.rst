@@ -377,3 +377,89 @@ to 7.06 1/V, S11 rises to -2.87 dB at typical and -4.23 dB at slow_hot, and
 conversion gain falls to -18.48 dB at slow_hot (``signoff sim`` of s11, beat
 and model on the patched copy of commit 7f5149f, extracted core). The s11
 row, the shortest that catches it, is named in the [[fault]] entry.
+
+16 Compact pair array
+=====================
+
+The drawn core of notes 9 to 13 placed the replica and Qr between the pair
+columns, so each rf input ran past them to reach its eight bases and
+carried 39.6 fF of wiring. The pair now sits alone in a 4 by 4
+common-centroid array, with the replica and Qr in a 2 by 4 block beside it
+in the same rows, and the inputs enter from opposite sides (rf_p from
+below, rf_n from above), each in its own gaps between the columns. The
+figures below are from the extracted core at typical (``make rf-feed`` for
+the wiring, ``signoff sim signoff/verity_beat.toml beat`` for the leak).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Cut
+     - Wiring an input
+     - Result
+   * - Replica and Qr moved out, spines as before
+     - 33.6 and 33.2 fF
+     - Both inputs still shared each gap. One input a gap.
+   * - Pair rows A B B A with spines along the rows
+     - 22.2 and 21.9 fF
+     - rf_p's rows sat beside the dummies and rf_n's between pair rows,
+       0.76 against 1.20 fF to x_sq, and the LO leaked at -35.3 dBc.
+       Dropped.
+   * - One input a gap, e_sq bus between rows 2 and 3
+     - 4.56 and 3.86 fF to e_sq
+     - rf_p crossed the bus with two spines and rf_n with one, leak
+       -43.7 dBc. The bus moved between rows 3 and 4.
+   * - Totals 26.47 and 25.25 fF
+     - 4.7 % apart
+     - Leak -45.6 dBc. The fundamental cancels only under equal base
+       drive, so the leak follows the imbalance in total capacitance.
+       rf_n's bar widened.
+   * - rf_n's middle spine widened to 2.3 um, its bar narrowed
+     - 26.35 and 26.36 fF
+     - 0.574 and 0.584 ohm computed, leak -76.1 dBc at typical and
+       -74.3 dBc at slow_hot. Kept.
+
+Each input now carries 16.98 and 17.11 fF to gnd, 4.3 fF to e_sq,
+3.11 fF to the other input and 0.9 fF to x_sq, against 18.2, 10.5, 7.4
+and 1.27 fF before. The core's differential input at typical fell from
+44.7 to 35.95 fF at 61 GHz (yin bench), and its area is unchanged. The
+leak figures are without mismatch (note 10).
+
+17 Base feed resistors and the match for S11 margin
+===================================================
+
+The worst S11 over the band sits at 58 GHz at fast_hot and at 64 GHz at
+the slow corners. The series MIM of the match moves by 10 % between the
+capacitor corners in the same sense as the core's own input capacitance,
+so the resonance spreads by about 2.5 GHz over the corners, and a match
+centred at one frequency cannot hold -9 dB at both band edges. The input
+admittance from the yin bench at each corner, with the feed's resistance,
+the inductor's loss and the MIM's corner scaling, reproduces the s11
+bench within 0.1 dB (checked on the match of note 12: -7.47 against
+-7.50 dB). That calculation was used to choose L and the series MIM for
+the least worst S11 over the four corners, and then to trade R_B. The
+figures below are for the compact array of note 16, predicted by it and
+then run with the s11 and beat benches on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_B a side
+     - Match
+     - Worst S11
+     - Conversion gain, slow_hot
+   * - 800 ohm
+     - best for S11
+     - -8.86 dB (predicted)
+     - not run
+   * - 640 ohm
+     - 142 pH, 45.3 fF
+     - -8.96 dB, fast_hot (s11 bench)
+     - not run
+   * - 600 ohm
+     - 143 pH, 43.75 fF
+     - -9.17 dB, fast_hot (s11 bench)
+     - -15.54 dB (beat bench)
+
+R_B is 600 ohm a side. At 800 ohm no match reaches -9 dB. The gain at
+slow_hot is 0.5 dB above the old core's -16.04 dB, before the DC feed.
