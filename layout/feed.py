@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# feed.py  layout of the mirrored DC feed block
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT  = ROOT / "build" / "layout" / "feed.gds"
+
+# ----------------------------------------------------------------------------
+# Units and placement, um
+# ----------------------------------------------------------------------------
+
+PMOS_UNIT = {"w": "25u", "l": "0.4u", "ng": "2"}
+RS_UNIT   = ("1u", "10u")         # source resistor, rppd
+RE_UNIT   = ("1u", "5.68u")       # Qf emitter, rsil (R_t unit)
+CG_UNIT   = ("20u", "20u")        # gate filter, cap_cmim
+
+# D diode, M main feed, R replica feed, all on one centroid
+PMOS_ROW = "M D M R M D M"
+DRAIN    = {"D": "gate", "M": "x_sq", "R": "x_ref"}
+
+PITCH      = 3.6              # PMOS pitch
+SOURCE_X   = (0.15, 1.71)     # source strips of a two-finger unit
+DRAIN_X    = 0.93             # drain strip
+FINGER_X   = (0.54, 1.32)     # gate finger centres
+ACTIVE_X   = 1.86             # diffusion width of a unit
+GATE_Y     = -0.40            # poly gate bar and its Metal1
+SOURCE_Y   = -0.5             # Metal2 source strap, from the top of the diffusion
+RES_Y      = 15.5             # source resistor origin
+WELL       = (-3.0, -1.0, 26.46, 13.7)
+
+# Metal3 tracks
+TRACK_Y = {"x_sq": -1.6, "x_ref": -2.5}
+GATE_X  = -0.6                # gate riser from the Metal1 bar to its track
+
+# Qf row, collectors to the gate track, bases to vbias, emitters on a Metal3 bar
+QF_Y      = -7.0
+QF_X      = (0.6, 8.0, 15.4, 22.8)
+QF_TRACK  = {"gate": 2.6, "vbias": -2.6}
+RE_X      = (27.7, 29.7)
+GND_Y     = -12.0
+MIM_ORIGIN = (30.5, 4.5)
+
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+POLY, CONTACT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
+
+
+class Feed:
+    def __init__(self, layout=None):
+        import klayout.db as db
+        self.db = db
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("feed")
+        self.load_kit()
+
+    def load_kit(self):
+        db = self.db
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        python = kit / "libs.tech" / "klayout" / "python"
+        sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.library = db.Library.library_by_name("SG13_dev")
+
+        cells = db.Layout()
+        cells.read(str(kit / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+        self.npn = self.layout.cell("npn13G2") or self.layout.create_cell("npn13G2")
+        if self.npn.is_empty():
+            self.npn.copy_tree(cells.cell("npn13G2"))
+
+    def pcell(self, name, params=None):
+        declaration = self.library.layout().pcell_declaration(name)
+        return self.layout.cell(self.layout.add_pcell_variant(self.library, declaration.id(), params or {}))
+
+    def place(self, cell, x, y, rotation=0):
+        trans = self.db.DCplxTrans(1.0, rotation, False, x, y)
+        self.top.insert(self.db.DCellInstArray(cell.cell_index(), trans))
+        return trans
+
+    def pins(self, cell, trans):
+        """Metal1 pin boxes of a placed PCell, bottom first."""
+        layer = self.layout.layer(8, 2)
+        return sorted((s.dbox.transformed(trans) for s in cell.shapes(layer).each()), key=lambda b: b.bottom)
+
+    def box(self, layer, x1, y1, x2, y2):
+        layer = METAL[layer] if isinstance(layer, int) else layer
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, metal, x1, x2, y, width):
+        self.box(metal, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, metal, x, y1, y2, width):
+        self.box(metal, x - width / 2, y1, x + width / 2, y2)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal low to metal high, with a pad on every metal."""
+        for metal in range(low, high):
+            if metal == 5:
+                self.box(CUT[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+                self.box(5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+                self.box(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+                continue
+            self.box(CUT[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            for pad in (metal, metal + 1):
+                self.box(pad, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, metal, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(self.db.DText(text, self.db.DTrans(x, y)))
+
+    # ------------------------------------------------------------------------
+    # PMOS mirror
+    # ------------------------------------------------------------------------
+
+    def mirror(self):
+        units = PMOS_ROW.split()
+        last = (len(units) - 1) * PITCH
+
+        # one well and one thick-oxide region over the row and its taps
+        self.box(NWELL, *WELL)
+        self.box(THICK_OXIDE, *WELL)
+
+        pmos = self.pcell("pmosHV", PMOS_UNIT)
+        rppd = self.pcell("rppd", {"w": RS_UNIT[0], "l": RS_UNIT[1]})
+        height = float(PMOS_UNIT["w"][:-1]) / int(PMOS_UNIT["ng"])
+        for i, kind in enumerate(units):
+            x = i * PITCH
+            self.place(pmos, x, 0)
+
+            # gate contacts under both fingers
+            for finger in FINGER_X:
+                self.box(CONTACT, x + finger - 0.08, GATE_Y - 0.08, x + finger + 0.08, GATE_Y + 0.08)
+
+            # sources strapped on Metal2 and up to the unit's own resistor
+            for strip in SOURCE_X:
+                self.stack(x + strip, height + SOURCE_Y, 1, 2)
+            self.hwire(2, x + SOURCE_X[0] - 0.2, x + SOURCE_X[1] + 0.2, height + SOURCE_Y, 0.4)
+            low, high = self.pins(rppd, self.place(rppd, x + DRAIN_X - 0.5, RES_Y))
+            self.vwire(2, x + DRAIN_X, height + SOURCE_Y, low.center().y, 0.4)
+            self.stack(x + DRAIN_X, low.center().y, 1, 2)
+            self.stack(x + DRAIN_X, high.center().y, 1, 2)
+            vcc_y = high.center().y
+
+            # drain down to the gate bar or to its track
+            self.stack(x + DRAIN_X, 0.5, 1, 2)
+            net = DRAIN[kind]
+            if net == "gate":
+                self.vwire(2, x + DRAIN_X, GATE_Y, 0.5, 0.4)
+                self.stack(x + DRAIN_X, GATE_Y, 1, 2)
+            else:
+                self.vwire(2, x + DRAIN_X, TRACK_Y[net], 0.5, 0.4)
+                self.stack(x + DRAIN_X, TRACK_Y[net], 2, 3)
+
+        # poly gate bar below the row, its Metal1 and the riser to the gate track
+        self.box(POLY, FINGER_X[0] - 0.2, GATE_Y - 0.16, last + FINGER_X[1] + 0.2, -0.18)
+        self.hwire(1, GATE_X - 0.2, last + FINGER_X[1] + 0.15, GATE_Y, 0.3)
+        self.stack(GATE_X, GATE_Y, 1, 3)
+        self.vwire(3, GATE_X, QF_Y + QF_TRACK["gate"], GATE_Y, 0.4)
+
+        # output tracks
+        for net, y in TRACK_Y.items():
+            self.hwire(3, DRAIN_X - 0.2, MIM_ORIGIN[0] - 1.0, y, 0.4)
+            self.label(3, net, MIM_ORIGIN[0] - 1.5, y)
+
+        # vcc bar over the resistors, well taps at both ends of the row
+        right = MIM_ORIGIN[0] + float(CG_UNIT[0][:-1]) + 0.6
+        self.hwire(2, WELL[0], right, vcc_y, 0.6)
+        self.label(2, "vcc", WELL[0] + 0.5, vcc_y)
+        ntap = self.pcell("ntap1", {"w": "1u", "l": "1u"})
+        for x in (-2.2, last + ACTIVE_X + 1.2):
+            self.place(ntap, x, 4.5)
+            self.stack(x + 0.5, 5.0, 1, 2)
+            self.vwire(2, x + 0.5, 5.0, vcc_y, 0.4)
+
+        # gate filter: top plate on the gate, bottom plate on vcc
+        self.place(self.pcell("cmim", {"w": CG_UNIT[0], "l": CG_UNIT[1]}), *MIM_ORIGIN)
+        size = float(CG_UNIT[0][:-1])
+        self.box(5, MIM_ORIGIN[0] + 2.0, MIM_ORIGIN[1] + size, MIM_ORIGIN[0] + size - 2.0, vcc_y + 0.3)
+        for x in (MIM_ORIGIN[0] + 4.0, MIM_ORIGIN[0] + size - 4.0):
+            self.stack(x, vcc_y, 2, 5)
+        riser = MIM_ORIGIN[0] + size / 2
+        self.box(6, riser - 1.0, MIM_ORIGIN[1] - 3.0, riser + 1.0, MIM_ORIGIN[1] + 1.0)
+        self.stack(riser, MIM_ORIGIN[1] - 2.2, 3, 6)
+        self.vwire(3, riser, QF_Y + QF_TRACK["gate"], MIM_ORIGIN[1] - 2.2, 0.4)
+
+    # ------------------------------------------------------------------------
+    # Reference Qf and its emitter resistor
+    # ------------------------------------------------------------------------
+
+    def reference(self):
+        for x in QF_X:
+            self.place(self.npn, x, QF_Y)
+            # Metal2 stops at the via's edge, clear of the cell's emitter pad
+            for net, pin, end in (("gate", 1.13, 1.03), ("vbias", -1.14, -1.04)):
+                track = QF_Y + QF_TRACK[net]
+                self.box(CUT[1], x - 0.095, QF_Y + pin - 0.095, x + 0.095, QF_Y + pin + 0.095)
+                self.vwire(2, x, QF_Y + end, track + (0.2 if track > QF_Y else -0.2), 0.3)
+                self.box(CUT[2], x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                self.box(2, x - 0.2, track - 0.2, x + 0.2, track + 0.2)
+            self.stack(x, QF_Y, 2, 3)
+
+        riser = MIM_ORIGIN[0] + float(CG_UNIT[0][:-1]) / 2
+        self.hwire(3, GATE_X - 0.2, riser + 0.2, QF_Y + QF_TRACK["gate"], 0.4)
+        self.hwire(3, QF_X[0] - 3.0, QF_X[-1] + 0.2, QF_Y + QF_TRACK["vbias"], 0.4)
+        self.label(3, "vbias", QF_X[0] - 2.5, QF_Y + QF_TRACK["vbias"])
+
+        # two R_t units in series, joined at the top, e_f and gnd at the bottom
+        rsil = self.pcell("rsil", {"w": RE_UNIT[0], "l": RE_UNIT[1]})
+        y0 = QF_Y - 3.0
+        ends = [self.pins(rsil, self.place(rsil, x, y0)) for x in RE_X]
+        self.box(1, ends[0][1].left, ends[0][1].bottom, ends[1][1].right, ends[0][1].top)
+        emitter, ground = ends[0][0].center(), ends[1][0].center()
+        self.hwire(3, QF_X[0] - 0.2, emitter.x + 0.2, QF_Y, 0.4)
+        self.vwire(3, emitter.x, emitter.y, QF_Y, 0.4)
+        self.stack(emitter.x, emitter.y, 1, 3)
+        self.stack(ground.x, ground.y, 1, 2)
+        self.vwire(2, ground.x, GND_Y, ground.y, 0.4)
+
+        # ground bar and substrate ties
+        self.hwire(2, WELL[0], RE_X[1] + 1.0, GND_Y, 0.6)
+        self.label(2, "gnd", WELL[0] + 0.5, GND_Y)
+        ptap = self.pcell("ptap1")
+        for x in (QF_X[0] - 3.0, QF_X[-1] + 0.2):
+            self.place(ptap, x, GND_Y - 0.39)
+            self.stack(x + 0.39, GND_Y, 1, 2)
+
+    def draw(self):
+        self.mirror()
+        self.reference()
+        return self.top
+
+
+def main():
+    feed = Feed()
+    cell = feed.draw()
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    feed.layout.write(str(OUT))
+    box = cell.dbbox()
+    print(f"wrote {OUT.relative_to(ROOT)}")
+    print(f"outline = {box.left:.2f} {box.bottom:.2f} {box.right:.2f} {box.top:.2f} "
+          f"({box.width():.2f} by {box.height():.2f} um)")
+
+
+if __name__ == "__main__":
+    main()
