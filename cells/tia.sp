@@ -18,15 +18,19 @@ xq5h tia_p x_sq gnd gnd npn13G2 Nx=1
 xrc1a vcc tia_p gnd rppd w=4e-6 l=2.4e-6
 xrc1b vcc tia_p gnd rppd w=4e-6 l=2.4e-6
 
-* Rf = 2 units in parallel, 400 ohm; 2 I0 Rf sets the output level
-xrf1a fb_p x_sq gnd rppd w=2e-6 l=5.9e-6
-xrf1b fb_p x_sq gnd rppd w=2e-6 l=5.9e-6
+* Rf = 2 units in parallel, 478 ohm, 1.2 times the value without the feed
+* The feed keeps tia_p near its old level. Rf stops at 1.2 times because
+* Q5's least current at P1dB falls by about 0.013 of its idle current for
+* each 0.06 more (tia_crest_current).
+xrf1a fb_p x_sq gnd rppd w=2e-6 l=7.14e-6
+xrf1b fb_p x_sq gnd rppd w=2e-6 l=7.14e-6
 
-* Cf = 4 units, 42 fF, sets the IF pole and the phase margin
-xcf1a fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
-xcf1b fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
-xcf1c fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
-xcf1d fb_p x_sq cap_cmim w=2.6e-6 l=2.6e-6
+* Cf = 4 units, 28 fF, below 1/Rf scaling to win back the IF bandwidth
+* that the feed's drains take from x_sq
+xcf1a fb_p x_sq cap_cmim w=2.12e-6 l=2.12e-6
+xcf1b fb_p x_sq cap_cmim w=2.12e-6 l=2.12e-6
+xcf1c fb_p x_sq cap_cmim w=2.12e-6 l=2.12e-6
+xcf1d fb_p x_sq cap_cmim w=2.12e-6 l=2.12e-6
 
 * replica half, a quarter of the main half
 xq6a tia_n x_ref gnd gnd npn13G2 Nx=1
@@ -35,9 +39,9 @@ xq6b tia_n x_ref gnd gnd npn13G2 Nx=1
 * 4 Rc and 4 Rf, 2 units in series each
 xrc2a vcc   rc2_m gnd rppd w=4e-6 l=2.4e-6
 xrc2b rc2_m tia_n gnd rppd w=4e-6 l=2.4e-6
-xrf2a fb_n  rf2_m gnd rppd w=2e-6 l=5.9e-6
-xrf2b rf2_m x_ref gnd rppd w=2e-6 l=5.9e-6
+xrf2a fb_n  rf2_m gnd rppd w=2e-6 l=7.14e-6
+xrf2b rf2_m x_ref gnd rppd w=2e-6 l=7.14e-6
 
 * Cf / 4
-xcf2  fb_n  x_ref cap_cmim w=2.6e-6 l=2.6e-6
+xcf2  fb_n  x_ref cap_cmim w=2.12e-6 l=2.12e-6
 .ends tia

@@ -12,13 +12,13 @@ OUT  = ROOT / "build" / "layout" / "feed.gds"
 # Units and placement, um
 # ----------------------------------------------------------------------------
 
-PMOS_UNIT = {"w": "25u", "l": "0.4u", "ng": "2"}
-RS_UNIT   = ("1u", "10u")         # source resistor, rppd
+PMOS_UNIT = {"w": "12.5u", "l": "0.4u", "ng": "2"}
+RS_UNIT   = ("1u", "20u")         # source resistor, rppd
 RE_UNIT   = ("1u", "5.68u")       # Qf emitter, rsil (R_t unit)
 CG_UNIT   = ("20u", "20u")        # gate filter, cap_cmim
 
 # D diode, M main feed, R replica feed, all on one centroid
-PMOS_ROW = "M D M R M D M"
+PMOS_ROW = "M D M D R D M D M"
 DRAIN    = {"D": "gate", "M": "x_sq", "R": "x_ref"}
 
 PITCH      = 3.6              # PMOS pitch
@@ -28,8 +28,8 @@ FINGER_X   = (0.54, 1.32)     # gate finger centres
 ACTIVE_X   = 1.86             # diffusion width of a unit
 GATE_Y     = -0.40            # poly gate bar and its Metal1
 SOURCE_Y   = -0.5             # Metal2 source strap, from the top of the diffusion
-RES_Y      = 15.5             # source resistor origin
-WELL       = (-3.0, -1.0, 26.46, 13.7)
+RES_Y      = 9.3              # source resistor origin
+WELL_EDGE  = 3.0              # well and thick oxide beyond the row, with the taps inside
 
 # Metal3 tracks
 TRACK_Y = {"x_sq": -1.6, "x_ref": -2.5}
@@ -37,11 +37,11 @@ GATE_X  = -0.6                # gate riser from the Metal1 bar to its track
 
 # Qf row, collectors to the gate track, bases to vbias, emitters on a Metal3 bar
 QF_Y      = -7.0
-QF_X      = (0.6, 8.0, 15.4, 22.8)
+QF_X      = (4.2, 11.6, 19.0, 26.4)
 QF_TRACK  = {"gate": 2.6, "vbias": -2.6}
-RE_X      = (27.7, 29.7)
+RE_X      = (31.3, 33.3)
 GND_Y     = -12.0
-MIM_ORIGIN = (30.5, 4.5)
+MIM_ORIGIN = (36.0, 8.0)
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
@@ -119,14 +119,15 @@ class Feed:
     def mirror(self):
         units = PMOS_ROW.split()
         last = (len(units) - 1) * PITCH
+        height = float(PMOS_UNIT["w"][:-1]) / int(PMOS_UNIT["ng"])
 
         # one well and one thick-oxide region over the row and its taps
-        self.box(NWELL, *WELL)
-        self.box(THICK_OXIDE, *WELL)
+        well = (-WELL_EDGE, -1.0, last + ACTIVE_X + WELL_EDGE, height + 1.2)
+        self.box(NWELL, *well)
+        self.box(THICK_OXIDE, *well)
 
         pmos = self.pcell("pmosHV", PMOS_UNIT)
         rppd = self.pcell("rppd", {"w": RS_UNIT[0], "l": RS_UNIT[1]})
-        height = float(PMOS_UNIT["w"][:-1]) / int(PMOS_UNIT["ng"])
         for i, kind in enumerate(units):
             x = i * PITCH
             self.place(pmos, x, 0)
@@ -168,13 +169,13 @@ class Feed:
 
         # vcc bar over the resistors, well taps at both ends of the row
         right = MIM_ORIGIN[0] + float(CG_UNIT[0][:-1]) + 0.6
-        self.hwire(2, WELL[0], right, vcc_y, 0.6)
-        self.label(2, "vcc", WELL[0] + 0.5, vcc_y)
+        self.hwire(2, -WELL_EDGE, right, vcc_y, 0.6)
+        self.label(2, "vcc", 0.5 - WELL_EDGE, vcc_y)
         ntap = self.pcell("ntap1", {"w": "1u", "l": "1u"})
         for x in (-2.2, last + ACTIVE_X + 1.2):
-            self.place(ntap, x, 4.5)
-            self.stack(x + 0.5, 5.0, 1, 2)
-            self.vwire(2, x + 0.5, 5.0, vcc_y, 0.4)
+            self.place(ntap, x, height / 2 - 0.5)
+            self.stack(x + 0.5, height / 2, 1, 2)
+            self.vwire(2, x + 0.5, height / 2, vcc_y, 0.4)
 
         # gate filter: top plate on the gate, bottom plate on vcc
         self.place(self.pcell("cmim", {"w": CG_UNIT[0], "l": CG_UNIT[1]}), *MIM_ORIGIN)
@@ -221,8 +222,8 @@ class Feed:
         self.vwire(2, ground.x, GND_Y, ground.y, 0.4)
 
         # ground bar and substrate ties
-        self.hwire(2, WELL[0], RE_X[1] + 1.0, GND_Y, 0.6)
-        self.label(2, "gnd", WELL[0] + 0.5, GND_Y)
+        self.hwire(2, -WELL_EDGE, RE_X[1] + 1.0, GND_Y, 0.6)
+        self.label(2, "gnd", 0.5 - WELL_EDGE, GND_Y)
         ptap = self.pcell("ptap1")
         for x in (QF_X[0] - 3.0, QF_X[-1] + 0.2):
             self.place(ptap, x, GND_Y - 0.39)
