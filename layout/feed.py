@@ -36,11 +36,11 @@ TRACK_Y = {"x_sq": -1.6, "x_ref": -2.5}
 GATE_X  = -0.6                # gate riser from the Metal1 bar to its track
 
 # Qf row, collectors to the gate track, bases to vbias, emitters on a Metal3 bar
-QF_Y      = -7.0
-QF_X      = (4.2, 11.6, 19.0, 26.4)
-QF_TRACK  = {"gate": 2.6, "vbias": -2.6}
-RE_X      = (31.3, 33.3)
-GND_Y     = -12.0
+QF_Y       = -7.0
+QF_X       = (4.2, 11.6, 19.0, 26.4)
+QF_TRACK   = {"gate": 2.6, "vbias": -2.6}
+RE_X       = (31.3, 33.3)
+GND_Y      = -12.0
 MIM_ORIGIN = (36.0, 8.0)
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -50,10 +50,10 @@ POLY, CONTACT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
 
 
 class Feed:
-    def __init__(self, layout=None):
+    def __init__(self, layout):
         import klayout.db as db
         self.db = db
-        self.layout = layout or db.Layout()
+        self.layout = layout
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("feed")
         self.load_kit()
@@ -235,11 +235,17 @@ class Feed:
         return self.top
 
 
+def draw(layout):
+    """The feed cell, drawn into a layout that the caller keeps."""
+    return Feed(layout).draw()
+
+
 def main():
-    feed = Feed()
-    cell = feed.draw()
+    import klayout.db as db
+    layout = db.Layout()
+    cell = draw(layout)
     OUT.parent.mkdir(parents=True, exist_ok=True)
-    feed.layout.write(str(OUT))
+    layout.write(str(OUT))
     box = cell.dbbox()
     print(f"wrote {OUT.relative_to(ROOT)}")
     print(f"outline = {box.left:.2f} {box.bottom:.2f} {box.right:.2f} {box.top:.2f} "
