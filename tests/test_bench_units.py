@@ -33,3 +33,7 @@ def test_mismatch_units_follow_r_t():
     core = units(ROOT / "cells" / "sqpair.sp")["xrt1"]
     assert bench["xrt_a"] == core
     assert bench["xrt_b"] == core
+
+
+def test_noise_unit_follows_rf():
+    assert units(ROOT / "benches" / "noise.sp")["xrppd"] == units(ROOT / "cells" / "tia.sp")["xrf1a"]
