@@ -11,7 +11,7 @@ verity-beat power bench
 
 .control
 set num_threads=1
-save vcc i(vcc)
+save vcc i(vcc) out_p out_n
 
 * Read the idle point at the end of a transient. A failed operating
 * point falls back to a transient without a message and may not settle.
@@ -20,6 +20,10 @@ tran 0.1n 200n
 * vcc also feeds the reference current
 let supply_mw = -v(vcc)*i(vcc)*1e3
 meas tran power_mw avg supply_mw from=150n to=200n
+
+* idle output offset with no mismatch, from the replica's scaling alone
+let out_mv = (v(out_p) - v(out_n))*1e3
+meas tran offset_mv avg out_mv from=150n to=200n
 .endc
 
 .end
