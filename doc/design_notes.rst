@@ -463,3 +463,47 @@ then run with the s11 and beat benches on the extracted core.
 
 R_B is 600 ohm a side. At 800 ohm no match reaches -9 dB. The gain at
 slow_hot is 0.5 dB above the old core's -16.04 dB, before the DC feed.
+
+18 DC feed into the TIA input
+=============================
+
+The pair's idle current 2 I0 flowed through Rf and set the output level
+(2 I0 Rf), so Rf could not grow without lifting tia_p into the swing that
+Q5 needs at the crest of the pair's current. A mirror of iref (cells/feed.sp)
+now feeds 150 uA into x_sq and 37.5 uA into x_ref. Qf, 4 units at Qr's
+density with 4 R_t, draws iref from a diode of four thick-oxide PMOS units,
+and the mirror's units (12.5/0.4 um, each with a 5.3 kohm rppd source
+resistor and 0.2 V across it) feed x_sq with four units and x_ref with one.
+The figures below are from ``signoff sim ... --schematic`` at the corners
+named, before and after the feed, with the match of the extracted core.
+
+Three failures shaped it:
+
+* Mirror headroom. The hv PMOS needs 0.92 to 1.16 V of VSG at slow_cold at
+  practical densities, which leaves Qf's collector, the mirror gate, at
+  0.18 to 0.19 V. A denser diode for a 375 uA feed put it at 0.10 V, where
+  Qf saturates (143.7 uA against 148.0 uA at 0.2 V). The units run at
+  3 uA/um with the kit's shortest L, and no cascode.
+* More feed did not buy crest current. The review of the plan expected Q5
+  to keep its margin at P1dB with the feed about 0.1 mA past the point
+  that holds tia_p. With Rf 1.26 times, q5_min_ratio at slow_cold moved only
+  from 0.565 to 0.575 as the feed rose from 150 to 300 uA, and fell to
+  0.556 at 340 uA with Qf saturating. More feed raises Q5's idle current,
+  but the followers then expand more (+0.41 against +0.24 dB from tia to
+  out at 300 uA of test current, slow_cold), so P1dB moves out and the
+  pair's crest grows with it. Rf is 1.2 times (479 ohm) with the least feed,
+  150 uA: -19.44 dB at slow_hot against -20.96 dB before (+1.52 dB), and
+  q5_min_ratio 0.579 at slow_cold and 0.566 at slow_hot.
+* IF bandwidth. With Cf scaled as 1/Rf (33.4 fF at 1.26 times), the
+  feed's drains on x_sq took the slow_cold bandwidth from 3.81 to 3.24 GHz.
+  Cf is 28 fF with Rf 1.2 times, 3.77 GHz, with the phase margin at least
+  120 deg.
+
+R_E was re-sized for the output's lower idle level (0.24 against 0.26 V).
+Offset sigma at slow_cold is 6.77 mV over 200 samples on the schematic
+(6.75 mV over 40 before), so the feed's units add little. The idle output
+noise at 500 MHz rose from 27.2 to 32.6 nV/rtHz at typical, by the same
+1.56 dB as the gain there. With the feed replaced by ideal sources it read
+32.62 nV/rtHz, so the feed's own noise is negligible and the rise is the
+larger transimpedance acting on the sources already there, chiefly the
+replica's base feed resistors.
