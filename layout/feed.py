@@ -41,7 +41,11 @@ QF_X       = (4.2, 11.6, 19.0, 26.4)
 QF_TRACK   = {"gate": 2.6, "vbias": -2.6}
 RE_X       = (31.3, 33.3)
 GND_Y      = -12.0
-MIM_ORIGIN = (36.0, 8.0)
+TRACK_END  = 35.0             # x_sq and x_ref track ends, where the core joins them
+
+# The gate filter sits over the source resistors, on Metal5 and TopMetal1
+# only, so the block stays narrow enough for the free area of the core.
+MIM_ORIGIN = (5.0, 8.0)
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
@@ -159,17 +163,16 @@ class Feed:
         # poly gate bar below the row, its Metal1 and the riser to the gate track
         self.box(POLY, FINGER_X[0] - 0.2, GATE_Y - 0.16, last + FINGER_X[1] + 0.2, -0.18)
         self.hwire(1, GATE_X - 0.2, last + FINGER_X[1] + 0.15, GATE_Y, 0.3)
-        self.stack(GATE_X, GATE_Y, 1, 3)
+        self.stack(GATE_X, GATE_Y, 1, 6)
         self.vwire(3, GATE_X, QF_Y + QF_TRACK["gate"], GATE_Y, 0.4)
 
         # output tracks
         for net, y in TRACK_Y.items():
-            self.hwire(3, DRAIN_X - 0.2, MIM_ORIGIN[0] - 1.0, y, 0.4)
-            self.label(3, net, MIM_ORIGIN[0] - 1.5, y)
+            self.hwire(3, DRAIN_X - 0.2, TRACK_END, y, 0.4)
+            self.label(3, net, TRACK_END - 0.5, y)
 
         # vcc bar over the resistors, well taps at both ends of the row
-        right = MIM_ORIGIN[0] + float(CG_UNIT[0][:-1]) + 0.6
-        self.hwire(2, -WELL_EDGE, right, vcc_y, 0.6)
+        self.hwire(2, -WELL_EDGE, TRACK_END, vcc_y, 0.6)
         self.label(2, "vcc", 0.5 - WELL_EDGE, vcc_y)
         ntap = self.pcell("ntap1", {"w": "1u", "l": "1u"})
         for x in (-2.2, last + ACTIVE_X + 1.2):
@@ -183,10 +186,10 @@ class Feed:
         self.box(5, MIM_ORIGIN[0] + 2.0, MIM_ORIGIN[1] + size, MIM_ORIGIN[0] + size - 2.0, vcc_y + 0.3)
         for x in (MIM_ORIGIN[0] + 4.0, MIM_ORIGIN[0] + size - 4.0):
             self.stack(x, vcc_y, 2, 5)
-        riser = MIM_ORIGIN[0] + size / 2
-        self.box(6, riser - 1.0, MIM_ORIGIN[1] - 3.0, riser + 1.0, MIM_ORIGIN[1] + 1.0)
-        self.stack(riser, MIM_ORIGIN[1] - 2.2, 3, 6)
-        self.vwire(3, riser, QF_Y + QF_TRACK["gate"], MIM_ORIGIN[1] - 2.2, 0.4)
+        # top plate from the gate riser on TopMetal1, left of the output tracks
+        middle = MIM_ORIGIN[1] + size / 2
+        self.vwire(6, GATE_X, GATE_Y - 0.82, middle + 1.0, 1.64)
+        self.box(6, GATE_X - 0.82, middle - 1.0, MIM_ORIGIN[0] + 1.0, middle + 1.0)
 
     # ------------------------------------------------------------------------
     # Reference Qf and its emitter resistor
@@ -204,8 +207,7 @@ class Feed:
                 self.box(2, x - 0.2, track - 0.2, x + 0.2, track + 0.2)
             self.stack(x, QF_Y, 2, 3)
 
-        riser = MIM_ORIGIN[0] + float(CG_UNIT[0][:-1]) / 2
-        self.hwire(3, GATE_X - 0.2, riser + 0.2, QF_Y + QF_TRACK["gate"], 0.4)
+        self.hwire(3, GATE_X - 0.2, QF_X[-1] + 0.2, QF_Y + QF_TRACK["gate"], 0.4)
         self.hwire(3, QF_X[0] - 3.0, QF_X[-1] + 0.2, QF_Y + QF_TRACK["vbias"], 0.4)
         self.label(3, "vbias", QF_X[0] - 2.5, QF_Y + QF_TRACK["vbias"])
 
