@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
+import feed
 import rf_feed
-from rf_feed import RF_NETS
+from rf_feed import RF_NETS, CUT_OHM
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT  = ROOT / "build" / "layout" / "core.gds"
@@ -103,6 +104,13 @@ TRUNK_X = {"ref_b": REPLICA_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
            "dummy": 57.5, "tia_p": 116.0, "tia_n": 117.0}
 GND_BAR_X = 119.0
 
+# The feed block sits above the pair array with its x_sq and x_ref tracks
+# ending just short of their trunks. Its ground returns on the dummy trunk,
+# which carries no other current, to the local ground bar of Qr, because
+# the Q5 strap would move Qf's emitter with the IF current.
+FEED_ORIGIN = (TRUNK_X["x_sq"] - 0.5 - feed.TRACK_END, 75.0)
+VCC_X       = 60.0            # vcc riser from the feed to the Rc row's track
+
 # The gaps beside the pair columns take TopMetal1 spines, rf_p's in gaps 0,
 # 1, 3 and 4 and rf_n's in gaps 0, 2 and 4, counted from the left. Every base
 # drops to a via tower on its own side of the nearer gap of its input, so no
@@ -130,6 +138,7 @@ BASE_TOP  = -1.02           # top of the npn13G2 base strip from the unit centre
 BASE_HALF = 0.975           # half length of the base strip
 
 RB_X      = 4.5             # replica R_B column, left of the array
+VBIAS_X   = RB_X - 7.0      # vbias line, Metal2
 VBIAS_Y   = -6.0            # vbias run below the rf_p R_B, ref_b run above it
 REF_B_Y   = 12.5
 RB_TAP    = 5.8             # R_B tap beyond the outer edge of its bar
@@ -140,6 +149,12 @@ TM1_EDGE  = 0.42            # TopMetal1 enclosure of TopVia1
 # Via cut size, space across, space along and metal enclosure, um. The wide
 # space is V*.b1 for arrays over 3 by 3, and the enclosure covers the endcap.
 CUT_RULE = {"via": (0.19, 0.22, 0.29, 0.06), "top": (0.42, 0.42, 0.42, 0.10)}
+
+# Each replica and Qr emitter line joins its Metal5 bus through a Via4 array
+# on a pad widened away from the neighbouring line. The array is sized so
+# the join is the same fraction of 4 R_t as the e_sq climb is of R_t, which
+# keeps the replica's degeneration at four times the pair's.
+JOIN_PAD = (0.95, 2.4)      # width, height
 
 
 def rt_terminal_x(net):
@@ -326,6 +341,29 @@ def rf_resistance():
     return ohms
 
 
+def join_box(x, y, side):
+    """Pad of an emitter line's join to its bus, widened on one side."""
+    inner, outer = x - side * 0.25, x + side * (JOIN_PAD[0] - 0.25)
+    return (min(inner, outer), y - JOIN_PAD[1] / 2, max(inner, outer), y + JOIN_PAD[1] / 2)
+
+
+def climb_box():
+    """Metal4 to Metal5 climb of the e_sq bus past the last pair column."""
+    y, width = BUS_Y["e_sq"], BUS_WIDTH["e_sq"]
+    return (PAIR_X0 + (PAIR_COLUMNS - 0.5) * PITCH_X - 3.0, y - width / 2,
+            PAIR_X0 + PAIR_COLUMNS * PITCH_X - 1.2, y + width / 2)
+
+
+def join_ohms():
+    """Via4 resistance, ohm, from each emitter bus to its array's lines."""
+    lines = {net: len({c for row in pair_units() for c, kind in enumerate(row) if kind == unit})
+             for net, unit in (("e_ref", "R"), ("e_r", "D"))}
+    ohms = {"e_sq": CUT_OHM[4] / len(cuts(climb_box(), "via"))}
+    for net, count in lines.items():
+        ohms[net] = CUT_OHM[4] / len(cuts(join_box(0.0, 0.0, 1), "via")) / count
+    return ohms
+
+
 def return_squares():
     """Squares of the Metal5 return from each R_t string to the ground bar."""
     return {net: (GROUND_X - rt_return_x(net)) / width for net, width in BUS_WIDTH.items()}
@@ -492,17 +530,21 @@ class Core:
             ys = ys + [BUS_Y[net]]
             self.vwire(4, x, min(ys) - 0.8, max(ys) + 0.8, width)
             if net != "e_sq":
-                self.stack(x, BUS_Y[net], 4, 5)
+                box = join_box(x, BUS_Y[net], 1 if offset[net] > 0 else -1)
+                self.box(4, *box)
+                self.box(5, *box)
+                for cx, cy in cuts(box, "via"):
+                    self.box(0, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, CUT[4])
         for net in ("e_ref", "e_r"):
             self.hwire(5, bus_left(net), rt_terminal_x(net) + 0.3, BUS_Y[net], BUS_WIDTH[net])
 
         # The e_sq bus runs on Metal4 under the rf spines, a level farther from
         # them than Metal5, and climbs to Metal5 past the last pair column.
         y, width = BUS_Y["e_sq"], BUS_WIDTH["e_sq"]
-        climb = (PAIR_X0 + (PAIR_COLUMNS - 0.5) * PITCH_X - 3.0, PAIR_X0 + PAIR_COLUMNS * PITCH_X - 1.2)
-        self.hwire(4, bus_left("e_sq"), climb[1], y, width)
+        climb = climb_box()
+        self.hwire(4, bus_left("e_sq"), climb[2], y, width)
         self.hwire(5, climb[0], rt_terminal_x("e_sq") + 0.3, y, width)
-        for cx, cy in cuts((climb[0], y - width / 2, climb[1], y + width / 2), "via"):
+        for cx, cy in cuts(climb, "via"):
             self.box(0, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, CUT[4])
         self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 - 0.3, PAIR_Y0 + 5 * PITCH_Y + 0.3, 0.5)
         self.stack(TRUNK_X["dummy"], PAIR_Y0, 4, 5)
@@ -576,7 +618,7 @@ class Core:
         """Replica R_B series beside the array, rf R_B pairs beyond the bars, and Rbias beside C_B."""
         rppd = self.pcell("rppd", RB_UNIT)
         pitch, y0 = 3.0, 11.5
-        vbias_x, ref_m_x, ref_b_x = RB_X - 7.0, RB_X - 8.0, RB_X + 1.3
+        vbias_x, ref_m_x, ref_b_x = VBIAS_X, RB_X - 8.0, RB_X + 1.3
         half = unit_width(RB_UNIT) / 2
         units = [(y0, "ref_m", "ref_b"), (y0 + pitch, "ref_m", "vbias")]
         ends = {"vbias": [], "ref_m": []}
@@ -677,21 +719,25 @@ class Core:
         centres = [66.0 + 4.6 * i + plate / 2 for i in range(len(kinds))]
         last_main = max(x for x, kind in zip(centres, kinds) if kind == "M")
         fb_p_y, x_sq_y, x_ref_y = y0 + 5.32, y0 - 1.5, y0 - 3.5
+
+        # The PCell's own TopMetal1 on a small plate is narrower than the
+        # layer's least width, so every top plate lead covers it whole.
+        plate_y = y0 + plate / 2
         for x, kind in zip(centres, kinds):
             self.place(cap, x - plate / 2, y0)
             if kind == "M":
-                self.vwire(6, x, y0 + 1.0, fb_p_y + 0.82, 1.64)
+                self.vwire(6, x, plate_y - 0.82, fb_p_y + 0.82, 1.64)
                 self.vwire(5, x, x_sq_y - 0.3, y0, 1.0)
             else:
-                self.hwire(6, x - 0.82, fb_x + 0.82, y0 + 1.3, 1.64)
+                self.hwire(6, x - 0.82, fb_x + 0.82, plate_y, 1.64)
                 self.vwire(5, x, x_ref_y - 0.3, y0, 1.0)
                 self.hwire(5, TRUNK_X["x_ref"] - 0.3, x + 0.5, x_ref_y, 0.6)
         self.hwire(6, 62.18, last_main + 0.82, fb_p_y, 1.64)
         self.hwire(5, TRUNK_X["x_sq"] - 0.3, last_main + 0.5, x_sq_y, 0.6)
 
         # feedback nodes and the x_sq / x_ref trunks up to the TIA rows
-        self.stack(fb_x, y0 + 1.3, 4, 6)
-        self.vwire(4, fb_x, below["fb_n"] - 0.25, y0 + 1.3 + 0.25, 0.5)
+        self.stack(fb_x, plate_y, 4, 6)
+        self.vwire(4, fb_x, below["fb_n"] - 0.25, plate_y + 0.25, 0.5)
         self.stack(fb_x, below["fb_n"], 2, 4)
         self.stack(63.0, above["fb_p"], 2, 4)
         self.vwire(4, 63.0, above["fb_p"] - 0.25, fb_p_y + 0.25, 0.5)
@@ -744,12 +790,57 @@ class Core:
         self.stack(GND_BAR_X + 1.0, 4.0, 1, 5)
         self.label(5, "gnd", GND_BAR_X + 1.0, 30.0)
 
+    # ------------------------------------------------------------------------
+    # DC feed block
+    # ------------------------------------------------------------------------
+
+    def feed_pins(self, cell):
+        """Label points of the feed cell, by net, in core coordinates."""
+        pins = {}
+        for metal in LABEL:
+            for shape in cell.shapes(self.layout.layer(*LABEL[metal])).each():
+                if shape.is_text():
+                    pins[shape.text_string] = (shape.text_dpos.x + FEED_ORIGIN[0], shape.text_dpos.y + FEED_ORIGIN[1])
+        return pins
+
+    def feed_block(self):
+        cell = feed.draw(self.layout)
+        self.place(cell, *FEED_ORIGIN)
+        pins = self.feed_pins(cell)
+        end = FEED_ORIGIN[0] + feed.TRACK_END
+
+        # x_sq and x_ref tracks on to their trunks, one via each
+        for net in ("x_sq", "x_ref"):
+            y = pins[net][1]
+            self.hwire(3, end - 0.2, TRUNK_X[net] + 0.2, y, 0.4)
+            self.stack(TRUNK_X[net], y, 3, 4)
+
+        # vbias from the Metal2 line left of the array
+        x, y = pins["vbias"]
+        self.vwire(2, VBIAS_X, PAIR_Y0 + 5 * PITCH_Y, y + 0.15, 0.3)
+        self.hwire(2, VBIAS_X - 0.15, x + 0.2, y, 0.3)
+        self.stack(x, y, 2, 3)
+
+        # vcc down Metal4 to the Rc row's vcc track
+        y = pins["vcc"][1]
+        self.hwire(2, end - 0.5, VCC_X + 0.5, y, 0.6)
+        self.stack(VCC_X, y, 2, 4)
+        self.vwire(4, VCC_X, 74.5 - 0.5, y + 0.5, 1.0)
+        self.stack(VCC_X, 74.5, 2, 4)
+
+        # gnd on to the dummy trunk
+        y = pins["gnd"][1]
+        self.hwire(2, end - 1.0, TRUNK_X["dummy"] + 0.3, y, 0.6)
+        self.stack(TRUNK_X["dummy"], y, 2, 4)
+        self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 + 5 * PITCH_Y, y + 0.3, 0.5)
+
     def write(self):
         self.pair_array()
         self.tia_array()
         self.bias_column()
         self.tia_rows()
         self.ground()
+        self.feed_block()
         OUT.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(OUT))
 
@@ -777,6 +868,8 @@ def main():
         print(f"return_squares_{net} = {squares:.2f}")
     for net, ohm in ohms.items():
         print(f"rf_r_eff_ohm_{net} = {ohm:.3f}")
+    for net, ohm in join_ohms().items():
+        print(f"join_ohm_{net} = {ohm:.3f}")
 
 
 if __name__ == "__main__":
