@@ -31,6 +31,9 @@ SOURCE_Y   = -0.5             # Metal2 source strap, from the top of the diffusi
 RES_Y      = 9.3              # source resistor origin
 WELL_EDGE  = 3.0              # well and thick oxide beyond the row, with the taps inside
 
+# x_sq and x_ref track ends, where the core joins them, clear of the well
+TRACK_END = (len(PMOS_ROW.split()) - 1) * PITCH + 6.2
+
 # Metal3 tracks
 TRACK_Y = {"x_sq": -1.6, "x_ref": -2.5}
 GATE_X  = -0.6                # gate riser from the Metal1 bar to its track
@@ -41,7 +44,6 @@ QF_X       = (4.2, 11.6, 19.0, 26.4)
 QF_TRACK   = {"gate": 2.6, "vbias": -2.6}
 RE_X       = (31.3, 33.3)
 GND_Y      = -12.0
-TRACK_END  = 35.0             # x_sq and x_ref track ends, where the core joins them
 
 # The gate filter sits over the source resistors, on Metal5 and TopMetal1
 # only, so the block stays narrow enough for the free area of the core.
