@@ -110,6 +110,7 @@ GND_BAR_X = 119.0
 # the Q5 strap would move Qf's emitter with the IF current.
 FEED_ORIGIN = (TRUNK_X["x_sq"] - 0.5 - feed.TRACK_END, 75.0)
 VCC_X       = 60.0            # vcc riser from the feed to the Rc row's track
+VCC_Y       = 74.5            # Rc row's vcc track
 
 # The gaps beside the pair columns take TopMetal1 spines, rf_p's in gaps 0,
 # 1, 3 and 4 and rf_n's in gaps 0, 2 and 4, counted from the left. Every base
@@ -687,7 +688,7 @@ class Core:
 
     def tia_rows(self):
         below = {"tia_p": 70.0, "rc2_m": 69.4}
-        above = {"vcc": 74.5, "tia_n": 75.1}
+        above = {"vcc": VCC_Y, "tia_n": 75.1}
         main, series = ("tia_p", "vcc"), [("rc2_m", "vcc"), ("rc2_m", "tia_n")]
         units = [main if k == "C" else series.pop(0) for k in RC_ROW.split()]
         spans = self.resistor_row("rppd", RC_UNIT, 66.0, 71.0, 5.6, units, below, above)
@@ -696,7 +697,7 @@ class Core:
             self.stack(TRUNK_X[net], y, 2, 4)
             self.vwire(4, TRUNK_X[net], TIA_Y0 + COLLECTOR_TRACK[net] - 0.25, y + 0.25, 0.5)
             self.label(4, net, TRUNK_X[net], y)
-        self.label(2, "vcc", 60.2, 74.5)
+        self.label(2, "vcc", 60.2, VCC_Y)
 
         # Rf row; its upper tracks and the Cf row above follow the unit length
         rf_y0 = 80.0
@@ -825,12 +826,12 @@ class Core:
         y = pins["vcc"][1]
         self.hwire(2, end - 0.5, VCC_X + 0.5, y, 0.6)
         self.stack(VCC_X, y, 2, 4)
-        self.vwire(4, VCC_X, 74.5 - 0.5, y + 0.5, 1.0)
-        self.stack(VCC_X, 74.5, 2, 4)
+        self.vwire(4, VCC_X, VCC_Y - 0.5, y + 0.5, 1.0)
+        self.stack(VCC_X, VCC_Y, 2, 4)
 
         # gnd on to the dummy trunk
         y = pins["gnd"][1]
-        self.hwire(2, end - 1.0, TRUNK_X["dummy"] + 0.3, y, 0.6)
+        self.hwire(2, end - 0.5, TRUNK_X["dummy"] + 0.3, y, 0.6)
         self.stack(TRUNK_X["dummy"], y, 2, 4)
         self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 + 5 * PITCH_Y, y + 0.3, 0.5)
 

@@ -226,7 +226,7 @@ class Feed:
         self.vwire(2, ground.x, GND_Y, ground.y, 0.4)
 
         # ground bar and substrate ties
-        self.hwire(2, -WELL_EDGE, RE_X[1] + 1.0, GND_Y, 0.6)
+        self.hwire(2, -WELL_EDGE, TRACK_END, GND_Y, 0.6)
         self.label(2, "gnd", 0.5 - WELL_EDGE, GND_Y)
         ptap = self.pcell("ptap1")
         for x in (QF_X[0] - 3.0, QF_X[-1] + 0.2):
