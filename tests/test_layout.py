@@ -12,10 +12,13 @@ sys.path.insert(0, str(ROOT / "layout"))
 import core
 import rf_feed
 
-RATIO     = 0.25
-TOLERANCE = 0.05    # relative, on e_sq over each quarter-current bus
-RF_OHM    = 0.7     # effective series resistance of each rf feed
-RF_MATCH  = 0.06    # relative, rf_p against rf_n
+RATIO      = 0.25
+TOLERANCE  = 0.05    # relative, on e_sq over each quarter-current bus
+RF_OHM     = 0.7     # effective series resistance of each rf feed
+RF_MATCH   = 0.06    # relative, rf_p against rf_n
+RT_OHM     = 24.0    # R_t at typical
+JOIN_MAX   = 0.01    # emitter join over its R_t string
+STRING_OHM = {"e_sq": RT_OHM, "e_ref": 4 * RT_OHM, "e_r": 4 * RT_OHM}
 
 
 def test_bus_ratio():
@@ -50,6 +53,18 @@ def test_doubled_width_fails(monkeypatch):
     monkeypatch.setitem(core.BUS_WIDTH, "e_sq", 2 * core.BUS_WIDTH["e_sq"])
     squares = core.bus_squares()
     assert squares["e_sq"] / squares["e_ref"] != pytest.approx(RATIO, rel=TOLERANCE)
+
+
+def test_emitter_joins_small():
+    ohms = core.join_ohms()
+    assert set(ohms) == set(STRING_OHM)
+    for net, ohm in ohms.items():
+        assert 0 < ohm < JOIN_MAX * STRING_OHM[net]
+
+
+def test_single_cut_join_fails(monkeypatch):
+    monkeypatch.setattr(core, "JOIN_PAD", (0.5, 0.5))
+    assert core.join_ohms()["e_ref"] > JOIN_MAX * STRING_OHM["e_ref"]
 
 
 def test_rf_resistance_low_and_matched():
