@@ -105,12 +105,14 @@ TRUNK_X = {"ref_b": REPLICA_X, "x_sq": 54.0, "iref": 55.0, "x_ref": 56.0,
 GND_BAR_X = 119.0
 
 # The feed block sits above the pair array with its x_sq and x_ref tracks
-# ending just short of their trunks. Its ground returns on the dummy trunk,
-# which carries no other current, to the local ground bar of Qr, because
-# the Q5 strap would move Qf's emitter with the IF current.
+# ending just short of their trunks. Its ground returns on its own wide
+# Metal5 strap to the C_B plate, the local ground of Qr, because the Q5
+# strap would move Qf's emitter with the IF current. Every ohm of that
+# return is about 0.4 % of Qf's current.
 FEED_ORIGIN = (TRUNK_X["x_sq"] - 0.5 - feed.TRACK_END, 75.0)
 VCC_X       = 60.0            # vcc riser from the feed to the Rc row's track
 VCC_Y       = 74.5            # Rc row's vcc track
+GND_STRAP   = (61.0, 45.5, 3.0)   # feed ground strap: riser x, run y, width
 
 # The gaps beside the pair columns take TopMetal1 spines, rf_p's in gaps 0,
 # 1, 3 and 4 and rf_n's in gaps 0, 2 and 4, counted from the left. Every base
@@ -829,11 +831,20 @@ class Core:
         self.vwire(4, VCC_X, VCC_Y - 0.5, y + 0.5, 1.0)
         self.stack(VCC_X, VCC_Y, 2, 4)
 
-        # gnd on to the dummy trunk
+        # gnd through via arrays to its strap, then down onto the C_B plate
         y = pins["gnd"][1]
-        self.hwire(2, end - 0.5, TRUNK_X["dummy"] + 0.3, y, 0.6)
-        self.stack(TRUNK_X["dummy"], y, 2, 4)
-        self.vwire(4, TRUNK_X["dummy"], PAIR_Y0 + 5 * PITCH_Y, y + 0.3, 0.5)
+        x, run, width = GND_STRAP
+        pad = (x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+        self.hwire(2, end - 0.5, pad[2], y, 1.2)
+        for metal in (2, 3, 4, 5):
+            self.box(metal, *pad)
+        for level in (2, 3, 4):
+            for cx, cy in cuts(pad, "via"):
+                self.box(0, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, CUT[level])
+        plate = CB_ORIGIN[0] + width / 2
+        self.vwire(5, x, run - width / 2, pad[3], width)
+        self.hwire(5, pad[0], plate + width / 2, run, width)
+        self.vwire(5, plate, CB_ORIGIN[1] + unit_length(CB_UNIT) - 0.5, run + width / 2, width)
 
     def write(self):
         self.pair_array()
