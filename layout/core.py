@@ -159,6 +159,13 @@ CUT_RULE = {"via": (0.19, 0.22, 0.29, 0.06), "top": (0.42, 0.42, 0.42, 0.10)}
 # keeps the replica's degeneration at four times the pair's.
 JOIN_PAD = (0.95, 2.4)      # width, height
 
+# Both ends of every R_t string climb from Metal1 to Metal5 through via
+# arrays on pads beyond the contacts. Single cuts there added 72 ohm to each
+# string, which no simulation sees. The e_sq pads are four times as tall,
+# so every string gains the same 5 % and the replica's degeneration stays
+# four times the pair's.
+TERMINAL_PAD = (2.0, 1.5)   # length beyond the contact, height on a 4 R_t string
+
 
 def rt_terminal_x(net):
     """x of the via stack on the left terminal of a net's R_t string."""
@@ -341,6 +348,23 @@ def rf_resistance():
         mine = [t for t in towers if t["net"] == net]
         segments = rf_feed.feed_segments(mine, spines, rf_bars()[net], rf_entry(net))
         ohms[net] = rf_feed.effective_resistance(*segments)
+    return ohms
+
+
+def terminal_box(net, x, y, outward):
+    """Pad of an R_t string's terminal, from its contact away from the body."""
+    inner = x - outward * 0.13
+    outer = inner + outward * TERMINAL_PAD[0]
+    height = TERMINAL_PAD[1] * (4 if net == "e_sq" else 1)
+    return (min(inner, outer), y - height / 2, max(inner, outer), y + height / 2)
+
+
+def terminal_ohms():
+    """Via resistance, ohm, of the Metal1 to Metal5 arrays at both ends of each R_t string."""
+    ohms = {}
+    for net in RT_SERIES:
+        count = len(cuts(terminal_box(net, 0.0, 0.0, 1), "via"))
+        ohms[net] = 2 * sum(CUT_OHM[level] for level in range(1, 5)) / count
     return ohms
 
 
@@ -773,10 +797,15 @@ class Core:
             for k in range(count - 1):
                 self.box(1, ends[k][1].left, ends[k][1].bottom, ends[k + 1][0].right, ends[k + 1][0].top)
             first, last = [e[0] for e in ends[::count]], [e[1] for e in ends[count - 1::count]]
-            for pins in (first, last):
+            for pins, outward in ((first, -1), (last, 1)):
                 x = pins[0].center().x
                 self.box(1, pins[0].left, min(p.bottom for p in pins), pins[0].right, max(p.top for p in pins))
-                self.stack(x, y, 1, 5)
+                pad = terminal_box(net, x, y, outward)
+                for metal in range(1, 6):
+                    self.box(metal, *pad)
+                for level in range(1, 5):
+                    for cx, cy in cuts(pad, "via"):
+                        self.box(0, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, CUT[level])
             self.hwire(5, last[0].center().x - 0.3, GROUND_X + 1.0, y, BUS_WIDTH[net])
             if net != "e_r":
                 self.label(5, net, REPLICA_X + 3.0, y)
@@ -882,6 +911,8 @@ def main():
         print(f"rf_r_eff_ohm_{net} = {ohm:.3f}")
     for net, ohm in join_ohms().items():
         print(f"join_ohm_{net} = {ohm:.3f}")
+    for net, ohm in terminal_ohms().items():
+        print(f"terminal_ohm_{net} = {ohm:.3f}")
 
 
 if __name__ == "__main__":

@@ -67,6 +67,13 @@ def test_single_cut_join_fails(monkeypatch):
     assert core.join_ohms()["e_ref"] > JOIN_MAX * STRING_OHM["e_ref"]
 
 
+def test_strings_gain_the_same_share():
+    joins, terminals = core.join_ohms(), core.terminal_ohms()
+    share = {net: (joins[net] + terminals[net]) / STRING_OHM[net] for net in STRING_OHM}
+    for net in ("e_ref", "e_r"):
+        assert share[net] == pytest.approx(share["e_sq"], abs=0.001)
+
+
 def test_rf_resistance_low_and_matched():
     ohm = core.rf_resistance()
     assert set(ohm) == {"rf_p", "rf_n"}
