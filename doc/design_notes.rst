@@ -507,3 +507,45 @@ noise at 500 MHz rose from 27.2 to 32.6 nV/rtHz at typical, by the same
 32.62 nV/rtHz, so the feed's own noise is negligible and the rise is the
 larger transimpedance acting on the sources already there, chiefly the
 replica's base feed resistors.
+
+19 Feed block in the core, and via resistance of the R_t strings
+================================================================
+
+The feed block (layout/feed.py) is placed above the pair array beside the
+x_sq and x_ref trunks. The failures met while drawing it into the core are
+listed below, with computed resistances at the kit's typical sheet and via
+values.
+
+* The block did not fit the 43 by 40 um left above the array
+  (59.6 by 42.3 um). The gate filter MIM now sits over the source
+  resistors, on Metal5 and TopMetal1 only, and the block is 38.0 by
+  42.3 um. The core grew by 5.7 um in height.
+* The cmim PCell at the new Cf size (2.12 um) draws a 1.26 um TopMetal1
+  plate, below the 1.64 um minimum (TM1.a, 14 errors). The leads now cover
+  each plate whole.
+* The feed's ground bar stopped short of the core's ground and met it only
+  by chance, which LVS of a patched copy showed as a ground reached only
+  through the substrate. The bar now runs to the track end.
+* The first ground return ran down the dummy trunk at a computed 39 ohm,
+  27 ohm of it single vias, about 15 % of Qf's current. It now returns on
+  its own 3 um Metal5 strap to the C_B plate, Qr's local ground, at
+  2.19 ohm (about 0.8 %), kept off Q5's ground strap.
+* The replica's and Qr's emitter lines joined their buses through one Via4
+  cut each, 4.5 ohm for two lines against 96 ohm of 4 R_t (4.7 %), while
+  the pair's e_sq climbs through 78 cuts (0.48 % of 24 ohm). The joins are
+  now 2 by 5 arrays, 0.45 ohm (0.47 %), the same share as the pair's.
+* Both ends of every R_t string climbed from Metal1 to Metal5 through one
+  cut a level, about 72 ohm a string at 9 ohm a cut. The e_sq return was
+  in effect about 96 ohm in place of 24 ohm in every drawn core before this
+  one, and no simulation showed it, because the extraction is capacitance
+  only. The terminals now climb through via arrays sized for the same
+  share of each string (1.2 ohm for e_sq, 4.8 ohm for e_ref and e_r), so
+  every string sits about 5.5 % above its drawn value and the 1:4 ratio
+  holds. That 5.5 % is still not simulated (signoff/pending,
+  core_wire_resistance). tests/test_layout.py holds every join under 1 %
+  of its string and at an equal share.
+
+The feed adds 10.3 fF of wiring to x_sq (63.2 fF) and 6.6 fF to x_ref
+(38.1 fF), most of it the two feed tracks running side by side into the
+trunks (3.0 fF between them), read from the extracted core by
+``make rf-feed``.
