@@ -12,7 +12,7 @@ verity-beat noise bench
 
 * one Rf unit of the TIA and one R_t unit of the pair, each alone on a
 * 100 uA test current
-xrppd n_rppd 0 0 rppd w=2e-6 l=7.14e-6
+xrppd n_rppd 0 0 rppd w=2e-6 l=7.47e-6
 xrsil n_rsil 0 0 rsil w=1e-6 l=5.68e-6
 irppd 0 n_rppd dc 100u ac 1
 irsil 0 n_rsil dc 100u ac 1

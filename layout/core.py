@@ -19,8 +19,8 @@ OUT  = ROOT / "build" / "layout" / "core.gds"
 
 RB_UNIT    = ("2u", "9.04u")    # R_B, rppd w, l
 RBIAS_UNIT = ("2u", "1u")       # diode RC, rppd
-RF_UNIT    = ("2u", "7.14u")    # Rf, rppd
-RC_UNIT    = ("4u", "2.4u")     # Rc, rppd
+RF_UNIT    = ("2u", "7.47u")    # Rf, rppd
+RC_UNIT    = ("4u", "2.05u")    # Rc, rppd
 RT_UNIT    = ("1u", "5.68u")    # R_t, rsil
 CF_UNIT    = ("2.12u", "2.12u") # Cf, cap_cmim
 CB_UNIT    = ("36u", "36u")     # C_B, cap_cmim

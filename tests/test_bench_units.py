@@ -21,7 +21,7 @@ def units(path):
 
 
 def test_units_are_found():
-    assert units(ROOT / "cells" / "tia.sp")["xrc1a"] == "rppd w=4e-6 l=2.4e-6"
+    assert units(ROOT / "cells" / "tia.sp")["xrc1a"] == "rppd w=4e-6 l=2.05e-6"
 
 
 def test_p1db_unit_follows_rc():

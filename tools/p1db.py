@@ -47,7 +47,7 @@ RF_OFF        = -300.0    # dBm per tone, keeps the sources and their 50 ohm
 
 # Rc at the run's corner: two kit units in parallel as in the core, fed a
 # known current, with a drop near the one they have there
-RC_UNIT       = "rppd w=4e-6 l=2.4e-6"
+RC_UNIT       = "rppd w=4e-6 l=2.05e-6"
 RC_CURRENT    = 4e-3      # A
 
 # main loop probe, and the ports and test nodes of the Q5 run in the column
