@@ -29,7 +29,7 @@ xq8j vcc tia_n out_n gnd npn13G2 Nx=1
 xq8k vcc tia_n out_n gnd npn13G2 Nx=1
 xq8l vcc tia_n out_n gnd npn13G2 Nx=1
 
-* R_E = 2 units in parallel a side, 69 ohm, about 3.5 mA from 0.24 V
+* R_E = 2 units in parallel a side, 69 ohm, about 3.7 mA from 0.255 V
 xre7a out_p gnd gnd rppd w=4e-6 l=1.85e-6
 xre7b out_p gnd gnd rppd w=4e-6 l=1.85e-6
 xre8a out_n gnd gnd rppd w=4e-6 l=1.85e-6

@@ -1,58 +1,87 @@
 # verity-beat
 
-verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. The 60 GHz match is a lumped LC network outside the core.
+verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. A PMOS mirror of the reference current feeds a quarter of the pair's idle current into the TIA input (and a quarter of that into the replica's), so Rf carries less DC and can be larger at the same output level. The 60 GHz match is a lumped LC network outside the core.
 
 ```
  pad_p/pad_n        rf_p/rf_n              x_sq / x_ref          tia_p/tia_n        out_p/out_n
  100 ohm  --> match ------> sqpair --------> tia -----------------> buffer ---------> 100 ohm diff
  source      (L Q=15,       Q1,Q2 8+8 units  main: Q5, Rc, Rf, Cf   Q7,Q8 12 units   + 50 fF/side
               MIM C)        R_t 24 ohm       replica: quarter copy  R_E to gnd
-                            Q3,Q4 2+2 units,
-                            4 R_t
-                               ^ vbias
+                            R_B 600 ohm         ^
+                            Q3,Q4 2+2 units,    | 150 uA into x_sq, 37.5 uA into x_ref
+                            4 R_t               feed (Qf 4 units, thick-oxide PMOS mirror)
+                               ^ vbias          |
                                +---- bias (Iref 150 uA, Qr 4 units, 4 R_t, C_B 2 pF)
              |<------------------- core (drawn) ------------------------>|
 ```
 
 ## 1 Results
 
-The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` of commit 7f5149f (SIGNOFF PASS) with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`, and core_if_bandwidth comes from `signoff run signoff/core.toml`.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` and `signoff run signoff/core.toml` of commit 8a6db88 (both SIGNOFF PASS), called run B, with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`. Later commits change only documents and records.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, beat line | 450 to 550 MHz | 500 MHz | typical | extracted core | met |
 | function, beat line | 450 to 550 MHz | 500 MHz | all four | extracted core | met |
-| conversion_gain at -35 dBm per tone | at least -17 dB | -16.04 dB | slow_hot | extracted core | met |
-| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.999 dB/dB | typical | extracted core | met |
-| p1db | at least -28 dBm | -23.54 dBm | slow_cold | extracted core | met |
-| if_headroom | at least 0 dB | 5.81 dB | slow_cold | extracted core | met |
-| if_bandwidth | at least 2 GHz | 3.60 GHz | slow_cold | extracted core | met |
-| s11, 58 to 64 GHz | at most -6 dB | -7.50 dB | fast_hot | extracted core | met |
+| conversion_gain at -35 dBm per tone | at least -17 dB | -13.60 dB | slow_hot | extracted core | met |
+| slope, -45 to -35 dBm | 1.8 to 2.2 dB/dB | 1.976 dB/dB | typical | extracted core | met |
+| p1db | at least -28 dBm | -23.74 dBm | slow_cold | extracted core | met |
+| if_headroom | at least 0 dB | 5.53 dB | slow_cold | extracted core | met |
+| if_bandwidth | at least 2 GHz | 3.32 GHz | slow_cold | extracted core | met |
+| s11, 58 to 64 GHz | at most -6 dB | -9.17 dB | fast_hot | extracted core | met |
 | mismatch_yield, 200 samples | at least 0.99 | 1.0 | slow_cold | extracted core | met |
-| power | at most 24 mW | 19.82 mW | typical | extracted core | met |
-| stability, phase margin | at least 45 deg | 107.6 deg | fast_hot | extracted core | met |
+| power | at most 24 mW | 22.30 mW | typical | extracted core | met |
+| stability, phase margin | at least 45 deg | 106.8 deg | fast_hot | extracted core | met |
 | startup | 1 | 1 | all four | extracted core | met |
-| model_agreement | at most 1 dB | 0.122 dB | fast_hot | model against extracted core | met |
-| tia_crest_current (project row) | at least 0.5 | 0.542 | slow_hot | extracted core | met |
-| rppd_noise, rsil_noise (project rows) | 0.9 to 1.1 | 1.000006 | slow_cold | kit resistor units | met |
-| core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.48 GHz | slow_cold | extracted core | met |
+| model_agreement | at most 1 dB | 0.163 dB | fast_hot | model against extracted core | met |
+| core_if_bandwidth (signoff/core.toml) | at least 2 GHz | 3.21 GHz | slow_cold | extracted core | met |
 
-The full datasheet, with every figure's range over the corners, the overdrive curves, noise, the model and the layout, is doc/datasheet.rst. The project row tia_crest_current holds the plan's rule that Q5 keeps half its idle current at the input P1dB. It took four values of R_t to meet it on the extracted core (doc/design_notes.rst, note 6). Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 6.4 mV (15.6 mV at most), and the least squaring VCE is 0.84 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
+The project's own rows are given in the next table, from the same run. The margin rows are goals beyond the specification, about 3 dB inside its limits at the worst corner. The locked limits do not change. conversion_gain_aim is a stretch row, printed and gating nothing.
+
+| Project row | Bound | Worst | Corner | Status |
+|---|---|---|---|---|
+| conversion_gain_margin | at least -14 dB | -13.60 dB | slow_hot | met |
+| conversion_gain_aim (stretch) | at least -13 dB | -13.60 dB | slow_hot | missed |
+| s11_margin | at most -9 dB | -9.17 dB | fast_hot | met |
+| p1db_margin | at least -25 dBm | -23.74 dBm | slow_cold | met |
+| if_headroom_margin | at least 3 dB | 5.53 dB | slow_cold | met |
+| if_bandwidth_margin | at least 3 GHz | 3.32 GHz | slow_cold | met |
+| core_if_bandwidth_margin (signoff/core.toml) | at least 3 GHz | 3.21 GHz | slow_cold | met |
+| offset_sigma, 200 samples | at most 10 mV | 7.74 mV | slow_cold | met |
+| idle_offset, no mismatch | -10 to 10 mV | 1.89 mV | slow_cold | met |
+| tia_crest_current | at least 0.5 | 0.501 | slow_hot | met |
+| rppd_noise, rsil_noise | 0.9 to 1.1 | 1.000004 | slow_cold | met |
+
+The margins gained over the earlier signed-off core (run A, commit 7f5149f) are set out in the table below. Both runs have the core extracted. Two levers moved them. The pair sits alone in a compact array with the rf inputs entering from opposite sides, which cut each input's wiring from 39.6 to 26.4 fF (section 5), and the DC feed lets Rf grow from 400 to 500 ohm. R_B fell from 800 to 600 ohm a side and the match was re-chosen for the least worst S11 over the corners (doc/design_notes.rst, notes 16 to 19).
+
+| Row at its worst corner | Limit | Run A | Run B | Margin in run B |
+|---|---|---|---|---|
+| conversion_gain | -17 dB | -16.04 dB | -13.60 dB | 3.40 dB |
+| s11 | -6 dB | -7.50 dB | -9.17 dB | 3.17 dB |
+| p1db | -28 dBm | -23.54 dBm | -23.74 dBm | 4.26 dB |
+| if_headroom | 0 dB | 5.81 dB | 5.53 dB | 5.53 dB |
+| if_bandwidth | 2 GHz | 3.60 GHz | 3.32 GHz | 1.66 times |
+| core_if_bandwidth | 2 GHz | 3.48 GHz | 3.21 GHz | 1.61 times |
+| power | 24 mW | 19.82 mW | 22.30 mW | 1.70 mW |
+| offset sigma, 200 samples | 10 mV (goal) | 6.40 mV | 7.74 mV | 7.8 sigma to 60 mV |
+| tia_crest_current | 0.5 | 0.542 | 0.501 | 0.001 |
+
+Q5's current at the crest is now the tightest figure. Rf stopped at 1.25 times, with Rc lowered from 82 to 75 ohm, so that Q5 keeps half its idle current at P1dB (note 18). The full datasheet, with every figure's range over the corners, the overdrive curves, noise, the model and the layout, is doc/datasheet.rst. Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 7.74 mV (22.6 mV at most), and the least squaring VCE is 0.85 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
 ## 2 Gain budget
 
-The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of the signoff run above, the pair's beat current from `signoff sim signoff/verity_beat.toml pairlaw --corner typical,slow_hot`, and Z_T is the TIA's beat over the pair's. All are figures with the core extracted.
+The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of run B, the pair's beat current from `signoff sim signoff/verity_beat.toml pairlaw --corner typical,slow_hot` at the same commit, and Z_T is the TIA's beat over the pair's. All are figures with the core extracted.
 
 | Term | Plan, slow_hot | Bench, slow_hot | Bench, typical | Bench figure |
 |---|---|---|---|---|
 | Matched source amplitude | 7.95 mV | 7.95 mV | 7.95 mV | fixture |
-| Junction gain G_v | 1.4 to 1.7 | 1.57 at the base | 1.71 at the base | beat.gv |
-| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 6.3 uA | 10.7 uA | pairlaw.pair_beat_ua |
-| TIA transimpedance Z_T | 330 ohm | 289 ohm | 333 ohm | beat.tia_beat_mv over the beat current |
+| Junction gain G_v | 1.4 to 1.7 | 1.61 at the base | 1.76 at the base | beat.gv |
+| Beat current of the pair, with R_t | 8.6 to 12.6 uA | 6.64 uA | 11.28 uA | pairlaw.pair_beat_ua |
+| TIA transimpedance Z_T | 330 ohm | 358 ohm | 419 ohm | beat.tia_beat_mv over the beat current |
 | Buffer gain into the load | 0.72 | 0.70 | 0.74 | beat.buffer_gain |
-| Conversion gain | -11.8 to -8.5 dB | -16.04 dB | -9.62 dB | beat.cg_db |
+| Conversion gain | -11.8 to -8.5 dB | -13.60 dB | -7.16 dB | beat.cg_db |
 
-The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6). The drawn core costs 2.65 dB at slow_hot against the same circuit on the schematic with its own centred match (-13.39 dB), mostly through the rf feed's capacitance and resistance (note 13).
+The plan had no R_t. At 24 ohm it degenerates the pair's beat current, which is why the pair gives less than the plan at slow_hot, and it is the price of the input range (doc/design_notes.rst, notes 3 and 6). The DC feed raised Z_T above the plan's. The drawn core costs 1.56 dB at slow_hot against the same circuit on the schematic (-12.04 dB, and -5.34 dB at typical), where run A's core cost 2.65 dB. That comparison ran `signoff sim signoff/verity_beat.toml beat s11 --schematic --corner slow_hot,typical` on a copy of commit 8a6db88 with no rf feed resistance and the match re-chosen the same way for the schematic's own input (209 pH with 5.34 ohm and 38.25 fF a side, worst S11 -9.94 dB at slow_hot), so each side has its own best match.
 
 ## 3 Pins
 
@@ -94,30 +123,43 @@ The last CI run of `.ci/run` on a clean clone (commit 41208e8) spent 619 s in `m
 
 ## 5 Layout
 
-layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil and cmim PCells, and writes build/layout/core.gds. The pair (A, B), the replica (R) and Qr (D) form one 4 by 6 common-centroid array with a row of shorted dummies above and below, and Q5 and Q6 a 2 by 5 array with a dummy at each end. R_t is tapped at the array centre, and R_t, C_B and Qr's R_t return to one local ground bar on the C_B plate, strapped to the main ground apart from Q5's emitters. The script prints the squares of the three emitter buses and of the R_t returns (e_sq 6.16, e_ref and e_r 24.69), and tests/test_layout.py holds the e_sq bus at a quarter of the others.
+layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil, cmim and thick-oxide PMOS PCells, and writes build/layout/core.gds. The pair (A, B) forms a 4 by 4 common-centroid array, and the replica (R) and Qr (D) a 2 by 4 common-centroid block beside it in the same rows, each with a row of shorted dummies above and below. Q5 and Q6 form a 2 by 5 array with a dummy at each end. R_t is tapped at the array centre, and R_t, C_B, Qr's R_t and the feed's ground return to one local ground bar on the C_B plate, strapped to the main ground apart from Q5's emitters. The script prints the squares of the three emitter buses (e_sq 14.78, e_ref and e_r 57.04), of the R_t returns and the computed resistance of each via array that joins an R_t string, and tests/test_layout.py holds the e_sq bus at a quarter of the others and every join under 1 % of its string at an equal share.
+
+The feed block (layout/feed.py) sits above the pair array beside the x_sq and x_ref trunks: one common-centroid row of nine PMOS units (main, diode and replica units sharing one centroid) under a thick-oxide marker, their rppd source resistors and the gate filter MIM above, and Qf's four npn13G2 units below.
 
 ![core layout](doc/core_layout.png)
 
-Each rf input reaches its eight bases on 1.64 um TopMetal1 spines, one per input in each gap between pair columns, with via arrays down to every base. layout/core.py computes the feed's effective series resistance from the geometry and the kit's sheet and via resistances, 0.700 ohm for rf_p and 0.745 ohm for rf_n, and cells/verity_beat.sp carries it between the match and the core, because the extraction is capacitance only. The match outside the core is centred on the extracted input behind that resistance (doc/design_notes.rst, notes 9, 11 and 12).
+rf_p enters the array from below and rf_n from above, each on TopMetal1 bars and spines in its own gaps between the pair columns, with via stacks down to every base, so neither input crosses the other. layout/rf_feed.py computes each feed's effective series resistance from the drawn geometry and the kit's sheet and via resistances, and cells/verity_beat.sp carries it between the match and the core, because the extraction is capacitance only. The match outside the core is chosen on the extracted input behind that resistance (doc/design_notes.rst, notes 11, 16 and 17).
 
-The figures of the drawn core are given in the table below (`signoff run signoff/core.toml`, extracted layout, SIGNOFF PASS with DRC clean and LVS matched).
+The figures of the drawn core are given in the table below (`signoff run signoff/core.toml` of run B, extracted layout, SIGNOFF PASS with DRC clean and LVS matched).
 
 | Figure | Value |
 |---|---|
-| outline | 129.2 by 105.0 um |
-| area (core.area_um2) | 13,557 um2 |
-| wiring capacitance (core.wiring_fF) | 307 fF |
-| core IF bandwidth, worst | 3.48 GHz at slow_cold |
+| outline | 126.15 by 111.90 um |
+| area (core.area_um2) | 14,116 um2 |
+| wiring capacitance (core.wiring_fF) | 382 fF |
+| core IF bandwidth, worst | 3.21 GHz at slow_cold |
 
-The wiring on each rf input is given in the table below. The resistance is computed from the drawn geometry by `make layout`, and the capacitance is read from the extracted layout of `signoff extract signoff/core.toml core`.
+The wiring on each rf input is given in the table below, for the array of run A and the compact array of run B. The resistance is computed from the drawn geometry by `make layout`, and the capacitance is read from the extracted layout by `make rf-feed`.
 
-| Figure | rf_p | rf_n |
+| Figure | rf_p, run A | rf_n, run A | rf_p, run B | rf_n, run B |
+|---|---|---|---|---|
+| effective series resistance | 0.700 ohm | 0.745 ohm | 0.574 ohm | 0.584 ohm |
+| capacitance, total | 39.6 fF | 39.6 fF | 26.4 fF | 26.4 fF |
+| to gnd | 18.2 fF | 18.3 fF | 17.0 fF | 17.1 fF |
+| to e_sq | 10.5 fF | 10.5 fF | 4.34 fF | 4.31 fF |
+| to the other input | 7.4 fF | 7.4 fF | 3.11 fF | 3.11 fF |
+| to x_sq | 1.27 fF | 1.25 fF | 0.93 fF | 0.91 fF |
+
+Without mismatch, the LO leaks to the output at -86.1 dBc at typical and -78.6 dBc at slow_hot (lo_leak_dbc of the beat bench in run B, extracted core), where run A gave -62.6 and -60.1 dBc. These figures say only how evenly the two inputs are drawn. The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. LEAK_SENTENCE
+
+Four faults are planted and must be caught, as listed in the table below.
+
+| Patch in tests/faults/ | Slip | Caught by |
 |---|---|---|
-| effective series resistance | 0.700 ohm | 0.745 ohm |
-| capacitance, total | 39.6 fF | 39.6 fF |
-| to gnd | 18.2 fF | 18.3 fF |
-| to e_sq | 10.5 fF | 10.5 fF |
-| to the other input | 7.4 fF | 7.4 fF |
-| to x_sq | 1.27 fF | 1.25 fF |
+| replica_base_on_rf_n.patch | the replica's bases drawn onto the rf_n track | LVS of the core |
+| buffer_re_to_vcc.patch | one emitter resistor of the out_p follower returned to vcc | conversion_gain row |
+| match_series_cap_differential.patch | the match's series MIMs sized for the differential 21.9 fF | s11 row |
+| replica_feed_at_main_size.patch | the replica's feed drawn and netlisted with the main feed's four units | idle_offset row |
 
-Without mismatch, the LO leaks to the output at -62.6 dBc at typical and -60.1 dBc at slow_hot (lo_leak_dbc of the beat bench in the signoff run of section 1, extracted core). The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -43.0 dBc and spreads from -60.7 to -31.6 dBc over the 32 samples. These are placeholder figures from `make leak` at commit 00e1d87 on the layout before its redraw, and the record is to be made again from the final layout. Three faults are planted and must be caught: the replica's bases drawn onto the rf_n track (tests/faults/replica_base_on_rf_n.patch, caught by LVS), one emitter resistor of the out_p follower returned to vcc (tests/faults/buffer_re_to_vcc.patch, caught by the conversion_gain row), and the match's series MIMs sized for the differential 19 fF (tests/faults/match_series_cap_differential.patch, caught by the s11 row, with the model bench's k_sq falling from 10.45 to 7.06 1/V at typical).
+With the third fault the model bench's k_sq falls from K_SQ_TYP to K_SQ_FAULT 1/V at typical. The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS.
