@@ -475,7 +475,9 @@ density with 4 R_t, draws iref from a diode of four thick-oxide PMOS units,
 and the mirror's units (12.5/0.4 um, each with a 5.3 kohm rppd source
 resistor and 0.2 V across it) feed x_sq with four units and x_ref with one.
 The figures below are from ``signoff sim ... --schematic`` at the corners
-named, before and after the feed, with the match of the extracted core.
+named, before and after the feed, with the match of the earlier drawn core
+(note 12), so the schematic figures are low in absolute terms and are
+compared with each other only.
 
 Three failures shaped it:
 
@@ -499,7 +501,7 @@ Three failures shaped it:
   Cf is 28 fF with Rf 1.2 times, 3.77 GHz, with the phase margin at least
   120 deg.
 
-R_E was re-sized for the output's lower idle level (0.24 against 0.26 V).
+R_E was re-sized for the output's lower idle level (0.24 against 0.26 V at 1.2 times Rf, and 0.255 V with the final Rc and Rf of the next paragraph).
 Offset sigma at slow_cold is 6.77 mV over 200 samples on the schematic
 (6.75 mV over 40 before), so the feed's units add little. The idle output
 noise at 500 MHz rose from 27.2 to 32.6 nV/rtHz at typical, by the same
@@ -507,6 +509,15 @@ noise at 500 MHz rose from 27.2 to 32.6 nV/rtHz at typical, by the same
 32.62 nV/rtHz, so the feed's own noise is negligible and the rise is the
 larger transimpedance acting on the sources already there, chiefly the
 replica's base feed resistors.
+
+On the extracted core with the feed drawn (note 19), Rf at 1.2 times gave
+-13.96 dB at slow_hot, 0.04 dB inside the -14 dB goal, with q5_min_ratio
+0.502 at slow_hot (``signoff sim`` of beat and p1db, extracted core). Rf
+could grow only if Q5 idled at more current. Rc was lowered from 82 to
+75 ohm (two rppd units of 4 by 2.05 um) and Rf raised to 500 ohm (2 by
+7.47 um), which gave -13.60 dB at slow_hot and q5_min_ratio 0.501, 0.511
+and 0.512 at slow_hot, slow_cold and fast_hot, for 1.6 mW more at typical
+(22.30 mW). These are the sizes of run B.
 
 19 Feed block in the core, and via resistance of the R_t strings
 ================================================================
@@ -549,3 +560,19 @@ The feed adds 10.3 fF of wiring to x_sq (63.2 fF) and 6.6 fF to x_ref
 (38.1 fF), most of it the two feed tracks running side by side into the
 trunks (3.0 fF between them), read from the extracted core by
 ``make rf-feed``.
+
+20 Q5's crest current at a crossing
+===================================
+
+The p1db bench at the four crossings (doc/crossings.rst) left Q5 with 0.452
+of its idle current at P1dB at fast_hot_low_vcc (ff, 1.425 V, 85 C),
+against the half that the project row tia_crest_current asks and 0.512 at
+the locked fast_hot corner. The fast transistors at 85 C give the lowest
+VBE and so the lowest x_sq and tia_p, but the low supply takes 0.15 V from
+the swing across Rc that Q5 gives up at the crest. The core of commit
+7f5149f gave 0.487 at the same crossing, so the case is older than the DC
+feed, which costs a further 0.035 with its larger Rf. Every locked row is
+met there and if_headroom keeps 5.09 dB. Mending it means more swing
+across Rc at the low supply, so more current in Q5 or less Rf, both of
+which the power and conversion gain margins at the locked corners now
+bound. The case is listed in signoff/pending with its figure.

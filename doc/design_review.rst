@@ -305,9 +305,11 @@ will cover them.
        falls from 0.258 to 0.180 V and the followers lose 30 % of their
        current.
      - The feed is a mirror of iref, not a resistor from vcc, and is sized
-       on the swing across Rc with tia_crest_current held. It carries about
-       0.1 mA more than the hold point (tia_p 43 mV lower), which gives
-       about +1.6 dB at 1.26 times Rf. R_E is re-sized if out_p moves.
+       on the swing across Rc with tia_crest_current held. More feed than
+       150 uA did not hold Q5's crest current (design note 18), so the
+       feed is 150 uA, Rf is 1.25 times (500 ohm) and Rc fell to 75 ohm.
+       R_E was re-sized for the output level. Run B (commit 8a6db88) gives
+       -13.60 dB at slow_hot and tia_crest_current 0.501.
      - tia_crest_current, if_headroom and conversion_gain rows and the
        project rows conversion_gain_margin, p1db_margin and
        if_headroom_margin, on the extracted core, and the mismatch bench

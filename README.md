@@ -17,7 +17,7 @@ verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-re
 
 ## 1 Results
 
-The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` and `signoff run signoff/core.toml` of commit 8a6db88 (both SIGNOFF PASS), called run B, with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`. Later commits change only documents and records.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` and `signoff run signoff/core.toml` of commit 8a6db88 (both SIGNOFF PASS), called run B, with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`. Later commits change no circuit or bench.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The wiring on each rf input is given in the table below, for the array of run A 
 | to the other input | 7.4 fF | 7.4 fF | 3.11 fF | 3.11 fF |
 | to x_sq | 1.27 fF | 1.25 fF | 0.93 fF | 0.91 fF |
 
-Without mismatch, the LO leaks to the output at -86.1 dBc at typical and -78.6 dBc at slow_hot (lo_leak_dbc of the beat bench in run B, extracted core), where run A gave -62.6 and -60.1 dBc. These figures say only how evenly the two inputs are drawn. The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. LEAK_SENTENCE
+Without mismatch, the LO leaks to the output at -86.1 dBc at typical and -78.6 dBc at slow_hot (lo_leak_dbc of the beat bench in run B, extracted core), where run A gave -62.6 and -60.1 dBc. These figures say only how evenly the two inputs are drawn. The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -42.7 dBc and spreads from -66.6 to -32.3 dBc over the 32 samples (`make leak` at commit 8a6db88), much as on run A's core (-43.0 dBc median), because mismatch, not the drawing, sets it.
 
 Four faults are planted and must be caught, as listed in the table below.
 
@@ -162,4 +162,4 @@ Four faults are planted and must be caught, as listed in the table below.
 | match_series_cap_differential.patch | the match's series MIMs sized for the differential 21.9 fF | s11 row |
 | replica_feed_at_main_size.patch | the replica's feed drawn and netlisted with the main feed's four units | idle_offset row |
 
-With the third fault the model bench's k_sq falls from K_SQ_TYP to K_SQ_FAULT 1/V at typical. The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS.
+With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typical and the conversion gain at slow_hot to -14.83 dB (model and beat benches on a patched copy of commit 8a6db88, extracted core). The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS.
