@@ -2,12 +2,12 @@
 # core.py  layout of the drawn core from kit cells
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import feed
 import rf_feed
+from kit import CUT, LABEL, Drawing
 from rf_feed import RF_NETS, CUT_OHM
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -400,76 +400,15 @@ def return_squares():
 # Drawing
 # ----------------------------------------------------------------------------
 
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
-
-class Core:
+class Core(Drawing):
     def __init__(self):
         import klayout.db as db
-        self.db = db
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("core")
-        self.load_kit()
-
-    def load_kit(self):
-        db = self.db
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-        python = kit / "libs.tech" / "klayout" / "python"
-        sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.library = db.Library.library_by_name("SG13_dev")
-
-        cells = db.Layout()
-        cells.read(str(kit / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
-        self.npn = self.layout.create_cell("npn13G2")
-        self.npn.copy_tree(cells.cell("npn13G2"))
-
-    def pcell(self, name, size=None):
-        params = {"w": size[0], "l": size[1]} if size else {}
-        declaration = self.library.layout().pcell_declaration(name)
-        return self.layout.cell(self.layout.add_pcell_variant(self.library, declaration.id(), params))
-
-    def place(self, cell, x, y, rotation=0):
-        db = self.db
-        trans = db.DCplxTrans(1.0, rotation, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return trans
+        super().__init__(db.Layout(), "core")
 
     def pins(self, cell, trans):
         """Metal1 pin boxes of a placed PCell, in top coordinates."""
         layer = self.layout.layer(8, 2)
         return [s.dbox.transformed(trans) for s in cell.shapes(layer).each()]
-
-    def box(self, metal, x1, y1, x2, y2, layer=None):
-        layer = layer or METAL[metal]
-        self.top.shapes(self.layout.layer(*layer)).insert(
-            self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def hwire(self, metal, x1, x2, y, width):
-        self.box(metal, x1, y - width / 2, x2, y + width / 2)
-
-    def vwire(self, metal, x, y1, y2, width):
-        self.box(metal, x - width / 2, y1, x + width / 2, y2)
-
-    def stack(self, x, y, low, high, pads=True):
-        """Vias from metal low to metal high, with pads on every metal between."""
-        for metal in range(low, high):
-            if metal == 5:
-                self.box(0, x - 0.21, y - 0.21, x + 0.21, y + 0.21, CUT[5])
-                self.box(5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-                self.box(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-                continue
-            self.box(0, x - 0.095, y - 0.095, x + 0.095, y + 0.095, CUT[metal])
-            for pad in (metal, metal + 1):
-                if pads or low < pad < high:
-                    self.box(pad, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def label(self, metal, text, x, y):
-        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(
-            self.db.DText(text, self.db.DTrans(x, y)))
 
     # ------------------------------------------------------------------------
     # Transistor arrays

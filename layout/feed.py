@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # feed.py  layout of the mirrored DC feed block
 # ----------------------------------------------------------------------------
-import os
-import sys
 from pathlib import Path
+
+from kit import CUT, Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT  = ROOT / "build" / "layout" / "feed.gds"
@@ -49,74 +49,17 @@ GND_Y      = -12.0
 # only, so the block stays narrow enough for the free area of the core.
 MIM_ORIGIN = (5.0, 8.0)
 
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 POLY, CONTACT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
 
 
-class Feed:
+class Feed(Drawing):
     def __init__(self, layout):
-        import klayout.db as db
-        self.db = db
-        self.layout = layout
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("feed")
-        self.load_kit()
-
-    def load_kit(self):
-        db = self.db
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-        python = kit / "libs.tech" / "klayout" / "python"
-        sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.library = db.Library.library_by_name("SG13_dev")
-
-        cells = db.Layout()
-        cells.read(str(kit / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
-        self.npn = self.layout.cell("npn13G2") or self.layout.create_cell("npn13G2")
-        if self.npn.is_empty():
-            self.npn.copy_tree(cells.cell("npn13G2"))
-
-    def pcell(self, name, params=None):
-        declaration = self.library.layout().pcell_declaration(name)
-        return self.layout.cell(self.layout.add_pcell_variant(self.library, declaration.id(), params or {}))
-
-    def place(self, cell, x, y, rotation=0):
-        trans = self.db.DCplxTrans(1.0, rotation, False, x, y)
-        self.top.insert(self.db.DCellInstArray(cell.cell_index(), trans))
-        return trans
+        super().__init__(layout, "feed")
 
     def pins(self, cell, trans):
         """Metal1 pin boxes of a placed PCell, bottom first."""
         layer = self.layout.layer(8, 2)
         return sorted((s.dbox.transformed(trans) for s in cell.shapes(layer).each()), key=lambda b: b.bottom)
-
-    def box(self, layer, x1, y1, x2, y2):
-        layer = METAL[layer] if isinstance(layer, int) else layer
-        self.top.shapes(self.layout.layer(*layer)).insert(
-            self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def hwire(self, metal, x1, x2, y, width):
-        self.box(metal, x1, y - width / 2, x2, y + width / 2)
-
-    def vwire(self, metal, x, y1, y2, width):
-        self.box(metal, x - width / 2, y1, x + width / 2, y2)
-
-    def stack(self, x, y, low, high):
-        """Vias from metal low to metal high, with a pad on every metal."""
-        for metal in range(low, high):
-            if metal == 5:
-                self.box(CUT[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-                self.box(5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-                self.box(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-                continue
-            self.box(CUT[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            for pad in (metal, metal + 1):
-                self.box(pad, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def label(self, metal, text, x, y):
-        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(self.db.DText(text, self.db.DTrans(x, y)))
 
     # ------------------------------------------------------------------------
     # PMOS mirror
