@@ -125,7 +125,7 @@ The last CI run of `.ci/run` on a clean clone (commit 41208e8) spent 619 s in `m
 
 layout/core.py draws the core from the kit's fixed npn13G2 cell and its rppd, rsil, cmim and thick-oxide PMOS PCells, and writes build/layout/core.gds. The pair (A, B) forms a 4 by 4 common-centroid array, and the replica (R) and Qr (D) a 2 by 4 common-centroid block beside it in the same rows, each with a row of shorted dummies above and below. Q5 and Q6 form a 2 by 5 array with a dummy at each end. R_t is tapped at the array centre, and R_t, C_B, Qr's R_t and the feed's ground return to one local ground bar on the C_B plate, strapped to the main ground apart from Q5's emitters. The script prints the squares of the three emitter buses (e_sq 14.78, e_ref and e_r 57.04), of the R_t returns and the computed resistance of each via array that joins an R_t string, and tests/test_layout.py holds the e_sq bus at a quarter of the others and every join under 1 % of its string at an equal share.
 
-The feed block (layout/feed.py) sits above the pair array beside the x_sq and x_ref trunks: one common-centroid row of nine PMOS units (main, diode and replica units sharing one centroid) under a thick-oxide marker, their rppd source resistors and the gate filter MIM above, and Qf's four npn13G2 units below.
+layout/kit.py holds the kit loading and drawing primitives that the core and the feed block share. The feed block (layout/feed.py) sits above the pair array beside the x_sq and x_ref trunks: one common-centroid row of nine PMOS units (main, diode and replica units sharing one centroid) under a thick-oxide marker, their rppd source resistors and the gate filter MIM above, and Qf's four npn13G2 units below.
 
 ![core layout](doc/core_layout.png)
 
