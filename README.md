@@ -119,7 +119,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (commit 72a0f52) spent 836 s in `make check` on 8 cores, inside the 30-minute aim, after about 60 s of set-up and the main job.
+The last CI run of `.ci/run` on a clean clone (commit 72a0f52) spent 836 s in `make check` on 8 cores, inside the 30-minute aim. The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
