@@ -243,7 +243,10 @@ nets alike. The first cut coupled rf_p to x_sq with 1.58 fF and rf_n with
 (-48 to -55 dBc). The two feeds now change sides between the replica and
 the right pair columns, and the leak fell to -67 dBc on the extracted
 core. The TopMetal1 feed of note 11 couples the inputs less evenly, and
-the leak is now -62.6 dBc at typical. No row covers it.
+the leak is now -62.6 dBc at typical. No row covers it. These figures are
+without mismatch. With mismatch the pair's matching, not the drawing, sets
+the leak: ``make leak`` over 32 samples at typical gave a median of
+-43.0 dBc on this core and -42.7 dBc on the compact array of note 16.
 
 11 Resistance of the rf feed
 ============================
@@ -576,3 +579,16 @@ met there and if_headroom keeps 5.09 dB. Mending it means more swing
 across Rc at the low supply, so more current in Q5 or less Rf, both of
 which the power and conversion gain margins at the locked corners now
 bound. The case is listed in signoff/pending with its figure.
+
+21 Main job on a fresh clone
+============================
+
+On a fresh clone ``make``, the main job, found no build/layout/core.gds,
+because the beat target did not draw the core first, and every row read
+'not measured'. Its ``| tee`` also dropped signoff's exit status, so make
+failed only at the grep after it. ``make pairlaw`` had the same gap, and
+nothing outside CI installed the Python packages that the tests import.
+Every target that simulates the core now depends on the layout target, the
+beat target keeps signoff's status, and tools/setup.sh installs what the
+benches and tests need. .ci/run calls it and runs the main job before
+``make check``, so CI shows that the main job works.
