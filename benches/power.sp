@@ -21,7 +21,7 @@ tran 0.1n 200n
 let supply_mw = -v(vcc)*i(vcc)*1e3
 meas tran power_mw avg supply_mw from=150n to=200n
 
-* idle output offset with no mismatch, from the replica's scaling alone
+* idle output offset with no mismatch, from the replica's and the feed's scaling
 let out_mv = (v(out_p) - v(out_n))*1e3
 meas tran offset_mv avg out_mv from=150n to=200n
 .endc
