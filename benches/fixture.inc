@@ -3,7 +3,10 @@
 * ----------------------------------------------------------------------------
 .include benches/source.inc
 
-xdut pad_p pad_n iref out_p out_n vcc 0 verity_beat
+* power-down held low
+vpd pd 0 0
+
+xdut pad_p pad_n iref pd out_p out_n vcc 0 verity_beat
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

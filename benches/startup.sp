@@ -13,7 +13,7 @@ iref vcc iref dc 150u  pwl(0 0 100n 150u)
 rs_p pad_p 0 50
 rs_n pad_n 0 50
 
-xdut pad_p pad_n iref out_p out_n vcc 0 verity_beat
+xdut pad_p pad_n iref 0 out_p out_n vcc 0 verity_beat
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

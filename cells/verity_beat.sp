@@ -5,7 +5,7 @@
 * TIA loops close here so the stability bench can break them.
 * A deck includes this file after match.sp, core.sp and buffer.sp; it
 * includes none of them itself, so a drawn core is never shadowed.
-.subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd
+.subckt verity_beat pad_p pad_n iref pd out_p out_n vcc gnd
 xmatch  pad_p pad_n match_p match_n match
 
 * rf feed resistance inside the core, as layout/core.py computes it

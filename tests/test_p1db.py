@@ -124,7 +124,7 @@ def test_q5_current_from_ports():
 
 def test_top_level_probes_the_main_loop(case_dir):
     top = case_dir / "top.sp"
-    top.write_text(".include cells/match.sp\n.subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd\n"
+    top.write_text(".include cells/match.sp\n.subckt verity_beat pad_p pad_n iref pd out_p out_n vcc gnd\n"
                    "xcore rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core\n"
                    ".ends verity_beat\n")
     lines = p1db.top_level(top).splitlines()
@@ -135,7 +135,7 @@ def test_top_level_probes_the_main_loop(case_dir):
 
 def test_top_level_needs_a_closed_loop(case_dir):
     top = case_dir / "top.sp"
-    top.write_text(".subckt verity_beat pad_p pad_n iref out_p out_n vcc gnd\n"
+    top.write_text(".subckt verity_beat pad_p pad_n iref pd out_p out_n vcc gnd\n"
                    "xcore rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core\n"
                    ".ends verity_beat\n")
     with pytest.raises(MeasureError, match="loops closed"):
