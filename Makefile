@@ -17,7 +17,7 @@ comma := ,
 S11_RUNS    := build/signoff/s11curve
 S11_CORNERS := typical,slow_cold,slow_hot,fast_hot
 S11_NOTE    := made by make s11curve: signoff sim $(CONFIG) s11 --corner $(S11_CORNERS), extracted core
-PLOTS       := s11 sweep ifresponse
+PLOTS       := s11 sweep ifresponse rx
 
 # model records beside the transistor figures of the last signoff run
 SIGNOFF_RUN  := build/signoff/verity_beat
@@ -74,7 +74,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse rxcurve plots test test-model check clean
 
 all: beat
 
@@ -144,6 +144,14 @@ ifresponse:
 	$(PYTHON) tools/records.py ifresponse --run $(SIGNOFF_RUN) \
 	  --note "made by make ifresponse: model from model.params $(RECORD_NOTE), at -35 dBm per tone; transistors from the model bench's AC run of the chain from x_sq to the output"; \
 	status=$$?; $(PYTHON) tools/plots.py png ifresponse && exit $$status
+
+# receiver S11 and LNA gain against frequency, from the lna bench's runs
+RX_CORNERS := typical slow_cold slow_hot fast_hot
+
+rxcurve:
+	$(PYTHON) tools/plots.py rxcsv $(addprefix $(SIGNOFF_RUN)/spec/lna/,$(RX_CORNERS)) \
+	  --note "made by make rxcurve: the lna bench's curves $(RECORD_NOTE)"; \
+	status=$$?; $(PYTHON) tools/plots.py png rx && exit $$status
 
 plots:
 	$(PYTHON) tools/plots.py png $(PLOTS)

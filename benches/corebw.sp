@@ -6,10 +6,12 @@ verity-beat corebw bench
 .include cells/match.sp
 .include cells/core.sp
 .include cells/buffer.sp
+.include cells/pdctl.sp
 
-* supply and reference current
+* supply, reference current and power-down held low
 vcc  vcc 0 {vdd}
 iref vcc iref 150u
+vpd  pd  0 0
 
 * rf inputs idle through the match and a 50 ohm source a side
 rs_p   pad_p 0 50
@@ -17,8 +19,9 @@ rs_n   pad_n 0 50
 xmatch pad_p pad_n rf_p rf_n match
 
 * loops closed as in verity_beat.sp
-xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
-xbuffer tia_p tia_n out_p out_n vcc 0 buffer
+xpdctl  pd vcc vcc_core en 0 pdctl
+xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc_core 0 core
+xbuffer tia_p tia_n en out_p out_n vcc 0 buffer
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

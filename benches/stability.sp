@@ -6,17 +6,20 @@ verity-beat stability bench
 .include cells/match.sp
 .include cells/core.sp
 .include cells/buffer.sp
+.include cells/pdctl.sp
 
-* supply, reference current and idle 50 ohm source
+* supply, reference current, power-down held low and idle 50 ohm source
 vcc  vcc 0 {vdd}
 iref vcc iref 150u
+vpd  pd  0 0
 rs_p pad_p 0 50
 rs_n pad_n 0 50
 
 * verity_beat wiring with both loops opened at the top level
 xmatch  pad_p pad_n rf_p rf_n match
-xcore   rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
-xbuffer tia_p tia_n out_p out_n vcc 0 buffer
+xpdctl  pd vcc vcc_core en 0 pdctl
+xcore   rf_p rf_n iref fb_p fb_n tia_p tia_n x_sq x_ref e_sq e_ref vcc_core 0 core
+xbuffer tia_p tia_n en out_p out_n vcc 0 buffer
 
 * Tian probes, amplifier output on the minus side of each source
 vprobe_p fb_p tia_p dc 0 ac 0

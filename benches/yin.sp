@@ -5,14 +5,17 @@ verity-beat input admittance bench
 
 .include cells/core.sp
 .include cells/buffer.sp
+.include cells/pdctl.sp
 
 * supply and reference current
 vcc  vcc 0 {vdd}
 iref vcc iref 150u
 
-* core with its loops closed, loaded by the buffer
-xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc 0 core
-xbuffer tia_p tia_n out_p out_n vcc 0 buffer
+* core behind the header with its loops closed, loaded by the buffer
+vpd     pd 0 0
+xpdctl  pd vcc vcc_core en 0 pdctl
+xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc_core 0 core
+xbuffer tia_p tia_n en out_p out_n vcc 0 buffer
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * TIA loops close here so the stability bench can break them.
-* A deck includes this file after match.sp, core.sp and buffer.sp; it
+* A deck includes this file after match.sp, core.sp, buffer.sp and pdctl.sp; it
 * includes none of them itself, so a drawn core is never shadowed.
 .subckt verity_beat pad_p pad_n iref pd out_p out_n vcc gnd
 xmatch  pad_p pad_n match_p match_n match
@@ -16,6 +16,9 @@ xmatch  pad_p pad_n match_p match_n match
 rwire_p match_p rf_p 0.574
 rwire_n match_n rf_n 0.584
 
-xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc gnd core
-xbuffer tia_p tia_n out_p out_n vcc gnd buffer
+* power-down: the header feeds the core, en opens the followers' feet
+xpdctl  pd vcc vcc_core en gnd pdctl
+
+xcore   rf_p rf_n iref tia_p tia_n tia_p tia_n x_sq x_ref e_sq e_ref vcc_core gnd core
+xbuffer tia_p tia_n en out_p out_n vcc gnd buffer
 .ends verity_beat

@@ -592,3 +592,80 @@ Every target that simulates the core now depends on the layout target, the
 beat target keeps signoff's status, and tools/setup.sh installs what the
 benches and tests need. .ci/run calls it and runs the main job before
 ``make check``, so CI shows that the main job works.
+
+22 Two LNA stages short of gain when hot
+========================================
+
+A first LNA of two cascode stages gave 26.9 dB of gain at 61 GHz at
+typical but 16.8 dB at slow_hot (LNA alone between 50 ohm ports, schematic),
+against the 22 dB that the receiver's conversion gain needs there. Each
+stage lost about 3 dB between the two corners: gm = Ic/VT falls 19 % from
+27 to 85 C at a constant current, the reference diode's emitter resistor
+makes the mirror's ratio exp(Iref R/VT) fall another 13 to 15 %, and the
+slow HBTs lose fT. A third cascode stage was added.
+
+23 Cascode's lower device near saturation
+=========================================
+
+The first cascode bias was a divider from vcc behind a 10 um thick-oxide
+PMOS switch. The switch, about 1 kohm, dropped 0.15 V and left the lower
+devices at a VCE of 0.23 V, and a divider follows vcc rather than VBE. The
+switch is now 40 um wide and the divider's lower leg is a resistor above a
+diode-connected npn13G2, so the cascode emitters idle near 0.5 V at every
+corner and the upper devices near 1.0 V.
+
+24 LNA stability at low frequency
+=================================
+
+A series MIM at the output into a lossless shunt inductor made S22 of the
+LNA almost exactly 1 at 1 GHz, and mu read 1.0003 there. A 2 kohm rppd from
+lna_out to ground holds its DC level and lifts mu to 1.05 for less than
+0.1 dB of gain (lna bench, every corner).
+
+25 LNA output match
+===================
+
+With a 150 fF output MIM, S22 of the LNA was -1.6 dB. The last stage's
+collector is near 600 ohm, so the series MIM that matches it to 50 ohm is
+20 to 35 fF. It is now 33 fF, and a parallel rppd on the last load holds
+the match over the corners.
+
+26 Balun balance into the converter
+===================================
+
+The lattice balun holds 0.9 dB and 7 degrees of balance into 50 ohm a side
+at typical, but into the converter's input the balance fell to 3.1 dB and
+11 degrees at typical and 7.4 dB and 34 degrees at fast_hot (balun bench).
+The converter's common-mode input is a high capacitive impedance (about
+-j114 ohm a side), so the lattice, which balances only into equal loads to
+ground, sees none. The shunt inductor was raised from 184 to 249 pH, which
+brought the phase error into the converter from 19.6 to 11.1 degrees at
+typical and from 57.6 to 34.4 degrees at fast_hot. The loss into the
+converter stays at 1.4 dB or less, and the common-mode part at the pads
+gives no beat at the IF that the rows would miss, because the receiver's
+gain is measured through it.
+
+27 Header against Q5's crest current
+====================================
+
+Every millivolt that the supply header drops comes off Q5's idle current
+through Rc, and tia_crest_current had 0.001 of margin. At slow_hot the p1db
+bench gave q5_min_ratio 0.4983 with a 13 mm header, 0.4996 with 26 mm and
+0.5001 with 40 mm, which is kept (2.5 mV at slow_hot). A first reading of
+the 13 mm header gave 0.5028, because the p1db bench took Rc's current from
+vcc, which now counts the header's drop as Q5's current. It reads vcc_core,
+the core's own supply port, instead. The header's 40 mm of thick-oxide
+PMOS carries about 90 pF of gate, driven by a chain of four inverters, so
+the followers' foot switches close 3.9 ns after pd falls and the header
+10 ns later.
+
+28 Wake bench run time
+======================
+
+The first wake bench on the receiver took 9.3 minutes a corner (a 20 ps
+ceiling with the tones off and two IF periods read). A 100 ps ceiling with
+the tones off and one IF period read brought it to 4.8 minutes at typical,
+and starting the tones 197 ns after pd falls, one nanosecond before the
+window, and trtol=3 in place of 1 to about 3 minutes. The wake error does
+not move with either, because the waking and the awake copies see the same
+tones at the same time (pdwake bench, typical).

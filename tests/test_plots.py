@@ -130,3 +130,75 @@ def test_s11_record_missing_curve_fails(case_dir, capsys):
     assert status == 1
     assert "typical/s11_curve.dat: no such file" in error
     assert not (case_dir / "s11.csv").exists()
+
+
+# ----------------------------------------------------------------------------
+# Receiver record
+# ----------------------------------------------------------------------------
+
+def write_rx_folder(folder, s11_rows, sp_rows):
+    folder.mkdir()
+    (folder / "rx_s11_curve.dat").write_text("".join(f" {f:.6e} {s11:.6e} \n" for f, s11 in s11_rows))
+    text = ""
+    for frequency, *values in sp_rows:
+        text += "".join(f" {frequency:.6e} {value:.6e}" for value in values) + " \n"
+    (folder / "lna_sp.dat").write_text(text)
+
+
+def test_rx_record_takes_s21_and_the_band(case_dir):
+    # lna_sp.dat holds s21, s11, s22 and mu; only s21 from 50 to 70 GHz goes in
+    write_rx_folder(case_dir / "typical", [(50e9, -4.0), (61e9, -21.5), (70e9, -6.0)],
+                    [(40e9, 20.0, -1.0, -2.0, 1.2), (55e9, 28.5, -9.0, -8.0, 1.1), (65e9, 31.0, -7.0, -6.0, 1.3)])
+    write_rx_folder(case_dir / "slow_hot", [(58e9, -12.0), (64e9, -11.0)],
+                    [(58e9, 22.0, -3.0, -4.0, 1.1), (64e9, 24.5, -5.0, -6.0, 1.2)])
+    out = plots.write_rx_csv([case_dir / "typical", case_dir / "slow_hot"], case_dir / "rx_sparams.csv",
+                             "made by a test")
+    assert out.read_text().splitlines() == [
+        "# made by a test",
+        "corner,curve,freq_ghz,db",
+        "typical,rx_s11,50.0000,-4.0000",
+        "typical,rx_s11,61.0000,-21.5000",
+        "typical,rx_s11,70.0000,-6.0000",
+        "typical,lna_s21,55.0000,28.5000",
+        "typical,lna_s21,65.0000,31.0000",
+        "slow_hot,rx_s11,58.0000,-12.0000",
+        "slow_hot,rx_s11,64.0000,-11.0000",
+        "slow_hot,lna_s21,58.0000,22.0000",
+        "slow_hot,lna_s21,64.0000,24.5000",
+    ]
+
+
+def test_rx_record_missing_curve_fails(case_dir, capsys):
+    write_rx_folder(case_dir / "typical", [(58e9, -12.0), (64e9, -11.0)],
+                    [(58e9, 22.0, -3.0, -4.0, 1.1), (64e9, 24.5, -5.0, -6.0, 1.2)])
+    (case_dir / "typical" / "lna_sp.dat").unlink()
+    status, error = run(capsys, "rxcsv", case_dir / "typical", "--out", case_dir / "rx_sparams.csv",
+                        "--note", "made by a test")
+    assert status == 1
+    assert "typical/lna_sp.dat: no such file" in error
+    assert not (case_dir / "rx_sparams.csv").exists()
+
+
+def test_rx_record_wrong_column_count_fails(case_dir):
+    # an S-parameter file with three vectors in place of four
+    write_rx_folder(case_dir / "typical", [(58e9, -12.0), (64e9, -11.0)],
+                    [(58e9, 22.0, -3.0, -4.0), (64e9, 24.5, -5.0, -6.0)])
+    with pytest.raises(PlotError, match="6 columns, expected 8"):
+        plots.write_rx_csv([case_dir / "typical"], case_dir / "rx_sparams.csv", "made by a test")
+
+
+def test_rx_png_is_small_and_names_its_source(case_dir, capsys):
+    status, error = run(capsys, "png", "rx", "--source", RECORD, "--out", case_dir)
+    assert status == 0, error
+    image = Image.open(case_dir / "rx_sparams.png")
+    assert image.size == (640, 400)
+    assert "tests/cases/plots_record/rx_sparams.csv" in image.info["Source"]
+
+
+def test_rx_png_corner_without_gain_fails(case_dir, capsys):
+    record = (RECORD / "rx_sparams.csv").read_text().splitlines(True)
+    (case_dir / "rx_sparams.csv").write_text(
+        "".join(line for line in record if not line.startswith("slow_hot,lna_s21")))
+    status, error = run(capsys, "png", "rx", "--source", case_dir, "--out", case_dir)
+    assert status == 1
+    assert "slow_hot has no lna_s21 curve" in error

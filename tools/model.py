@@ -137,6 +137,7 @@ class Bench(p1db.DeckBench):
                  f'.include "{self.netlist}"',
                  f'.include "{ROOT / "cells" / "match.sp"}"',
                  f'.include "{ROOT / "cells" / "buffer.sp"}"',
+                 f'.include "{ROOT / "cells" / "pdctl.sp"}"',
                  f'.include "{ROOT / "cells" / "verity_beat.sp"}"',
                  f'.include "{ROOT / "benches" / "fixture.inc"}"',
                  *body,
@@ -295,13 +296,8 @@ def measure(bench, corner):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"model: {' and '.join(missing)} not set", file=sys.stderr)
-        return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    return ifmeas.report("model", lambda: measure(Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                                       os.environ["SIGNOFF_NETLIST"]), corner))
+    return p1db.command_main("model", Bench, lambda bench: measure(bench, corner))
 
 
 if __name__ == "__main__":

@@ -52,10 +52,13 @@ RC_CURRENT    = 4e-3      # A
 
 # main loop probe, and the ports and test nodes of the Q5 run in the column
 # order of its file
+# Rc hangs from vcc_core, behind the power-down header, so Rc's current is
+# read from there and the header's drop is not counted as Q5 current.
 LOOP_CLOSED    = ["tia_p", "tia_n", "tia_p", "tia_n"]
 FEEDBACK_NET   = "fb_probe"
 FEEDBACK_PROBE = "vfb_probe"
-PORTS          = ("v(vcc)", "v(xdut.tia_p)", "v(rc_test)", f"i(v.xdut.{FEEDBACK_PROBE})")
+SUPPLY_PORT    = "v(xdut.vcc_core)"
+PORTS          = (SUPPLY_PORT, "v(xdut.tia_p)", "v(rc_test)", f"i(v.xdut.{FEEDBACK_PROBE})")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
@@ -247,6 +250,7 @@ class Bench(DeckBench):
                  f'.include "{self.netlist}"',
                  f'.include "{ROOT / "cells" / "match.sp"}"',
                  f'.include "{ROOT / "cells" / "buffer.sp"}"',
+                 f'.include "{ROOT / "cells" / "pdctl.sp"}"',
                  top_level(),
                  f'.include "{ROOT / "benches" / "fixture.inc"}"']
         # The test current leaves x_sq for ground, as the pair's own current does, and the
@@ -304,7 +308,7 @@ class Bench(DeckBench):
         """
         time, volts = read_ports(self.folder / f"{name}_{index}_ports.dat")
         rc = self.collector_resistor(name, index)
-        current = q5_current(volts["v(vcc)"], volts["v(xdut.tia_p)"], rc, volts[f"i(v.xdut.{FEEDBACK_PROBE})"])
+        current = q5_current(volts[SUPPLY_PORT], volts["v(xdut.tia_p)"], rc, volts[f"i(v.xdut.{FEEDBACK_PROBE})"])
         idle = current[0]
         if not idle > 0:
             raise MeasureError(f"Q5 carries no idle current ({idle:g} A)")
@@ -363,13 +367,18 @@ def measure(bench):
     return figures
 
 
-def main():
+def command_main(program, bench_class, measure):
+    """A command bench's entry: measure(bench) on signoff's run folder, header and netlist."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
-        print(f"p1db: {' and '.join(missing)} not set", file=sys.stderr)
+        print(f"{program}: {' and '.join(missing)} not set", file=sys.stderr)
         return 2
-    return ifmeas.report("p1db", lambda: measure(Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                                      os.environ["SIGNOFF_NETLIST"])))
+    return ifmeas.report(program, lambda: measure(bench_class(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                                              os.environ["SIGNOFF_NETLIST"])))
+
+
+def main():
+    return command_main("p1db", Bench, measure)
 
 
 if __name__ == "__main__":

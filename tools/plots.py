@@ -28,6 +28,9 @@ SIZE          = (6.4, 4.0)    # inches
 DPI           = 100
 MAX_BYTES     = 300_000
 S11_LIMIT     = -6.0          # dB
+RX_S11_LIMIT  = -10.0         # dB, at rf_in, 50 ohm
+RX_RANGE      = (50.0, 70.0)  # GHz
+RX_CURVES     = ("rx_s11", "lna_s21")
 BAND          = (58.0, 64.0)  # GHz
 IF_LIMIT      = -3.0          # dB
 BEAT_RANGE    = (0.1, 4.0)    # GHz
@@ -150,8 +153,9 @@ def save(figure, axes, out, sources):
     origin = f"{names} ({'; '.join(origins)})"
     note = f"{GENERATOR} from {origin}"
     lines = textwrap.wrap(note, 150)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="best")
+    for frame in axes if isinstance(axes, (list, tuple)) else [axes]:
+        frame.grid(True, which="both", linewidth=0.3)
+        frame.legend(fontsize=7, loc="best")
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="dimgray", va="bottom", ha="left")
     figure.tight_layout(rect=(0, 0.02 + 0.022 * len(lines), 1, 1))
     out = Path(out)
@@ -259,7 +263,37 @@ def plot_ifresponse(source, out):
     return save(figure, axes, Path(out) / "if_response.png", [(path, origin)])
 
 
-PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse}
+def plot_rx(source, out):
+    path = Path(source) / "rx_sparams.csv"
+    origin, rows = read_record(path, ["corner", "curve", "freq_ghz", "db"], {"freq_ghz", "db"})
+    for row in rows:
+        if row["curve"] not in RX_CURVES:
+            raise PlotError(f"{path}:{row['line']}: curve '{row['curve']}' is not one of {', '.join(RX_CURVES)}")
+    traces = curves(path, rows, ["corner", "curve"], "freq_ghz", "db")
+    corners = list(dict.fromkeys(corner for corner, _ in traces))
+    for corner in corners:
+        for curve in RX_CURVES:
+            if (corner, curve) not in traces:
+                raise PlotError(f"{path}: {corner} has no {curve} curve")
+    colors = corner_colors(corners)
+
+    figure, (match, gain) = plt.subplots(1, 2, figsize=SIZE)
+    for frame in (match, gain):
+        frame.axvspan(*BAND, color="0.9")
+        frame.set_xlim(*RX_RANGE)
+        frame.set_xlabel("Frequency (GHz)")
+    match.axhline(RX_S11_LIMIT, color="black", linestyle="--", linewidth=1, label=f"{RX_S11_LIMIT:g} dB")
+    for corner in corners:
+        match.plot(*traces[(corner, "rx_s11")], color=colors[corner], linewidth=1.2, label=corner)
+        gain.plot(*traces[(corner, "lna_s21")], color=colors[corner], linewidth=1.2, label=corner)
+    match.set_ylabel("S11 at rf_in (dB)")
+    match.set_title("Receiver input reflection", fontsize=9)
+    gain.set_ylabel("LNA gain s21 (dB)")
+    gain.set_title("LNA gain, 50 ohm ports", fontsize=9)
+    return save(figure, [match, gain], Path(out) / "rx_sparams.png", [(path, origin)])
+
+
+PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse, "rx": plot_rx}
 
 
 # ----------------------------------------------------------------------------
@@ -282,18 +316,63 @@ def read_s11_curve(path):
 def write_s11_csv(folders, out, note):
     """doc/s11.csv from each corner's run folder, the corner named by its folder."""
     lines = [f"# {note}", "corner,freq_ghz,s11_db"]
+    for corner, folder in corner_folders(folders):
+        for frequency, s11 in read_s11_curve(folder / "s11_curve.dat"):
+            lines.append(f"{corner},{frequency / 1e9:.4f},{s11:.4f}")
+    return write_lines(out, lines)
+
+
+def corner_folders(folders):
+    """Each run folder with its corner, named by the folder; a corner given twice fails."""
     corners = set()
     for folder in folders:
-        corner = Path(folder).name
-        if corner in corners:
-            raise PlotError(f"{folder}: corner {corner} given twice")
-        corners.add(corner)
-        for frequency, s11 in read_s11_curve(Path(folder) / "s11_curve.dat"):
-            lines.append(f"{corner},{frequency / 1e9:.4f},{s11:.4f}")
+        folder = Path(folder)
+        if folder.name in corners:
+            raise PlotError(f"{folder}: corner {folder.name} given twice")
+        corners.add(folder.name)
+        yield folder.name, folder
+
+
+def write_lines(out, lines):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+# ----------------------------------------------------------------------------
+# Receiver record
+# ----------------------------------------------------------------------------
+
+def read_db_curve(path, columns):
+    """Frequency (Hz) and the first dB column of a wrdata file with a scale column per vector."""
+    try:
+        data = ifmeas.read_columns(path)
+    except ifmeas.MeasureError as problem:
+        raise PlotError(str(problem)) from None
+    if data.shape[1] != 2 * columns:
+        raise PlotError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: frequency does not increase")
+    return data[:, 0], data[:, 1]
+
+
+def write_rx_csv(folders, out, note, low=RX_RANGE[0] * 1e9, high=RX_RANGE[1] * 1e9):
+    """doc/rx_sparams.csv from the lna bench's run folders, the corner named by its folder.
+
+    rx_s11_curve.dat holds the receiver's S11 at rf_in, and lna_sp.dat the LNA's s21 as its
+    first of four vectors (s21, s11, s22 and mu, each after its own frequency column).
+    """
+    lines = [f"# {note}", "corner,curve,freq_ghz,db"]
+    for corner, folder in corner_folders(folders):
+        for curve, name, columns in (("rx_s11", "rx_s11_curve.dat", 1), ("lna_s21", "lna_sp.dat", 4)):
+            frequency, value = read_db_curve(folder / name, columns)
+            inside = (frequency >= low) & (frequency <= high)
+            if inside.sum() < 2:
+                raise PlotError(f"{folder / name}: fewer than two points from {low:g} to {high:g} Hz")
+            for hertz, db in zip(frequency[inside], value[inside]):
+                lines.append(f"{corner},{curve},{hertz / 1e9:.4f},{db:.4f}")
+    return write_lines(out, lines)
 
 
 # ----------------------------------------------------------------------------
@@ -309,6 +388,11 @@ def main(argv=None):
     s11csv.add_argument("--out", default=str(ROOT / "doc" / "s11.csv"))
     s11csv.add_argument("--note", required=True, help="first comment line, naming the run")
 
+    rxcsv = commands.add_parser("rxcsv", help="write the receiver's S11 and LNA gain record from the lna bench")
+    rxcsv.add_argument("folders", nargs="+", help="one run folder a corner, named by its corner")
+    rxcsv.add_argument("--out", default=str(ROOT / "doc" / "rx_sparams.csv"))
+    rxcsv.add_argument("--note", required=True, help="first comment line, naming the run")
+
     png = commands.add_parser("png", help="write PNGs from their CSVs")
     png.add_argument("plots", nargs="+", choices=sorted(PLOTS))
     png.add_argument("--source", default=str(ROOT / "doc"), help="folder of the CSVs")
@@ -318,6 +402,8 @@ def main(argv=None):
     try:
         if arguments.command == "s11csv":
             print(write_s11_csv(arguments.folders, arguments.out, arguments.note))
+        elif arguments.command == "rxcsv":
+            print(write_rx_csv(arguments.folders, arguments.out, arguments.note))
         else:
             for name in arguments.plots:
                 print(PLOTS[name](arguments.source, arguments.out))

@@ -1,0 +1,180 @@
+* ----------------------------------------------------------------------------
+* lna.sp  three-stage cascode 60 GHz low-noise amplifier
+* ----------------------------------------------------------------------------
+.subckt lna rf_in lna_out iref_lna pd vcc gnd
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* reference diode, one unit with an emitter resistor
+* 150 uA in 160 ohm lifts the stages' VBE by 24 mV, so every unit carries
+* about 0.26 mA at typical, on the flat bottom of NFmin against current in
+* benches/lna_density.sp (least NFmin 1.88 dB at 0.30 mA, within 0.05 dB from
+* 0.22 to 0.35 mA). iref_lna must be proportional to absolute temperature:
+* Iref R / VT then holds the ratio, and the stages' gm stays near its 27 C
+* value at every temperature.
+xqr     iref_lna vref     er       gnd npn13G2 Nx=1
+xrre    er       gnd      gnd rsil w=1e-6 l=20.62e-6
+
+* base current compensation
+* Every base feed is sized to drop the same voltage as this one (1.5 kohm
+* scaled by the stage currents), so the stages' VBE follows the reference's
+* whatever the current gain.
+xrref   iref_lna vref     gnd rppd w=1e-6 l=86.27e-6
+xcref   iref_lna gnd      cap_cmim w=25.56e-6 l=25.56e-6
+
+* cascode bases, cut by pd
+* The bases sit one VBE plus the drop across xrcb above gnd, so each
+* cascode's emitter idles near 0.5 V at every temperature and each upper
+* device's VCE near vcc - 0.5 V, about 1.0 V. With pd high the PMOS opens
+* and the cascodes lose their base feed.
+xmsw    sw       pd       vcc      vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=4 as=15e-12 ad=12e-12 ps=70e-6 pd=56e-6
+xrct    sw       vcas     gnd rppd w=1e-6 l=3.79e-6
+xrcb    vcas     vd       gnd rppd w=1e-6 l=13.64e-6
+xqd     vd       vd       gnd      gnd npn13G2 Nx=1
+xrc1    vcas     vcas1    gnd rppd w=1e-6 l=1.00e-6
+xrc2    vcas     vcas2    gnd rppd w=1e-6 l=1.00e-6
+xrc3    vcas     vcas3    gnd rppd w=1e-6 l=1.00e-6
+xccas1  vcas1    gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xccas2  vcas2    gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xccas3  vcas3    gnd      cap_cmim w=25.56e-6 l=25.56e-6
+
+* ----------------------------------------------------------------------------
+* Stage 1, 6 + 6 units, 1.5 mA
+* ----------------------------------------------------------------------------
+
+* input: DC block, base and emitter inductors
+* Le sets the real part of the input near 50 ohm and Lb with the MIM tunes
+* out the rest. Le is the smallest coil the PCell draws at w = 3u.
+xcin    rf_in    in1      cap_cmim w=21.43e-6 l=21.43e-6
+* inductor2 w = 3u, s = 2.1u, d = 46u, 1 turn: 119 pH estimated (current sheet)
+lb1     in1      lb1_m    119.3p
+rlb1    lb1_m    b1       3.05
+xrb1    iref_lna b1       gnd rppd w=1e-6 l=5.68e-6
+
+* lower devices
+xq1a    m1       b1       e1       gnd npn13G2 Nx=1
+xq1b    m1       b1       e1       gnd npn13G2 Nx=1
+xq1c    m1       b1       e1       gnd npn13G2 Nx=1
+xq1d    m1       b1       e1       gnd npn13G2 Nx=1
+xq1e    m1       b1       e1       gnd npn13G2 Nx=1
+xq1f    m1       b1       e1       gnd npn13G2 Nx=1
+* inductor2 w = 3u, s = 2.1u, d = 18.5u, 1 turn: 40 pH estimated (current sheet)
+le1     e1       le1_m    40.5p
+rle1    le1_m    gnd      1.03
+
+* cascode
+xq1ca   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1cb   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1cc   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1cd   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1ce   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1cf   c1       vcas1    m1       gnd npn13G2 Nx=1
+
+* load, with a parallel resistor
+* The rsil parallel resistors of stages 1 and 2 set the gain near 680 ohm.
+* Their +3100 ppm/K rises with temperature, where the HBTs lose fT, and
+* so lifts the gain at the hot corners.
+* inductor2 w = 3u, s = 2.1u, d = 44u, 1 turn: 113 pH estimated (current sheet)
+lc1     vcc      lc1_m    113.1p
+rlc1    lc1_m    c1       2.89
+xrq1    vcc      c1       gnd rsil w=0.5e-6 l=47.6e-6
+
+* interstage: series MIM, shunt L to a bypassed base feed
+xcs1    c1       b2       cap_cmim w=5.27e-6 l=5.27e-6
+* inductor2 w = 3u, s = 2.1u, d = 44.5u, 2 turns: 383 pH estimated (current sheet)
+lb2     b2       lb2_m    382.5p
+rlb2    lb2_m    vb2      9.77
+xrb2    iref_lna vb2      gnd rppd w=1e-6 l=4.26e-6
+xcvb2   vb2      gnd      cap_cmim w=14.00e-6 l=14.00e-6
+
+* ----------------------------------------------------------------------------
+* Stage 2, 8 + 8 units, 2.1 mA
+* ----------------------------------------------------------------------------
+
+* lower devices
+xq2a    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2b    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2c    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2d    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2e    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2f    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2g    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2h    m2       b2       gnd      gnd npn13G2 Nx=1
+
+* cascode
+xq2ca   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2cb   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2cc   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2cd   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2ce   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2cf   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2cg   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2ch   c2       vcas2    m2       gnd npn13G2 Nx=1
+
+* load, with a parallel resistor
+* inductor2 w = 3u, s = 2.1u, d = 38u, 1 turn: 95 pH estimated (current sheet)
+lc2     vcc      lc2_m    94.9p
+rlc2    lc2_m    c2       2.43
+xrq2    vcc      c2       gnd rsil w=0.5e-6 l=47.6e-6
+
+* interstage: series MIM, shunt L to a bypassed base feed
+xcs2    c2       b3       cap_cmim w=5.77e-6 l=5.77e-6
+* inductor2 w = 3u, s = 2.1u, d = 44.5u, 2 turns: 383 pH estimated (current sheet)
+lb3     b3       lb3_m    382.5p
+rlb3    lb3_m    vb3      9.77
+xrb3    iref_lna vb3      gnd rppd w=1e-6 l=2.44e-6
+xcvb3   vb3      gnd      cap_cmim w=14.00e-6 l=14.00e-6
+
+* ----------------------------------------------------------------------------
+* Stage 3, 14 + 14 units, 3.7 mA
+* ----------------------------------------------------------------------------
+
+* lower devices
+xq3a    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3b    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3c    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3d    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3e    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3f    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3g    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3h    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3i    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3j    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3k    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3l    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3m    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3n    m3       b3       gnd      gnd npn13G2 Nx=1
+
+* cascode
+xq3ca   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cb   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cc   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cd   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3ce   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cf   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cg   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3ch   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3ci   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cj   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3ck   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cl   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cm   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3cn   c3       vcas3    m3       gnd npn13G2 Nx=1
+
+* load, with a parallel resistor
+* The resistor brings the collector's load near 300 ohm, which holds the
+* output match over the corners and lets 3.7 mA reach an output P1dB near
+* 0 dBm.
+* inductor2 w = 3u, s = 2.1u, d = 41u, 1 turn: 104 pH estimated (current sheet)
+lc3     vcc      lc3_m    104.0p
+rlc3    lc3_m    c3       2.66
+xrq3    vcc      c3       gnd rppd w=2e-6 l=4.38e-6
+
+* output: series MIM into 50 ohm, DC block
+* The shunt resistor holds lna_out at gnd and keeps |S22| below 1 at low
+* frequencies, where the stages' gain is gone and mu would approach 1.
+xcout   c3       lna_out  cap_cmim w=4.65e-6 l=4.65e-6
+xrso    lna_out  gnd      gnd rppd w=1e-6 l=7.58e-6
+.ends lna
