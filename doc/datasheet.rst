@@ -48,6 +48,7 @@ Pin            Direction Function
 ============== ========= ==========================================================
 pad_p, pad_n   input     60 GHz input, 100 ohm differential, AC coupled by the match
 iref           input     reference current, 150 uA from vcc
+pd             input     power-down, CMOS level from gnd to vcc, high for off
 out_p, out_n   output    IF output into 100 ohm differential, idle near 0.26 V
 vcc            supply    1.425 to 1.575 V
 gnd            supply    ground and substrate
@@ -92,8 +93,8 @@ fast_hot    ff      1.575   85     bcs       bcs       bcs
 Every figure in the table below comes from one run, ``signoff run
 signoff/verity_beat.toml`` of commit 8a6db88 (SIGNOFF PASS), called run B
 in this document. Run A is the earlier signed-off core of commit 7f5149f,
-before the compact pair array and the DC feed. Later commits change no
-circuit or bench. The drawn core is simulated from its extracted layout
+before the compact pair array and the DC feed. Later commits add the
+power-down switches, whose effect on the converter section 10.4 gives. The drawn core is simulated from its extracted layout
 (capacitance only), and the match and buffer from their schematics, with the
 rf feed's computed resistance in the top level. Minimum and maximum are
 taken over the four corners, and typical is the typical corner. Input power
@@ -347,11 +348,166 @@ about 5.5 % for the strings. Extraction is capacitance only, so the rf
 feed's resistance is computed from the drawn geometry and carried in the
 top level, and the strings' via resistance is not simulated.
 
-10 Verification
+10 Receiver
+===========
+
+10.1 Description
+----------------
+
+The receiver (cells/verity_beat_rx.sp) puts a three-stage cascode LNA and
+a lumped lattice balun ahead of the converter's pads and leaves the
+converter unchanged behind them. The LNA's stages have 6, 8 and 14 unit
+pairs of npn13G2 at about 0.26 mA a unit, on the flat bottom of NFmin
+against current (1.88 dB at 0.30 mA a unit, 60 GHz, lna_density bench at
+typical). Stage 1 is matched to 50 ohm by a 40 pH emitter inductor and a
+119 pH base inductor. Series MIMs and shunt inductors of 383 pH join the
+stages, and each load is a tuned inductor with a parallel resistor, rsil
+on stages 1 and 2 so that the gain rises where the HBTs lose fT. A 33 fF
+MIM matches the last collector to lna_out and blocks its DC. The cascode
+bases sit one VBE and a resistor drop above ground, so every lower device
+idles near 0.5 V and every upper one near 1.0 V of VCE. One diode mirror
+biases the three stages from iref_lna, which must be proportional to
+absolute temperature. The balun is a series 184 pH inductor and a series
+37 fF MIM from lna_out to the pads, with a shunt 44 fF MIM at pad_p and a
+shunt 249 pH inductor at pad_n, tuned into the converter's input. Every
+inductor is an ideal L with a series R for Q = 15 at 61 GHz, and the
+inductor2 size that draws it (w, s, d, turns, current-sheet estimate) is
+given beside it.
+
+10.2 Pins
+---------
+
+The receiver's top level ``verity_beat_rx`` has the pins in the table
+below.
+
+============== ========= ==========================================================
+Pin            Direction Function
+============== ========= ==========================================================
+rf_in          input     60 GHz input, 50 ohm single-ended, AC coupled
+iref           input     converter reference current, 150 uA from vcc
+iref_lna       input     LNA reference from vcc, 150 uA at 27 C, proportional to T
+pd             input     power-down, CMOS level from gnd to vcc, high for off
+out_p, out_n   output    IF output into 100 ohm differential
+vcc            supply    1.425 to 1.575 V
+gnd            supply    ground and substrate
+============== ========= ==========================================================
+
+10.3 Characteristics
+--------------------
+
+Every figure in the table below comes from run C, ``make check`` of commit
+09f265b (both configurations SIGNOFF PASS), with the core extracted and
+the LNA, balun, switches, match and buffer as schematics. Two tones of
+-55 dBm each at 60 and 60.5 GHz enter rf_in from a 50 ohm source unless
+stated. Minimum and maximum are taken over the four corners.
+
+============================== ======== ======== ======== ======== ==========================
+Figure                         Min      Typical  Max      Unit     Bench figure
+============================== ======== ======== ======== ======== ==========================
+Conversion gain, -55 dBm       13.15    31.30    31.30    dB       rx.cg_db
+Beat line                      500      500      500      MHz      rx.beat_mhz
+SNR estimate, 0.1 to 2 GHz     8.18     15.19    15.19    dB       rx.snr_db
+LNA gain s21 at 61 GHz         24.25    30.47    31.04    dB       lna.s21_61g_db
+S11 at rf_in, 58 to 64 GHz     -18.33   -17.68   -15.84   dB       lna.rx_s11_db
+Noise figure, LNA and balun    3.88     4.03     6.06     dB       lna.nf_db
+LNA output P1dB, one tone      -3.91    2.12     4.90     dBm      lnap1db.op1db_dbm
+Departure from square law      -52.12   -52.12   -43.65   dBm      lnap1db.rx_departure_dbm
+Largest LNA VCE at departure   1.093    1.101    1.133    V        lnap1db.vce_max_v
+Stability factor mu, least     1.046    1.051    1.056             lna.mu_min
+LNA supply power               9.62     11.55    15.31    mW       lna.power_mw
+Receiver supply power          26.97    33.97    44.84    mW       pd.power_on_mw
+Supply current, pd high        0.62     0.65     0.90     uA       pd.pd_current_ua
+Beat 200 ns after wake         0.00     0.00     0.00     dB       pdwake.wake_error_db
+============================== ======== ======== ======== ======== ==========================
+
+The corners of the extremes are given in the next table.
+
+============================== ================= =================
+Figure                         Worst             Best
+============================== ================= =================
+Conversion gain                slow_hot          typical
+SNR estimate                   slow_hot          typical
+LNA gain                       slow_hot          fast_hot
+S11 at rf_in                   slow_hot          slow_cold
+Noise figure                   slow_hot          fast_hot
+LNA output P1dB                slow_hot          fast_hot
+Departure from square law      typical           slow_hot
+Largest LNA VCE                fast_hot          slow_cold
+Receiver supply power          fast_hot          slow_cold
+Supply current, pd high        fast_hot          slow_cold
+============================== ================= =================
+
+The noise figure is taken at the converter's pads with the converter
+connected as the load, from .noise, as the total output noise over the
+part of the 50 ohm source scaled to 290 K. The SNR is an estimate: the rx
+bench adds the receiver's idle output noise (.noise, tones off) to the
+front end's noise at the pads beaten against both tones through the
+squaring coefficient measured in the same transient. It leaves out the
+converter's own noise under drive, noise folded down from the tones'
+harmonics and the noise-by-noise term, and it counts the converter's own
+input noise at the pads twice. The receiver's departure from square law
+is taken from two-tone runs 3 dB apart at rf_in, interpolated, and the
+LNA's two-tone compression there is printed beside it
+(lnap1db.lna_compression_db, 0.018 dB at typical and 0.012 dB at fast_hot
+from ``signoff sim`` of the lnap1db bench after run C), so the converter,
+not the LNA, leaves square law first. The largest VCE is interpolated between the
+two runs either side of the departure. Driven far past it, at -30 dBm per
+tone at fast_hot, the largest LNA VCE reaches 2.25 to 2.5 V, so inputs
+above the departure must be kept off rf_in until a gain step is built.
+
+The receiver's S11 and the LNA's gain between 50 ohm ports are shown
+against frequency below (``make rxcurve`` from the lna bench of run C).
+The gain rises by 5.8 dB from 58 to 64 GHz at typical, because the loads
+peak above the band.
+
+.. image:: rx_sparams.png
+
+10.4 Power-down
+---------------
+
+pd high opens a 40 mm thick-oxide PMOS header (cells/pdctl.sp) between
+vcc and the core's vcc port, which stops the TIA and the DC feed, opens
+2 mm thick-oxide NMOS foot switches under the followers' R_E
+(cells/buffer.sp), and opens a PMOS switch in the LNA's cascode bias.
+iref and iref_lna must stop at their source. The power-down benches model
+each as a thick-oxide PMOS mirror whose master current falls to zero with
+pd, because an ideal current source into an opened pin would be forced to
+any voltage. Four thick-oxide inverters drive the switches from pd. On
+wake the foot switches close 3.9 ns after pd falls and the header's gate
+falls by 11.6 ns, and 200 ns after pd falls the beat equals that of a copy
+awake throughout (pdwake bench). The pd bench reads the supply current as
+the mean from 2 to 3 us after pd rises, an upper bound, because nodes
+behind the switches keep discharging for several microseconds (0.5 uA at
+6 us at fast_hot).
+
+The header drops 2.5 mV at slow_hot. With it and the foot switches in
+place the converter's rows at its own pads move by at most 0.03 dB of
+conversion gain, and tia_crest_current falls from 0.501 to 0.5001 at
+slow_hot (README, section 1). A 13 mm header gave 0.4983 and a 26 mm one
+0.4996, below the row's 0.5.
+
+10.5 Not covered
+----------------
+
+The inductors of the LNA and the balun are ideal with a series loss for
+Q = 15 and are not drawn. The LNA, balun and switches are schematics, and
+the wiring between them and the converter is not estimated. The
+real-number model covers the converter only. The noise under drive is an
+estimate (section 10.3). The balun holds 1 dB of amplitude balance into
+50 ohm a side only at typical (0.89 dB, and 1.66 to 1.72 dB at the other
+corners, balun bench), because the MIM corners move its resonance against
+the fixed inductors, and into the converter's high common-mode impedance
+the balance is 3.1 dB at typical and 7.4 dB at fast_hot. No row holds the
+balun's balance, the loss into the converter stays at 1.4 dB or less, and
+the receiver's gain rows are measured through it. No rx_p1db row and no
+gain step are built, and the full wake transient with the tones on
+throughout is not run.
+
+11 Verification
 ===============
 
 ``make check`` runs the project's tests, the model tests in both
-simulators, draws the core, and signs off both configurations. Four faults
+simulators, draws the core, and signs off both configurations. Five faults
 are planted as patches on a copy and must each be caught, as listed in the
 table below.
 
@@ -359,9 +515,10 @@ table below.
 Fault                                                    Caught by
 ======================================================== ==========================
 Replica bases drawn onto the rf_n track                  LVS of the core
-One R_E unit of the out_p follower returned to vcc       conversion_gain row
+One R_E unit of the out_p follower returned to vcc       idle_offset row
 Match series MIMs sized for the differential 21.9 fF     s11 row
 Replica feed drawn and netlisted with four units         idle_offset row
+LNA cascode-bias switch with its gate on gnd             pd_current row
 ======================================================== ==========================
 
 With the third fault the model bench's k_sq falls from 13.83 to 11.13
@@ -372,9 +529,14 @@ commit 8a6db88, extracted core). The fourth fault feeds 150 uA in place of
 offset moves from 1.1 to 124.0 mV at typical (103.6 to 127.4 mV over the
 corners, patched copy of commit 8a6db88).
 
-The crossing corners are recorded in doc/crossings.rst.
+The second fault moves the idle output offset by 246 to 308 mV over the
+corners, and the fifth leaves 143.6 uA of supply current with pd high at
+typical (power and pd benches on patched copies of commit 09f265b).
 
-11 Not covered
+The crossing corners are recorded in doc/crossings.rst. The receiver's
+benches were not run at the crossings.
+
+12 Not covered
 ==============
 
 The IP has no logic, clock or trim, so no logic bench, reset test, digital

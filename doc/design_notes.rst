@@ -669,3 +669,65 @@ and starting the tones 197 ns after pd falls, one nanosecond before the
 window, and trtol=3 in place of 1 to about 3 minutes. The wake error does
 not move with either, because the waking and the awake copies see the same
 tones at the same time (pdwake bench, typical).
+
+29 LNA gain spread over temperature
+===================================
+
+The three-stage LNA, fed from a constant iref_lna, gave 37.2 dB at 61 GHz
+at typical and 25.2 dB at slow_hot (lna bench, extracted core in the
+load). The receiver's rows are judged at -55 dBm per tone, and at typical
+and slow_cold the receiver already left square law below that (-58.7 and
+-59.2 dBm, lnap1db bench), so it ran compressed at its own operating level
+while slow_hot needed all of its gain. Three stages multiply every
+per-stage loss: gm = Ic/VT falls 19 % from 27 to 85 C at a constant
+current, and the reference's emitter resistor makes the mirror's ratio
+exp(Iref R/VT) fall another 13 to 15 %.
+
+iref_lna is now specified proportional to absolute temperature, 150 uA at
+27 C, as a link chip's bias generator gives one. Iref R/VT then holds, so
+the ratio holds and each stage's current rises with T, which holds gm.
+That alone brought the spread from 12 to 8 dB. The parallel load resistors
+of stages 1 and 2 became rsil of about 680 ohm, whose +3100 ppm/K lifts
+the hot corners where the HBTs lose fT, and the tuned inductors were
+scaled by 0.95 to move the peak about 1.5 GHz up. Three attempts at the
+loads were recorded (rppd loads cut to 5 um: G_net 31.0 and 23.5 dB at
+typical and slow_hot; with the inductors scaled: 22.4 dB at slow_hot, too
+low; rsil loads with the inductors scaled, kept: 29.8 and 23.3 dB). The
+remaining 6.8 dB of spread is the slow HBTs' fT at 85 C, not the bias
+(slow_hot against fast_hot is 6.8 dB at one temperature), so it would take
+gain set by feedback in stages 2 and 3 to shrink further. The receiver now
+leaves square law at -52.1 dBm per tone at typical, 2.9 dB above its
+operating level.
+
+30 LNA compression bench run time
+=================================
+
+The first two-tone bench was estimated at 23 minutes a corner: twelve
+one-tone levels of 1.5 ns and a 2 dB grid of two-tone levels, all at a
+0.25 ps ceiling. Smaller base-feed time constants (0.3 pF bypasses and
+lower feed resistors) let 0.6 ns one-tone runs settle, the two-tone runs
+take a 0.5 ps ceiling (0.03 dB on the departure and 2 mV on the largest
+VCE against 0.25 ps at typical), and each search starts from an estimate
+with one bracket round it. Three one-tone and about five two-tone runs
+remain, 5 to 8.6 minutes a corner with two corners running at once, which
+is still over the few minutes a corner that CI's wall time asks. A 0.5 ps
+ceiling on the one-tone runs stopped with 'timestep too small' at the end
+time and was not kept.
+
+31 CI wall time with the receiver
+=================================
+
+The first ``make check`` with the receiver's benches and the switches took
+30 minutes 4 seconds on 8 cores (194 CPU minutes), against 836 s before,
+so CI missed its 30-minute aim. The new benches take about 55 CPU minutes
+(lnap1db 21, rx 12, pdwake 11), the thick-oxide MOS of the switches add
+10 to 15 % to every step of the converter's benches (beat bench at
+typical, three runs at once with and without them), and the planted buffer
+fault reran the beat bench at every corner for 296 s after the rows. The
+buffer fault is now caught by the idle_offset row of the power bench,
+which reads 246 to 308 mV of offset on the patched copy, and the lnap1db
+bench no longer searches for the LNA's own two-tone 1 dB point. It reads
+the LNA's two-tone compression at the receiver's departure instead, 0.018
+dB at typical and 0.012 dB at fast_hot, which shows that the converter,
+not the LNA, leaves square law first. That bench's other figures did not
+move (typical and fast_hot, ``signoff sim`` at one corner a run).

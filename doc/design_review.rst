@@ -282,8 +282,9 @@ netlists and the datasheet, with short ngspice runs of the schematic core
 and buffer and of the thick-oxide switches. The table below gives its
 findings, numbered B1 to B5. B1 bears on the down-converter and is covered
 on the extracted core. B2 to B5 bear on the front end (LNA, balun and
-power-down), which is not built yet, so they stay open with the rows that
-will cover them.
+power-down) and are covered by the receiver's project rows, which run with
+the core extracted and the LNA, balun and switches as schematics (run C,
+``make check`` of commit 09f265b).
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +330,13 @@ will cover them.
        carrier added, stated as an estimate. 10 dB of SNR at -55 dBm per
        tone needs G_net near 23 dB at typical and 25 dB at slow_hot, which
        takes two cascode stages or three stages.
-     - Open until the front end is built: rx_snr and rx_conversion_gain
-       rows at every corner
+     - rx_snr (typical) and rx_conversion_gain (every corner) rows of the
+       rx bench. Three cascode stages give G_net of 23.3 to 29.8 dB, so the
+       receiver gives 13.15 dB or more at every corner and an estimated
+       SNR of 15.19 dB at typical (design note 29). At that gain the front
+       end's noise beaten against the tones (-39.4 dBm in 0.1 to 2 GHz at
+       typical) exceeds the converter's idle output noise (-48.7 dBm), so
+       with three stages the LNA's noise figure does bear on the SNR
    * - B3
      - serious
      - Every bench drives iref from an ideal 150 uA source. In power-down
@@ -346,8 +352,10 @@ will cover them.
        states that condition. A series switch in the iref path is a PMOS
        sized for at most 0.1 V at slow_cold. The DC feed sits behind the
        supply header.
-     - Open until power-down is built: pd_current row with the real
-       reference source, and pd_wake row
+     - pd_current row (pd bench, iref and iref_lna from thick-oxide PMOS
+       mirrors that power down, 0.90 uA at worst) and pd_wake row
+       (pdwake bench). The DC feed sits behind a 40 mm header in
+       cells/pdctl.sp
    * - B4
      - serious
      - The LNA compresses before the squarer at the hot corners. The
@@ -359,7 +367,11 @@ will cover them.
        per tone at rf_in, set by the LNA.
      - The LNA is budgeted by its output P1dB at every corner, at least
        -6 dBm for one tone, and is checked with two tones.
-     - Open until the LNA is built: lna_op1db and rx_p1db rows
+     - lna_op1db row at every corner (-3.91 dBm at worst, slow_hot), from the
+       lnap1db bench, which also prints the two-tone point and the
+       receiver's departure from square law (rx_departure_dbm). No
+       rx_p1db row was added, and the gain step that would widen the range
+       is not built
    * - B5
      - serious
      - Common-emitter stages with inductive loads to vcc idle at a VCE of
@@ -370,7 +382,8 @@ will cover them.
      - Cascoded or stacked stages keep every idle VCE near 1.0 V or less.
        The largest VCE of each LNA device is printed from a transient at
        fast_hot at the receiver's P1dB.
-     - Open until the LNA is built: lna_vce row
+     - lna_vce row at fast_hot (1.133 V), from the lnap1db bench at the
+       receiver's departure level. Every idle VCE is near 1.0 V or less
 
 The same review found these sound: a thick-oxide PMOS header of about
 4.5 mm gives 3 ohm at typical, which Rc absorbs, a thick-oxide NMOS foot

@@ -204,14 +204,12 @@ def test_missing_environment_fails(monkeypatch):
 # Two-tone plan
 # ----------------------------------------------------------------------------
 
-def test_pair_levels_follow_gain_and_compression():
-    low, below, above, lower, upper = lnap1db.pair_levels(30.0, -30.0)
+def test_pair_levels_follow_gain():
+    low, below, above = lnap1db.pair_levels(30.0)
     assert low == pytest.approx(-72.0)
     assert (below, above) == pytest.approx((-54.0, -51.0))
-    assert (lower, upper) == pytest.approx((-38.1, -35.1))
 
 
 def test_pair_levels_fall_with_more_gain():
-    weak, strong = lnap1db.pair_levels(24.0, -25.0), lnap1db.pair_levels(28.0, -25.0)
-    assert [w - s for w, s in zip(weak, strong)][:3] == pytest.approx([4.0, 4.0, 4.0])
-    assert weak[3:] == pytest.approx(strong[3:])
+    weak, strong = lnap1db.pair_levels(24.0), lnap1db.pair_levels(28.0)
+    assert [w - s for w, s in zip(weak, strong)] == pytest.approx([4.0, 4.0, 4.0])

@@ -47,13 +47,11 @@ PADS_ANCHOR    = -42.0   # dBm per tone at the pads, well inside square law
 PAIR_STEP      = 3.0     # dB
 PAIR_TRIES     = 4
 
-# Each two-tone bracket is one step wide round a first estimate, and the
+# The two-tone bracket is one step wide round a first estimate, and the
 # search adds a level only where the estimate misses. The converter leaves
 # square law near -22.5 dBm per tone at its pads (-23.6 to -20.7 dBm over
-# the corners behind this LNA), and two tones compress the LNA 5.8 to 7.3 dB
-# below one tone.
+# the corners behind this LNA).
 PADS_DEPARTURE = -22.5   # dBm per tone at the pads
-PAIR_EARLIER   = 6.6     # dB, two tones against one
 
 
 # ----------------------------------------------------------------------------
@@ -127,12 +125,11 @@ def find_crossing(sizes_of, add, step=PAIR_STEP, tries=PAIR_TRIES, limit=DEPARTU
     raise MeasureError(f"no {limit:g} dB crossing within {tries} steps of {step:g} dB")
 
 
-def pair_levels(pads_gain, ip1db):
-    """Two-tone levels at rf_in: the square-law anchor, then a bracket round each estimate."""
+def pair_levels(pads_gain):
+    """Two-tone levels at rf_in: the square-law anchor, then a bracket round the departure's estimate."""
     departure = PADS_DEPARTURE - pads_gain
-    compressed = ip1db - PAIR_EARLIER
     half = PAIR_STEP / 2
-    return [PADS_ANCHOR - pads_gain, departure - half, departure + half, compressed - half, compressed + half]
+    return [PADS_ANCHOR - pads_gain, departure - half, departure + half]
 
 
 def interpolate(inputs, values, at):
@@ -309,36 +306,32 @@ def measure(bench):
     op1db = interpolate(keys, [single[p] for p in keys], ip1db)
     p1db.log_table(bench.folder / "tone.csv", "input_dbm,lna_dbm", [(p, single[p]) for p in keys])
 
-    # two tones: anchor, then a bracket round each estimate
-    low, *brackets = pair_levels(pads_gain, ip1db)
-    pairs([low, *brackets])
+    # two tones: anchor, then a bracket round the departure
+    # The LNA's own two-tone compression is read at the departure, which
+    # tells whether the LNA or the converter leaves square law first, and
+    # needs no search of its own.
+    low, *bracket = pair_levels(pads_gain)
+    pairs([low, *bracket])
 
     def departure_sizes():
         keys = sorted(p for p in table if p != low)
         return keys, square_law_departure([low] + keys, [table[p]["if_dbm"] for p in [low] + keys])[1:]
 
-    def compression_sizes():
-        keys = sorted(p for p in table if p != low)
-        return keys, compression([low] + keys, [table[p]["lna_dbm"] for p in [low] + keys])[1:]
-
-    def add(power):
-        pairs([power])
-
-    departure = find_crossing(departure_sizes, add)
-    pair_1db = find_crossing(compression_sizes, add)
+    departure = find_crossing(departure_sizes, lambda power: pairs([power]))
     keys = sorted(table)
-    pair_out = interpolate(keys, [table[p]["lna_dbm"] for p in keys], pair_1db)
+    squeeze = compression(keys, [table[p]["lna_dbm"] for p in keys])
+    lna_compression = interpolate(keys, squeeze, departure)
 
     # The largest VCE is taken linear in dBm between the runs either side of
     # the departure, which saves a 2.5 ns run at that level.
     vce = interpolate(keys, [table[p]["vce_max"] for p in keys], departure)
     p1db.log_table(bench.folder / "pair.csv", "input_dbm,lna_dbm,if_dbm,vce_max_v",
-              [(p, table[p]["lna_dbm"], table[p]["if_dbm"], table[p]["vce_max"]) for p in keys])
+                   [(p, table[p]["lna_dbm"], table[p]["if_dbm"], table[p]["vce_max"]) for p in keys])
 
     return {"gain_db": gain, "pads_gain_db": pads_gain,
             "ip1db_dbm": ip1db, "op1db_dbm": op1db,
-            "pair_ip1db_dbm": pair_1db, "pair_op1db_dbm": pair_out,
-            "rx_departure_dbm": departure, "vce_max_v": vce}
+            "rx_departure_dbm": departure, "lna_compression_db": lna_compression,
+            "vce_max_v": vce}
 
 
 def main():

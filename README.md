@@ -1,6 +1,6 @@
 # verity-beat
 
-verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. A PMOS mirror of the reference current feeds a quarter of the pair's idle current into the TIA input (and a quarter of that into the replica's), so Rf carries less DC and can be larger at the same output level. The 60 GHz match is a lumped LC network outside the core.
+verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-reach link on IHP SG13G2. The transmitter sends its carrier beside the data tone, and the IP squares the pair on a balanced npn13G2 pair, so the 500 MHz beat appears at the IF with no receiver oscillator and the transmitter's phase noise and frequency offset cancel. The pair's fundamental cancels at its shared collector, and a quarter-size replica pair with a quarter-scaled TIA half sets the differential IF reference. A resistor R_t in the pair's common emitter carries only its IF current, so the pair, not the TIA, sets the top of the input range. A diode mirror biases both pairs from a bench reference current, a resistive shunt-feedback TIA turns the beat current into voltage, and emitter followers drive the 100 ohm differential load. A PMOS mirror of the reference current feeds a quarter of the pair's idle current into the TIA input (and a quarter of that into the replica's), so Rf carries less DC and can be larger at the same output level. The 60 GHz match is a lumped LC network outside the core. A thick-oxide PMOS header and NMOS foot switches in the followers turn the IP off when pd is high. A three-stage cascode LNA and a lumped lattice balun ahead of the pads make the whole receiver (section 6).
 
 ```
  pad_p/pad_n        rf_p/rf_n              x_sq / x_ref          tia_p/tia_n        out_p/out_n
@@ -17,7 +17,7 @@ verity-beat is a 60 GHz self-heterodyne square-law down-converter for a short-re
 
 ## 1 Results
 
-The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` and `signoff run signoff/core.toml` of commit 8a6db88 (both SIGNOFF PASS), called run B, with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`. Later commits change no circuit or bench.
+The table below gives every row with its limit and its worst value over the corners it names. The figures come from `signoff run signoff/verity_beat.toml` and `signoff run signoff/core.toml` of commit 8a6db88 (both SIGNOFF PASS), called run B, with the core simulated from its extracted layout (capacitance only) and the match and buffer from their schematics, as the specification places them outside the drawn core. The resistance of the core's rf feed, which that extraction leaves out, is computed from the layout and carried in the top level (doc/design_notes.rst, note 11). signoff labels such rows "on the schematic" because match and buffer have no layout, but every bench's netlist holds the extracted core. The values agree with that run's `spec/values.csv`. Later commits add the power-down switches to the converter, and their effect on these rows is given at the end of this section.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -68,6 +68,22 @@ The margins gained over the earlier signed-off core (run A, commit 7f5149f) are 
 
 Q5's current at the crest is now the tightest figure. Rf stopped at 1.25 times, with Rc lowered from 82 to 75 ohm, so that Q5 keeps half its idle current at P1dB (note 18). The full datasheet, with every figure's range over the corners, the overdrive curves, noise, the model and the layout, is doc/datasheet.rst. Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 7.74 mV (22.6 mV at most), and the least squaring VCE is 0.85 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
+With the power-down switches in place (a 40 mm thick-oxide PMOS header between vcc and the core's vcc port, and 2 mm NMOS foot switches under each follower's R_E), the converter's rows move as the table below gives. The figures come from `make check` of commit 09f265b, called run C, with both configurations at SIGNOFF PASS and the core extracted. Every locked row still holds. The header drops 2.5 mV at slow_hot, and smaller headers missed tia_crest_current (0.4983 with 13 mm and 0.4996 with 26 mm, doc/design_notes.rst, note 27).
+
+| Row at its worst corner | Run B | Run C, with the switches |
+|---|---|---|
+| conversion_gain, slow_hot | -13.60 dB | -13.63 dB |
+| p1db, slow_cold | -23.74 dBm | -23.74 dBm |
+| if_headroom, slow_cold | 5.53 dB | 5.51 dB |
+| if_bandwidth, slow_cold | 3.32 GHz | 3.31 GHz |
+| core_if_bandwidth, slow_cold | 3.21 GHz | 3.21 GHz |
+| s11, fast_hot | -9.17 dB | -9.17 dB |
+| power, typical | 22.30 mW | 22.04 mW |
+| stability, fast_hot | 106.8 deg | 106.8 deg |
+| model_agreement, fast_hot | 0.163 dB | 0.162 dB |
+| offset sigma, slow_cold, 200 samples | 7.74 mV | 7.42 mV |
+| tia_crest_current, slow_hot | 0.501 | 0.5001 |
+
 ## 2 Gain budget
 
 The planned budget at slow_hot (85 C, wcs HBT, bcs resistors), -35 dBm per tone, is set beside the bench figures below. Beat figures come from the beat bench of run B, the pair's beat current from `signoff sim signoff/verity_beat.toml pairlaw --corner typical,slow_hot` at the same commit, and Z_T is the TIA's beat over the pair's. All are figures with the core extracted.
@@ -91,6 +107,7 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 |---|---|---|
 | pad_p, pad_n | input | 60 GHz input, 100 ohm differential, AC coupled by the match |
 | iref | input | reference current, 150 uA from vcc |
+| pd | input | power-down, CMOS level from gnd to vcc, high for off |
 | out_p, out_n | output | IF output into 100 ohm differential, idle near 0.26 V |
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
@@ -106,7 +123,7 @@ tools/setup.sh && make check
 
 `make` draws the core and runs the main job, the beat bench at typical with the core extracted, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests, with the real-number model's tests in Icarus Verilog and Verilator, and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make test` runs the tests alone and `make test-model` the model's tests alone. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core and `make layout-png` draws its picture. Every target that simulates the core draws it first. `make crossings` runs each block's shortest bench at the four crossing corners (doc/crossings.rst); it is not part of CI. CI (.ci/run) calls tools/setup.sh, runs `make` and then `make check`.
 
-The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
+The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make rxcurve` writes the receiver's S11 and the LNA's gain against frequency from the lna bench of the last `signoff run`. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
 
 The project needs these tools on the PATH:
 
@@ -153,13 +170,60 @@ The wiring on each rf input is given in the table below, for the array of run A 
 
 Without mismatch, the LO leaks to the output at -86.1 dBc at typical and -78.6 dBc at slow_hot (lo_leak_dbc of the beat bench in run B, extracted core), where run A gave -62.6 and -60.1 dBc. These figures say only how evenly the two inputs are drawn. The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -42.7 dBc and spreads from -66.6 to -32.3 dBc over the 32 samples (`make leak` at commit 8a6db88), much as on run A's core (-43.0 dBc median), because mismatch, not the drawing, sets it.
 
-Four faults are planted and must be caught, as listed in the table below.
+Five faults are planted and must be caught, as listed in the table below.
 
 | Patch in tests/faults/ | Slip | Caught by |
 |---|---|---|
 | replica_base_on_rf_n.patch | the replica's bases drawn onto the rf_n track | LVS of the core |
-| buffer_re_to_vcc.patch | one emitter resistor of the out_p follower returned to vcc | conversion_gain row |
+| buffer_re_to_vcc.patch | one emitter resistor of the out_p follower returned to vcc | idle_offset row |
 | match_series_cap_differential.patch | the match's series MIMs sized for the differential 21.9 fF | s11 row |
 | replica_feed_at_main_size.patch | the replica's feed drawn and netlisted with the main feed's four units | idle_offset row |
+| lna_cascode_switch_on_gnd.patch | the gate of the LNA's cascode-bias switch tied to gnd in place of pd | pd_current row |
+
+The buffer fault was first aimed at the conversion_gain row, whose beat bench reruns for about 4 minutes at every corner. It moves the idle output offset by 246 to 308 mV over the corners (power bench on a patched copy of commit 09f265b), so the idle_offset row now catches it in seconds.
 
 With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typical and the conversion gain at slow_hot to -14.83 dB (model and beat benches on a patched copy of commit 8a6db88, extracted core). The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS.
+
+## 6 Receiver
+
+The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with about 24 to 30 dB of gain. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA, benches/lna_density.sp). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
+
+```
+ rf_in          lna_out            pad_p/pad_n
+ 50 ohm --> lna ------> balun -------------> verity_beat --------------------> out_p/out_n
+ single     3 cascode    lattice, 50 ohm      match, core (drawn), buffer       100 ohm diff
+ ended      stages       to 100 ohm diff      pdctl header, foot switches
+             ^ iref_lna (PTAT), pd              ^ iref, pd
+```
+
+The receiver's top level `verity_beat_rx` has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | input | 60 GHz input, 50 ohm single-ended, AC coupled |
+| iref | input | converter reference current, 150 uA from vcc |
+| iref_lna | input | LNA reference current from vcc, 150 uA at 27 C, proportional to absolute temperature |
+| pd | input | power-down, CMOS level from gnd to vcc, high for off |
+| out_p, out_n | output | IF output into 100 ohm differential |
+| vcc | supply | 1.425 to 1.575 V |
+| gnd | supply | ground and substrate |
+
+The receiver has two modes. With pd low it runs as described. With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias, and the references must stop at their source, so the receiver draws at most 0.90 uA (pd bench, with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench).
+
+The receiver's rows are project rows of signoff/verity_beat.toml, judged at two tones of -55 dBm each into rf_in unless the row says otherwise. The table below gives the worst value over the corners each row names, from run C (commit 09f265b, core extracted, LNA, balun and switches as schematics).
+
+| Row | Bound | Worst | Corner |
+|---|---|---|---|
+| rx_function, beat line | 450 to 550 MHz | 500 MHz | typical |
+| rx_conversion_gain | at least 10 dB | 13.15 dB | slow_hot |
+| rx_snr, estimate, 0.1 to 2 GHz | at least 10 dB | 15.19 dB | typical |
+| rx_power | at most 45 mW | 33.57 mW | typical |
+| rx_s11, 58 to 64 GHz, 50 ohm | at most -10 dB | -15.84 dB | slow_hot |
+| lna_nf, LNA and balun, 61 GHz | at most 6 dB | 4.03 dB | typical |
+| lna_op1db, one tone | at least -6 dBm | -3.91 dBm | slow_hot |
+| lna_vce, at the receiver's departure | at most 1.5 V | 1.133 V | fast_hot |
+| lna_stability, mu from 1 to 120 GHz | above 1 | 1.046 | slow_cold |
+| pd_current, pd high | at most 10 uA | 0.90 uA | fast_hot |
+| pd_wake, beat 200 ns after pd falls | within 1 dB | 0.00 dB | every corner |
+
+The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB, below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.7 dBm at slow_hot (lnap1db bench), so a stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
