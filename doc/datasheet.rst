@@ -411,7 +411,7 @@ LNA gain s21 at 61 GHz         24.25    30.47    31.04    dB       lna.s21_61g_d
 S11 at rf_in, 58 to 64 GHz     -18.33   -17.68   -15.84   dB       lna.rx_s11_db
 Noise figure, LNA and balun    3.88     4.03     6.06     dB       lna.nf_db
 LNA output P1dB, one tone      -3.91    2.12     4.90     dBm      lnap1db.op1db_dbm
-Departure from square law      -52.12   -52.12   -43.65   dBm      lnap1db.rx_departure_dbm
+Departure from square law      -52.12   -52.12   -43.91   dBm      lnap1db.rx_departure_dbm
 Largest LNA VCE at departure   1.093    1.101    1.133    V        lnap1db.vce_max_v
 Stability factor mu, least     1.046    1.051    1.056             lna.mu_min
 LNA supply power               9.62     11.55    15.31    mW       lna.power_mw
@@ -448,9 +448,13 @@ harmonics and the noise-by-noise term, and it counts the converter's own
 input noise at the pads twice. The receiver's departure from square law
 is taken from two-tone runs 3 dB apart at rf_in, interpolated, and the
 LNA's two-tone compression there is printed beside it
-(lnap1db.lna_compression_db, 0.018 dB at typical and 0.012 dB at fast_hot
-from ``signoff sim`` of the lnap1db bench after run C), so the converter,
-not the LNA, leaves square law first. The largest VCE is interpolated between the
+(lnap1db.lna_compression_db, 0.012 to 0.068 dB over the corners), so the
+converter, not the LNA, leaves square law first. The departure and the
+LNA's compression come from the clean-clone CI run of commit e2ae0cf,
+whose lnap1db bench no longer runs the two-tone levels of the LNA's own
+1 dB point. Run C, with those levels, interpolated the departure at
+slow_hot between other runs and read -43.65 dBm; the other corners, the
+one-tone P1dB and the largest VCE are unchanged. The largest VCE is interpolated between the
 two runs either side of the departure. Driven far past it, at -30 dBm per
 tone at fast_hot, the largest LNA VCE reaches 2.25 to 2.5 V, so inputs
 above the departure must be kept off rf_in until a gain step is built.

@@ -729,5 +729,7 @@ which reads 246 to 308 mV of offset on the patched copy, and the lnap1db
 bench no longer searches for the LNA's own two-tone 1 dB point. It reads
 the LNA's two-tone compression at the receiver's departure instead, 0.018
 dB at typical and 0.012 dB at fast_hot, which shows that the converter,
-not the LNA, leaves square law first. That bench's other figures did not
-move (typical and fast_hot, ``signoff sim`` at one corner a run).
+not the LNA, leaves square law first. That bench's one-tone P1dB and largest
+VCE did not move, and the departure at slow_hot moved from -43.65 to
+-43.91 dBm, interpolated between other runs. The clean-clone CI run of
+commit e2ae0cf then spent 1371 s in ``make check``.

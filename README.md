@@ -136,7 +136,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (commit 72a0f52) spent 836 s in `make check` on 8 cores, inside the 30-minute aim. The wall time counts `make check` alone, not the set-up or the main job before it.
+The last CI run of `.ci/run` on a clean clone (commit e2ae0cf, with the receiver's benches) spent 1371 s in `make check` on 8 cores, inside the 30-minute aim. The longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot); before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
@@ -186,7 +186,7 @@ With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typ
 
 ## 6 Receiver
 
-The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with about 24 to 30 dB of gain. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA, benches/lna_density.sp). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
+The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA, benches/lna_density.sp). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
 
 ```
  rf_in          lna_out            pad_p/pad_n
@@ -226,4 +226,4 @@ The receiver's rows are project rows of signoff/verity_beat.toml, judged at two 
 | pd_current, pd high | at most 10 uA | 0.90 uA | fast_hot |
 | pd_wake, beat 200 ns after pd falls | within 1 dB | 0.00 dB | every corner |
 
-The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB, below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.7 dBm at slow_hot (lnap1db bench), so a stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
+The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB, below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.9 dBm at slow_hot (lnap1db bench, clean-clone run of commit e2ae0cf), where the LNA itself is compressed by 0.07 dB at most, so the converter leaves square law first, so a stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
