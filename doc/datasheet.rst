@@ -359,7 +359,7 @@ a lumped lattice balun ahead of the converter's pads and leaves the
 converter unchanged behind them. The LNA's stages have 6, 8 and 14 unit
 pairs of npn13G2 at about 0.26 mA a unit, on the flat bottom of NFmin
 against current (1.88 dB at 0.30 mA a unit, 60 GHz, lna_density bench at
-typical). Stage 1 is matched to 50 ohm by a 40 pH emitter inductor and a
+typical, one schematic unit, ``signoff sim`` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter inductor and a
 119 pH base inductor. Series MIMs and shunt inductors of 383 pH join the
 stages, and each load is a tuned inductor with a parallel resistor, rsil
 on stages 1 and 2 so that the gain rises where the HBTs lose fT. A 33 fF
@@ -479,10 +479,13 @@ pd, because an ideal current source into an opened pin would be forced to
 any voltage. Four thick-oxide inverters drive the switches from pd. On
 wake the foot switches close 3.9 ns after pd falls and the header's gate
 falls by 11.6 ns, and 200 ns after pd falls the beat equals that of a copy
-awake throughout (pdwake bench). The pd bench reads the supply current as
-the mean from 2 to 3 us after pd rises, an upper bound, because nodes
-behind the switches keep discharging for several microseconds (0.5 uA at
-6 us at fast_hot).
+awake throughout (pdwake bench of run C). The pd bench reads the supply
+current as the mean from 2 to 3 us after pd rises, an upper bound, because
+nodes behind the switches keep discharging for several microseconds (0.5
+uA at 6 us at fast_hot). The edge times, the 6 us figure and the header's
+drop below come from transients run while the switches were sized, with
+the core extracted and the switches as schematics, and are not rerun by a
+committed bench.
 
 The header drops 2.5 mV at slow_hot. With it and the foot switches in
 place the converter's rows at its own pads move by at most 0.03 dB of
@@ -499,7 +502,8 @@ the wiring between them and the converter is not estimated. The
 real-number model covers the converter only. The noise under drive is an
 estimate (section 10.3). The balun holds 1 dB of amplitude balance into
 50 ohm a side only at typical (0.89 dB, and 1.66 to 1.72 dB at the other
-corners, balun bench), because the MIM corners move its resonance against
+corners, balun bench at commit bfcac6f, schematic balun, core extracted in
+the converter's input), because the MIM corners move its resonance against
 the fixed inductors, and into the converter's high common-mode impedance
 the balance is 3.1 dB at typical and 7.4 dB at fast_hot. No row holds the
 balun's balance, the loss into the converter stays at 1.4 dB or less, and

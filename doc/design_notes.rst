@@ -635,7 +635,8 @@ the match over the corners.
 
 The lattice balun holds 0.9 dB and 7 degrees of balance into 50 ohm a side
 at typical, but into the converter's input the balance fell to 3.1 dB and
-11 degrees at typical and 7.4 dB and 34 degrees at fast_hot (balun bench).
+11 degrees at typical and 7.4 dB and 34 degrees at fast_hot (balun bench,
+``signoff sim`` at commit bfcac6f, core extracted in the converter's input).
 The converter's common-mode input is a high capacitive impedance (about
 -j114 ohm a side), so the lattice, which balances only into equal loads to
 ground, sees none. The shunt inductor was raised from 184 to 249 pH, which
@@ -650,11 +651,15 @@ gain is measured through it.
 
 Every millivolt that the supply header drops comes off Q5's idle current
 through Rc, and tia_crest_current had 0.001 of margin. At slow_hot the p1db
-bench gave q5_min_ratio 0.4983 with a 13 mm header, 0.4996 with 26 mm and
+bench (core extracted, on copies of the tree with the header resized) gave
+q5_min_ratio 0.4983 with a 13 mm header, 0.4996 with 26 mm and
 0.5001 with 40 mm, which is kept (2.5 mV at slow_hot). A first reading of
 the 13 mm header gave 0.5028, because the p1db bench took Rc's current from
 vcc, which now counts the header's drop as Q5's current. It reads vcc_core,
-the core's own supply port, instead. The header's 40 mm of thick-oxide
+the core's own supply port, instead. The first 26 and 40 mm trials read
+the same as 13 mm, because the p1db command bench includes cells/pdctl.sp
+from the project's tree and not from the trial's configuration, so they
+were rerun from copies of the tree. The header's 40 mm of thick-oxide
 PMOS carries about 90 pF of gate, driven by a chain of four inverters, so
 the followers' foot switches close 3.9 ns after pd falls and the header
 10 ns later.
@@ -733,3 +738,21 @@ not the LNA, leaves square law first. That bench's one-tone P1dB and largest
 VCE did not move, and the departure at slow_hot moved from -43.65 to
 -43.91 dBm, interpolated between other runs. The clean-clone CI run of
 commit e2ae0cf then spent 1371 s in ``make check``.
+
+32 Bench wiring after the switches and the receiver
+===================================================
+
+The buffer's new enable port and the core's move behind the header broke
+every deck that wires them by hand. The stability and corebw benches and
+the p1db and model command benches were rewired with the switch cell in
+place, but the yin design bench, which no row reads, still wired the old
+ports and would have stopped at its next run. It now holds the header, the
+foot switches and pd held low as the others do (checked by a run at
+typical, not part of CI).
+
+The rx bench's first noise runs stopped with 'no data saved for Noise
+analysis', because the deck's .save list, kept short for the transient,
+left the noise analysis nothing to save. A ``save all`` before the noise
+runs mends it. Its next runs read no onoise_spectrum, because after each
+noise run the current plot is the integrated one, so the deck steps back
+one plot before it writes the spectrum.

@@ -68,7 +68,7 @@ The margins gained over the earlier signed-off core (run A, commit 7f5149f) are 
 
 Q5's current at the crest is now the tightest figure. Rf stopped at 1.25 times, with Rc lowered from 82 to 75 ohm, so that Q5 keeps half its idle current at P1dB (note 18). The full datasheet, with every figure's range over the corners, the overdrive curves, noise, the model and the layout, is doc/datasheet.rst. Over 200 mismatch samples at slow_cold the untrimmed output offset has a sigma of 7.74 mV (22.6 mV at most), and the least squaring VCE is 0.85 V. The crossing corners are recorded in doc/crossings.rst. signoff/pending lists every open item.
 
-With the power-down switches in place (a 40 mm thick-oxide PMOS header between vcc and the core's vcc port, and 2 mm NMOS foot switches under each follower's R_E), the converter's rows move as the table below gives. The figures come from `make check` of commit 09f265b, called run C, with both configurations at SIGNOFF PASS and the core extracted. Every locked row still holds. The header drops 2.5 mV at slow_hot, and smaller headers missed tia_crest_current (0.4983 with 13 mm and 0.4996 with 26 mm, doc/design_notes.rst, note 27).
+With the power-down switches in place (a 40 mm thick-oxide PMOS header between vcc and the core's vcc port, and 2 mm NMOS foot switches under each follower's R_E), the converter's rows move as the table below gives. The figures come from `make check` of commit 09f265b, called run C, with both configurations at SIGNOFF PASS and the core extracted. Every locked row still holds. The header drops 2.5 mV at slow_hot, and smaller headers missed tia_crest_current (0.4983 with 13 mm and 0.4996 with 26 mm, p1db bench at slow_hot on copies of the tree with the header resized, core extracted, doc/design_notes.rst, note 27).
 
 | Row at its worst corner | Run B | Run C, with the switches |
 |---|---|---|
@@ -136,7 +136,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (commit e2ae0cf, with the receiver's benches) spent 1371 s in `make check` on 8 cores, inside the 30-minute aim. The longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot); before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
+The last CI run of `.ci/run` on a clean clone (commit e2ae0cf, with the receiver's benches) spent 1371 s in `make check` on 8 cores, inside the 30-minute aim. The longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot), both over the few minutes a corner that the project aims at and listed in signoff/pending. Before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
@@ -186,7 +186,7 @@ With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typ
 
 ## 6 Receiver
 
-The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA, benches/lna_density.sp). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
+The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA a unit at typical, lna_density bench of one schematic unit, `signoff sim` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
 
 ```
  rf_in          lna_out            pad_p/pad_n
@@ -208,7 +208,7 @@ The receiver's top level `verity_beat_rx` has the pins below.
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
 
-The receiver has two modes. With pd low it runs as described. With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias, and the references must stop at their source, so the receiver draws at most 0.90 uA (pd bench, with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench).
+The receiver has two modes. With pd low it runs as described. With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias, and the references must stop at their source, so the receiver draws at most 0.90 uA (pd bench of run C, with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench of run C). Both benches hold the core extracted and the LNA, balun and switches as schematics.
 
 The receiver's rows are project rows of signoff/verity_beat.toml, judged at two tones of -55 dBm each into rf_in unless the row says otherwise. The table below gives the worst value over the corners each row names, from run C (commit 09f265b, core extracted, LNA, balun and switches as schematics).
 
@@ -226,4 +226,4 @@ The receiver's rows are project rows of signoff/verity_beat.toml, judged at two 
 | pd_current, pd high | at most 10 uA | 0.90 uA | fast_hot |
 | pd_wake, beat 200 ns after pd falls | within 1 dB | 0.00 dB | every corner |
 
-The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB, below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.9 dBm at slow_hot (lnap1db bench, clean-clone run of commit e2ae0cf), where the LNA itself is compressed by 0.07 dB at most, so the converter leaves square law first, so a stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
+The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm, both from the rx bench of run C), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB (run C), below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.9 dBm at slow_hot (lnap1db bench, clean-clone run of commit e2ae0cf), where the LNA itself is compressed by 0.07 dB at most, so the converter leaves square law first. A stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
