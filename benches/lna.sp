@@ -12,8 +12,9 @@ lna small-signal bench
 vcca      vcca 0 {vdd}
 biref_lnaa vcca iref_lnaa i=150u*(temper + 273.15)/300.15
 vpd       pd 0 0
+vvgca     vgca 0 {vdd}
 
-xlna rf_a lna_a iref_lnaa pd vcca 0 lna
+xlna rf_a lna_a iref_lnaa vgca pd vcca 0 lna
 v1   rf_a  0 dc 0 ac 0 portnum 1 z0 50
 v2   lna_a 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -27,7 +28,8 @@ biref_lnab vccb iref_lnab i=150u*(temper + 273.15)/300.15
 
 vsrc src 0 dc 0 ac 0
 rsrc src rf_b 50
-xrx  rf_b irefb iref_lnab pd out_p out_n vccb 0 verity_beat_rx
+vvgcb vgcb 0 {vdd}
+xrx  rf_b irefb iref_lnab vgcb pd out_p out_n vccb 0 verity_beat_rx
 
 rl   out_p out_n 100
 cl_p out_p 0 50f

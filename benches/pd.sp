@@ -18,7 +18,7 @@ rpd  pd_drive pd 100
 * quiet 50 ohm source
 rs rf_in 0 50
 
-xdut rf_in iref iref_lna pd out_p out_n vcc 0 verity_beat_rx
+xdut rf_in iref iref_lna vcc pd out_p out_n vcc 0 verity_beat_rx
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

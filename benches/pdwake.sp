@@ -46,7 +46,7 @@ xiref_wake     pd_wake iref_wake     vcc 0 refsource
 xiref_lna_wake pd_wake iref_lna_wake vcc 0 refsource ptat=1
 
 rs_wake srf rf_in_wake 50
-xwake rf_in_wake iref_wake iref_lna_wake pd_wake out_p_wake out_n_wake vcc 0 verity_beat_rx
+xwake rf_in_wake iref_wake iref_lna_wake vcc pd_wake out_p_wake out_n_wake vcc 0 verity_beat_rx
 
 rl_wake   out_p_wake out_n_wake 100
 cl_p_wake out_p_wake 0 50f
@@ -62,7 +62,7 @@ xiref_awake     pd_awake iref_awake     vcc 0 refsource
 xiref_lna_awake pd_awake iref_lna_awake vcc 0 refsource ptat=1
 
 rs_awake srf rf_in_awake 50
-xawake rf_in_awake iref_awake iref_lna_awake pd_awake out_p_awake out_n_awake vcc 0 verity_beat_rx
+xawake rf_in_awake iref_awake iref_lna_awake vcc pd_awake out_p_awake out_n_awake vcc 0 verity_beat_rx
 
 rl_awake   out_p_awake out_n_awake 100
 cl_p_awake out_p_awake 0 50f

@@ -15,15 +15,16 @@ vcc      vcc 0 {vdd}
 iref     vcc iref     150u
 biref_lna vcc iref_lna i=150u*(temper + 273.15)/300.15
 
-* power-down held low
-vpd pd 0 0
+* power-down held low, full gain
+vpd  pd 0 0
+vvgc vgc 0 {vdd}
 
 * single-ended source
 vlo slo 0   sin(0 {alo} {flo})
 vrf srf slo sin(0 {arf} {frf})
 rs  srf rf_in 50
 
-xdut rf_in iref iref_lna pd out_p out_n vcc 0 verity_beat_rx
+xdut rf_in iref iref_lna vgc pd out_p out_n vcc 0 verity_beat_rx
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna.sp  three-stage cascode 60 GHz low-noise amplifier
 * ----------------------------------------------------------------------------
-.subckt lna rf_in lna_out iref_lna pd vcc gnd
+.subckt lna rf_in lna_out iref_lna vgc pd vcc gnd
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -171,7 +171,7 @@ def test_bad_cells_fail(name):
 
 def test_probe_between_lna_and_balun():
     text = lnap1db.probed_top_level(TOP / "rx.sp")
-    assert "xlna rf_in lna_probe iref_lna pd vcc gnd lna" in text
+    assert "xlna rf_in lna_probe iref_lna vgc pd vcc gnd lna" in text
     assert "vprobe lna_probe lna_out 0" in text
     assert "xbalun lna_out pad_p pad_n gnd balun" in text
 

@@ -162,7 +162,7 @@ def device_nodes(path=ROOT / "cells" / "lna.sp"):
 
 
 # the lna's own ports as the bench names them
-PORT_NETS = {"gnd": "0", "0": "0", "vcc": "vcc", "iref_lna": "iref_lna", "pd": "pd", "rf_in": "rf_in",
+PORT_NETS = {"gnd": "0", "0": "0", "vcc": "vcc", "iref_lna": "iref_lna", "vgc": "vgc", "pd": "pd", "rf_in": "rf_in",
              "lna_out": "xdut.lna_probe"}
 
 
@@ -175,7 +175,7 @@ def probed_top_level(path=ROOT / "cells" / "verity_beat_rx.sp"):
     lines, probed = [], False
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == "lna" and len(words) == 8:
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "lna" and len(words) == 9:
             words[2] = "lna_probe"
             line, probed = " ".join(words), True
             lines.append(line)
@@ -185,7 +185,7 @@ def probed_top_level(path=ROOT / "cells" / "verity_beat_rx.sp"):
             continue
         lines.append(line)
     if not probed:
-        raise MeasureError(f"{path}: no lna instance with its six ports")
+        raise MeasureError(f"{path}: no lna instance with its seven ports")
     return "\n".join(lines)
 
 

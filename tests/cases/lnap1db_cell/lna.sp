@@ -1,5 +1,5 @@
 * two-stage test cell
-.subckt lna rf_in lna_out iref_lna pd vcc gnd
+.subckt lna rf_in lna_out iref_lna vgc pd vcc gnd
 xqr iref_lna vref er gnd npn13G2 Nx=1
 xq1a_0 m1 b1 e1 gnd npn13G2 Nx=1
 xq1a_1 m1 b1 e1 gnd npn13G2 Nx=1
