@@ -15,9 +15,10 @@ vcc      vcc 0 {vdd}
 iref     vcc iref     150u
 biref_lna vcc iref_lna i=150u*(temper + 273.15)/300.15
 
-* power-down held low, full gain
+* power-down held low, full gain unless a bench alters vgc_v
+.param vgc_v = {vdd}
 vpd  pd 0 0
-vvgc vgc 0 {vdd}
+vvgc vgc 0 {vgc_v}
 
 * single-ended source
 vlo slo 0   sin(0 {alo} {flo})

@@ -140,6 +140,27 @@ def test_receiver_figures(case_dir):
     assert found["snr_db"] == pytest.approx(snr, abs=1e-3)
 
 
+def test_sensitivity_scales_beat_and_beaten_noise(case_dir):
+    found = rxmeas.receiver(synthetic_run(case_dir), prf=-55.0)
+    _, idle_power, beaten = hand_snr()
+    hand = 10 * math.log10(BEAT ** 2 / 2 * 10 ** -0.6 / (idle_power + beaten * 10 ** -0.3))
+    assert found["sensitivity_snr_db"] == pytest.approx(hand, abs=1e-3)
+
+
+def test_scaled_snr_against_hand_values():
+    # idle noise dominant: 2 dB of SNR a dB; beaten noise dominant: 1 dB a dB
+    assert rxmeas.scaled_snr_db(1.0, 1e-3, 1e-9, 3.0) == pytest.approx(30 - 6, abs=1e-3)
+    assert rxmeas.scaled_snr_db(1.0, 1e-12, 1e-3, 3.0) == pytest.approx(30 - 3, abs=1e-3)
+    assert rxmeas.scaled_snr_db(1.0, 1e-12, 1e-3, -3.0) == pytest.approx(30 + 3, abs=1e-3)
+    assert rxmeas.scaled_snr_db(1.0, 1e-3, 1e-3, 0.0) == pytest.approx(10 * math.log10(500), abs=1e-6)
+
+
+@pytest.mark.parametrize("powers", [(0.0, 1e-3, 1e-3), (1.0, -1e-3, 1e-3), (1.0, 1e-3, float("nan"))])
+def test_scaled_snr_of_bad_powers_fails(powers):
+    with pytest.raises(MeasureError):
+        rxmeas.scaled_snr_db(*powers, 3.0)
+
+
 def test_stronger_pad_noise_lowers_snr(case_dir):
     low = rxmeas.receiver(synthetic_run(case_dir, pad=PAD))["snr_db"]
     high = rxmeas.receiver(synthetic_run(case_dir, pad=4 * PAD))["snr_db"]

@@ -33,6 +33,12 @@ snr_db is the beat power over the sum of both noise powers, all as voltages
 on the same 100 ohm differential load. Left out: the converter's own noise
 under drive, noise folded down from the tones' harmonics and the
 noise-by-noise term k n^2.
+
+Weaker tones. The same split scales to tones lower by d dB without another
+run: the beat falls 2 d, the beaten noise d (one tone's amplitude squared
+times the pad noise) and the idle noise not at all. sensitivity_snr_db is
+that estimate at SENSITIVITY dBm per tone, and holds as long as the receiver
+stays square-law and its gain does not move between the two levels.
 """
 import argparse
 import math
@@ -62,6 +68,7 @@ IF_STEP   = 5e6       # Hz, grid of the beaten noise
 FLO       = 60e9      # Hz
 FRF       = 60.5e9    # Hz
 PRF       = -55.0     # dBm per tone
+SENSITIVITY = -58.0   # dBm per tone, the scaled SNR estimate
 
 # ----------------------------------------------------------------------------
 # Noise
@@ -120,6 +127,14 @@ def dbm(square_volts, load=LOAD):
     return 10 * math.log10(square_volts / load / 1e-3)
 
 
+def scaled_snr_db(signal, idle, beaten, step_db):
+    """SNR estimate with both tones step_db lower: beat 2 step_db down, beaten noise step_db down."""
+    for name, value in (("beat", signal), ("idle noise", idle), ("beaten noise", beaten)):
+        if not value > 0:
+            raise MeasureError(f"the {name} power is not positive")
+    return 10 * math.log10(signal * 10 ** (-2 * step_db / 10) / (idle + beaten * 10 ** (-step_db / 10)))
+
+
 # ----------------------------------------------------------------------------
 # Receiver bench
 # ----------------------------------------------------------------------------
@@ -163,7 +178,8 @@ def receiver(folder, prf=PRF, flo=FLO, frf=FRF):
             "k_per_v": square_law,
             "idle_noise_dbm": dbm(idle),
             "lna_beat_noise_dbm": dbm(front_end),
-            "snr_db": 10 * math.log10(signal / (idle + front_end))}
+            "snr_db": 10 * math.log10(signal / (idle + front_end)),
+            "sensitivity_snr_db": scaled_snr_db(signal, idle, front_end, prf - SENSITIVITY)}
 
 
 # ----------------------------------------------------------------------------
