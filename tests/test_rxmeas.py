@@ -155,6 +155,26 @@ def test_scaled_snr_against_hand_values():
     assert rxmeas.scaled_snr_db(1.0, 1e-3, 1e-3, 0.0) == pytest.approx(10 * math.log10(500), abs=1e-6)
 
 
+@pytest.mark.parametrize("idle, beaten", [(1e-3, 1e-9), (1e-12, 1e-3), (1e-3, 1e-3), (2e-4, 5e-3)])
+def test_snr_edge_lands_on_its_snr(idle, beaten):
+    step = rxmeas.snr_edge_step_db(1.0, idle, beaten, 10.0)
+    assert rxmeas.scaled_snr_db(1.0, idle, beaten, step) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_snr_edge_against_hand_values():
+    # idle noise alone: 30 dB of SNR falls to 10 dB in 10 dB of input; beaten alone in 20 dB
+    assert rxmeas.snr_edge_step_db(1.0, 1e-3, 1e-15, 10.0) == pytest.approx(10.0, abs=1e-6)
+    assert rxmeas.snr_edge_step_db(1.0, 1e-15, 1e-3, 10.0) == pytest.approx(20.0, abs=1e-6)
+    assert rxmeas.snr_edge_step_db(1.0, 1e-15, 1e-3, 40.0) == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_snr_edge_of_the_receiver(case_dir):
+    found = rxmeas.receiver(synthetic_run(case_dir), prf=-55.0)
+    _, idle_power, beaten = hand_snr()
+    step = -55.0 - found["snr_edge_dbm"]
+    assert rxmeas.scaled_snr_db(BEAT ** 2 / 2, idle_power, beaten, step) == pytest.approx(10.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("powers", [(0.0, 1e-3, 1e-3), (1.0, -1e-3, 1e-3), (1.0, 1e-3, float("nan"))])
 def test_scaled_snr_of_bad_powers_fails(powers):
     with pytest.raises(MeasureError):

@@ -221,15 +221,15 @@ class Bench(p1db.DeckBench):
     def run(self, name, control):
         self.run_deck(name, self.deck(name, control))
 
-    def transients(self, powers, pair):
-        """One transient a power; returns the wrdata file of each."""
+    def transients(self, powers, pair, vgc=None):
+        """One transient a power, at full gain or at vgc volts; returns the wrdata file of each."""
         self.count += 1
         name = f"{'pair' if pair else 'tone'}{self.count:02d}"
         settle, window, ceiling = ((PAIR_SETTLE, PAIR_WINDOW, PAIR_CEILING) if pair
                                    else (TONE_SETTLE, TONE_WINDOW, TONE_CEILING))
         columns = ["v(xdut.lna_out)", "i(v.xdut.vprobe)", "v(xdut.pad_p)-v(xdut.pad_n)", "v(out_p)-v(out_n)"]
         columns += [f"v({probe(c)})" + ("" if probe(e) == "0" else f"-v({probe(e)})") for c, e in self.devices]
-        control, files = [], []
+        control, files = ([] if vgc is None else [f"alterparam vgc_v={vgc:.6g}"]), []
         for index, power in enumerate(powers):
             path = self.folder / f"{name}_{index}.dat"
             control += [f"alterparam plo={power:.6g}",
@@ -266,7 +266,9 @@ def tone_figures(run):
 def pair_figures(run):
     start, stop = PAIR_SETTLE, PAIR_SETTLE + PAIR_WINDOW
     both = [delivered_dbm(run["time"], run["lna_v"], run["lna_i"], f, start, stop) for f in (FLO, FRF)]
-    return {"lna_dbm": min(both),
+    pads = [pads_dbm(run["time"], run["pads"], f, start, stop) for f in (FLO, FRF)]
+    return {"lna_dbm": min(both), "lna_lo_dbm": both[0], "lna_rf_dbm": both[1],
+            "pads_lo_dbm": pads[0], "pads_rf_dbm": pads[1],
             "if_dbm": ifmeas.power_dbm(abs(ifmeas.tone(run["time"], run["out"], FIF, start, stop))),
             "vce_max": float(np.max(run["vce"]))}
 

@@ -39,6 +39,8 @@ run: the beat falls 2 d, the beaten noise d (one tone's amplitude squared
 times the pad noise) and the idle noise not at all. sensitivity_snr_db is
 that estimate at SENSITIVITY dBm per tone, and holds as long as the receiver
 stays square-law and its gain does not move between the two levels.
+snr_edge_dbm is the tone power at which the same scaling reaches EDGE_SNR,
+the lower edge of the receiver's input range at this gain.
 """
 import argparse
 import math
@@ -69,6 +71,7 @@ FLO       = 60e9      # Hz
 FRF       = 60.5e9    # Hz
 PRF       = -55.0     # dBm per tone
 SENSITIVITY = -58.0   # dBm per tone, the scaled SNR estimate
+EDGE_SNR    = 10.0    # dB, the lower edge of the input range
 
 # ----------------------------------------------------------------------------
 # Noise
@@ -135,6 +138,19 @@ def scaled_snr_db(signal, idle, beaten, step_db):
     return 10 * math.log10(signal * 10 ** (-2 * step_db / 10) / (idle + beaten * 10 ** (-step_db / 10)))
 
 
+def snr_edge_step_db(signal, idle, beaten, snr_db=EDGE_SNR):
+    """How far both tones may fall, dB, before the scaled estimate reaches snr_db.
+
+    With x the power ratio of the step, S x^2 = T (I + B x) has one positive root.
+    """
+    for name, value in (("beat", signal), ("idle noise", idle), ("beaten noise", beaten)):
+        if not value > 0:
+            raise MeasureError(f"the {name} power is not positive")
+    target = 10 ** (snr_db / 10)
+    ratio = (target * beaten + math.sqrt((target * beaten) ** 2 + 4 * signal * target * idle)) / (2 * signal)
+    return -10 * math.log10(ratio)
+
+
 # ----------------------------------------------------------------------------
 # Receiver bench
 # ----------------------------------------------------------------------------
@@ -179,7 +195,8 @@ def receiver(folder, prf=PRF, flo=FLO, frf=FRF):
             "idle_noise_dbm": dbm(idle),
             "lna_beat_noise_dbm": dbm(front_end),
             "snr_db": 10 * math.log10(signal / (idle + front_end)),
-            "sensitivity_snr_db": scaled_snr_db(signal, idle, front_end, prf - SENSITIVITY)}
+            "sensitivity_snr_db": scaled_snr_db(signal, idle, front_end, prf - SENSITIVITY),
+            "snr_edge_dbm": prf - snr_edge_step_db(signal, idle, front_end)}
 
 
 # ----------------------------------------------------------------------------
