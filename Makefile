@@ -29,7 +29,7 @@ LEAK_SAMPLES := 32
 LEAK_COMMAND := signoff sim $(CONFIG) beat --corner typical --samples $(LEAK_SAMPLES) -j 2 --out $(LEAK_RUNS)
 
 CROSSING_RUNS    := build/signoff/crossings
-CROSSING_BENCHES := s11 beat power startup stability ifbw
+CROSSING_BENCHES := s11 beat power startup stability ifbw lna rx
 CROSSINGS        := slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs
 
 # crossing corners beside the locked four, written into build/
@@ -74,7 +74,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse rxcurve plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse rxcurve safeinput plots test test-model check clean
 
 all: beat
 
@@ -152,6 +152,16 @@ rxcurve:
 	$(PYTHON) tools/plots.py rxcsv $(addprefix $(SIGNOFF_RUN)/spec/lna/,$(RX_CORNERS)) \
 	  --note "made by make rxcurve: the lna bench's curves $(RECORD_NOTE)"; \
 	status=$$?; $(PYTHON) tools/plots.py png rx && exit $$status
+
+# largest input per tone that keeps every LNA VCE within 1.5 V, against vgc
+# at fast_hot, run once and never in CI
+SAFE_RUNS := build/signoff/safeinput
+
+safeinput: layout
+	mkdir -p doc
+	signoff sim $(CONFIG) safeinput --corner fast_hot --out $(SAFE_RUNS)
+	{ echo "# made by make safeinput: signoff sim $(CONFIG) safeinput --corner fast_hot at commit $$(git rev-parse --short HEAD), core extracted"; \
+	  cat $(SAFE_RUNS)/spec/safeinput/fast_hot/safeinput.csv; } > doc/safeinput.csv
 
 plots:
 	$(PYTHON) tools/plots.py png $(PLOTS)

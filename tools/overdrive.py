@@ -114,11 +114,18 @@ def measure(bench, vdd):
             "vce_max_v": max(f["vce_max"] for f in figures.values())}
 
 
-def main():
+def supply(program="overdrive"):
+    """The corner's vcc from signoff's environment, or None after saying why."""
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
-        print("overdrive: SIGNOFF_VDD not set to a number", file=sys.stderr)
+        print(f"{program}: SIGNOFF_VDD not set to a number", file=sys.stderr)
+        return None
+
+
+def main():
+    vdd = supply()
+    if vdd is None:
         return 2
     return p1db.command_main("overdrive", lnap1db.Bench, lambda bench: measure(bench, vdd))
 
