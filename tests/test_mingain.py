@@ -98,6 +98,16 @@ def test_compression_linear_through_expansion():
     assert mingain.compression_at(-70.0, table, -30.0) == pytest.approx(0.1, abs=1e-9)
 
 
+def test_expansion_counts_as_its_size():
+    # a tone that gains 0.5 dB outweighs one that loses 0.2 dB, in both orders
+    table = {-70.0: run(-70.0), -30.0: run(-30.0, -0.5, 0.2)}
+    assert mingain.compression_at(-70.0, table, -30.0) == pytest.approx(0.5, abs=1e-9)
+    swapped = {-70.0: run(-70.0), -30.0: run(-30.0, 0.2, -0.5)}
+    assert mingain.compression_at(-70.0, swapped, -30.0) == pytest.approx(0.5, abs=1e-9)
+    between = {-70.0: run(-70.0), -31.5: run(-31.5, -0.2, -0.2), -28.5: run(-28.5, -0.4, -0.4)}
+    assert mingain.compression_at(-70.0, between, -30.0) == pytest.approx(0.2 * math.sqrt(2), abs=1e-9)
+
+
 def test_compression_outside_the_runs_fails():
     table = {-70.0: run(-70.0), -31.5: run(-31.5, 0.2, 0.2)}
     with pytest.raises(MeasureError):

@@ -68,6 +68,7 @@ def test_law_deck_runs_every_setting():
     assert text.count("sp lin 3 60g 62g") == 3
     assert "alter vvgc dc = 0.75" in text
     assert "meas sp s21_02 find s21 at=61g" in text
+    assert 'echo "s21_02 = $&s21_02" >> law.txt' in text
     assert "set num_threads=1" in text
 
 

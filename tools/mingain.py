@@ -49,20 +49,21 @@ def departures(reference, anchor, table):
 
 
 def compression_at(reference, table, power):
-    """The worse tone's gain drop at power against the reference, interpolated if power was not run.
+    """Size of the worse tone's gain change at power against the reference, dB.
 
-    Between two runs a weak compression grows with the input power, so it is
-    taken geometric in dB between the nearest runs on either side when both
-    drops are positive, and linear otherwise.
+    A drop and a rise count alike, because a stage held at a fixed VBE expands
+    before it compresses. Between two runs a weak change grows with the input
+    power, so it is taken geometric between the nearest runs on either side
+    when both have the same sign, and linear otherwise.
     """
     small = tone_gains(reference, table[reference])
 
     def drop(level):
         gains = tone_gains(level, table[level])
-        return max(small[tone] - gains[tone] for tone in TONES)
+        return max((small[tone] - gains[tone] for tone in TONES), key=abs)
 
     if power in table:
-        return drop(power)
+        return abs(drop(power))
     levels = sorted(level for level in table if level != reference)
     below = [level for level in levels if level < power]
     above = [level for level in levels if level > power]
@@ -71,9 +72,10 @@ def compression_at(reference, table, power):
     low, high = below[-1], above[0]
     fraction = (power - low) / (high - low)
     first, second = drop(low), drop(high)
-    if first > 0 and second > 0:
+    if first * second > 0:
+        first, second = abs(first), abs(second)
         return math.exp(math.log(first) + fraction * (math.log(second) - math.log(first)))
-    return first + fraction * (second - first)
+    return abs(first + fraction * (second - first))
 
 
 def next_level(sizes, low=BRACKET[0], high=BRACKET[1], step=STEP, limit=DEPARTURE):

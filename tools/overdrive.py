@@ -24,6 +24,10 @@ LAW_POINTS = 65        # vgc values from gnd to vcc
 FREQUENCY  = 61e9      # Hz
 FIGURE     = re.compile(r"^s21_(\d+)\s*=\s*(\S+)", re.M)
 
+# ngspice's log mixes its notes into printed lines, so each figure is echoed
+# to a file of its own
+LAW_FILE   = "law.txt"
+
 
 # ----------------------------------------------------------------------------
 # Gain law
@@ -49,6 +53,7 @@ def law_deck(bench, settings):
                   f"sp lin 3 {(FREQUENCY - step) / 1e9:g}g {(FREQUENCY + step) / 1e9:g}g",
                   "let s21 = db(s_2_1)",
                   f"meas sp s21_{index:02d} find s21 at={FREQUENCY / 1e9:g}g",
+                  f'echo "s21_{index:02d} = $&s21_{index:02d}" >> {LAW_FILE}',
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -94,10 +99,16 @@ def setting_below(settings, gains, below=BELOW):
 # Main
 # ----------------------------------------------------------------------------
 
-def measure(bench, vdd):
+def gain_law(bench, vdd):
+    """vgc settings from gnd to vdd and the LNA's S21 at 61 GHz at each."""
     settings = list(np.linspace(0.0, vdd, LAW_POINTS))
+    (bench.folder / LAW_FILE).unlink(missing_ok=True)
     bench.run_deck("law", law_deck(bench, settings))
-    gains = read_law((bench.folder / "law.log").read_text(errors="replace"), len(settings))
+    return settings, read_law((bench.folder / LAW_FILE).read_text(errors="replace"), len(settings))
+
+
+def measure(bench, vdd):
+    settings, gains = gain_law(bench, vdd)
     vgc = setting_below(settings, gains)
     p1db.log_table(bench.folder / "law.csv", "vgc_v,s21_db", zip(settings, gains))
 

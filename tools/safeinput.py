@@ -4,8 +4,6 @@
 # ----------------------------------------------------------------------------
 import sys
 
-import numpy as np
-
 import lnap1db
 import overdrive
 import p1db
@@ -65,9 +63,7 @@ def largest_safe(vce_at, start=START, step=STEP, highest=HIGHEST, bisections=BIS
 # ----------------------------------------------------------------------------
 
 def measure(bench, vdd):
-    settings = list(np.linspace(0.0, vdd, overdrive.LAW_POINTS))
-    bench.run_deck("law", overdrive.law_deck(bench, settings))
-    gains = overdrive.read_law((bench.folder / "law.log").read_text(errors="replace"), len(settings))
+    settings, gains = overdrive.gain_law(bench, vdd)
 
     # A setting still safe at the search's top prints safe_N_above_dbm, the
     # top itself, in place of a crossing it never reached.
