@@ -87,6 +87,32 @@ def test_pole_needs_a_3_db_fall():
 
 
 # ----------------------------------------------------------------------------
+# Held pair
+# ----------------------------------------------------------------------------
+
+def test_hold_is_set_from_each_operating_point():
+    control = model.hold_control("pair", [-28, -40])
+    runs = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert [line for line in control if line.startswith("alterparam prf")] == ["alterparam prf=-28",
+                                                                              "alterparam prf=-40"]
+    assert len(runs) == 2
+    start = 0
+    for number, run in enumerate(runs):
+        lines = control[start:run]
+        assert lines.index("alterparam hold_r=1e+12") < lines.index("op") < lines.index("alterparam hold_v=$&held")
+        assert lines.index("alterparam hold_v=$&held") < lines.index("alterparam hold_r=0.001")
+        assert lines[-1] == "reset"
+        assert control[run + 1] == f"wrdata pair_{number}.dat i(vhold)"
+        start = run + 1
+
+
+def test_held_runs_read_one_settled_beat_period():
+    run = [line for line in model.hold_control("pair", [-40]) if line.startswith("tran ")][0]
+    assert run == "tran 0.5p 4n 0 0.5p"
+    assert model.WINDOW * model.FIF == pytest.approx(1.0)
+
+
+# ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 

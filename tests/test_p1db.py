@@ -36,19 +36,37 @@ def square_law_with(departure):
 # Input P1dB
 # ----------------------------------------------------------------------------
 
+def lattice_answer(departure, origin=-40.0, cell=0.25):
+    """The straight line across the first lattice cell whose ends hold 1 dB between them."""
+    def size(power):
+        return abs(departure(power) - departure(origin))
+
+    low = origin
+    while not size(low + cell) >= 1.0:
+        low += cell
+    below, above = size(low), size(low + cell)
+    return low + (1.0 - below) / (above - below) * cell
+
+
 def test_compression_point():
-    measure, calls = square_law_with(lambda p: -((p + 40) / 11.3) ** 2)
+    departure = lambda p: -((p + 40) / 11.3) ** 2
+    measure, calls = square_law_with(departure)
     found = p1db.find_p1db(measure)
     assert found["p1db"] == pytest.approx(-28.7, abs=0.02)
+    assert found["p1db"] == pytest.approx(lattice_answer(departure), abs=1e-9)
     assert found["foldback"] is None
-    assert len(calls) == 1 + p1db.BISECTIONS
-    assert calls[0] == pytest.approx(list(np.arange(-40, -11, 4)))
-    assert calls[1] == pytest.approx([-30])
+    assert calls[0] == pytest.approx(list(p1db.SWEEP_INPUTS))
+    assert 2 <= len(calls) - 1 <= 4
+    assert found["inputs"] == sorted(found["inputs"])
+    assert len(found["inputs"]) == len(calls) - 1 + len(p1db.SWEEP_INPUTS)
 
 
 def test_expansion_point():
-    measure, _ = square_law_with(lambda p: ((p + 40) / 9.2) ** 2)
-    assert p1db.find_p1db(measure)["p1db"] == pytest.approx(-30.8, abs=0.02)
+    departure = lambda p: ((p + 40) / 9.2) ** 2
+    measure, _ = square_law_with(departure)
+    found = p1db.find_p1db(measure)["p1db"]
+    assert found == pytest.approx(-30.8, abs=0.02)
+    assert found == pytest.approx(lattice_answer(departure), abs=1e-9)
 
 
 def test_line_is_anchored_at_the_first_point():
@@ -56,14 +74,26 @@ def test_line_is_anchored_at_the_first_point():
     assert p1db.find_p1db(measure)["p1db"] == pytest.approx(-28.7, abs=0.02)
 
 
+@pytest.mark.parametrize("p1db_dbm", [-26.9, -24.0, -21.6, -19.3, -17.05, -13.2])
+def test_p1db_above_and_below_the_first_point(p1db_dbm):
+    # departure growing 0.11 decades a dB from none at -40 dBm to 1 dB at p1db_dbm
+    offset = 10 ** (0.11 * (-40 - p1db_dbm))
+    departure = lambda p: (offset - 10 ** (0.11 * (p - p1db_dbm))) / (1 - offset)
+    measure, calls = square_law_with(departure)
+    found = p1db.find_p1db(measure)["p1db"]
+    assert found == pytest.approx(lattice_answer(departure), abs=1e-9)
+    assert found == pytest.approx(p1db_dbm, abs=0.01)
+    assert len(calls) - 1 <= 4
+
+
 def test_foldback():
     def folding(p):
         return 0.0 if p <= -20 else -5 * (p + 20)
 
     measure, _ = square_law_with(folding)
-    found = p1db.find_p1db(measure)
-    assert found["p1db"] == pytest.approx(-19.8, abs=0.02)
-    assert found["foldback"] == pytest.approx(-16)
+    found = p1db.find_p1db(measure, inputs=(-40, -24, -20, -16))
+    assert found["p1db"] == pytest.approx(-19.8, abs=1e-9)
+    assert found["foldback"] == pytest.approx(-19.75)
 
 
 @pytest.mark.parametrize("outputs, expected", [([-60, -56, -57, -50, -45, -48], -36),
@@ -82,13 +112,80 @@ def test_first_departure(departures, size, expected):
 
 def test_no_departure_fails():
     measure, _ = square_law_with(lambda p: 0.01 * (p + 40))
-    with pytest.raises(MeasureError, match="square law"):
+    with pytest.raises(MeasureError, match="square law up to -12"):
         p1db.find_p1db(measure)
 
 
-def test_bracket_must_hold_the_limit():
-    with pytest.raises(MeasureError, match="bracket"):
-        p1db.bisect(lambda x: 0.0, -30, -28, -0.2, -0.8, p1db.either_way)
+# ----------------------------------------------------------------------------
+# Lattice search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_is_the_first_crossing_in_either_order(order):
+    # -20 is over the limit and -19 under it again: the first crossing is below -20
+    points = [(-40.0, 0.0), (-24.0, 0.4), (-20.0, 1.3), (-19.0, 0.7), (-16.0, 2.0)]
+    assert p1db.bracket(dict(points[::order])) == (-24.0, -20.0)
+    assert p1db.bracket(dict(points[:2][::order])) == (-24.0, None)
+
+
+def test_bracket_over_the_limit_at_the_first_input_fails():
+    with pytest.raises(MeasureError, match="first input"):
+        p1db.bracket({-40.0: 1.5, -24.0: 3.0})
+
+
+@pytest.mark.parametrize("sizes, high, expected", [({-24.0: 10 ** -0.4, -20.0: 10 ** 0.0}, -20.0, -20.0),
+                                                   ({-24.0: 10 ** -0.4, -16.0: 10 ** 0.4}, -16.0, -20.0),
+                                                   ({-24.0: 10 ** -0.4, -22.0: 10 ** -0.2}, None, -20.0),
+                                                   ({-40.0: 0.0, -16.0: 10 ** (4 * p1db.GROWTH)}, -16.0, -20.0),
+                                                   ({-40.0: 0.0, -24.0: 10 ** (-4 * p1db.GROWTH)}, None, -20.0)])
+def test_predicted_crossing(sizes, high, expected):
+    # log size rises 0.1 a dB through the points; single points take GROWTH
+    low = max(value for value in sizes if high is None or value < high)
+    assert p1db.predicted_crossing(sizes, low, high) == pytest.approx(expected, abs=1e-9)
+
+
+def test_wide_bracket_falls_back_to_bisection():
+    sizes = {-40.0: 0.0, -24.0: 0.4, -16.0: 4.0}
+    assert p1db.next_probe(sizes, -24.0, -16.0, 8, origin=-40.0) == -20.75
+    assert p1db.next_probe(sizes, -24.0, -16.0, 4, origin=-40.0) == -20.0
+
+
+def test_search_stays_on_its_lattice():
+    departures = {-40.0: 0.0, -24.0: -0.3}
+    probes = []
+
+    def departure_at(power):
+        probes.append(power)
+        return -10 ** (0.11 * (power + 19.37))
+
+    found = p1db.lattice_search(departure_at, departures, p1db.either_way)
+    assert all(((power + 40) / 0.25) == pytest.approx(round((power + 40) / 0.25), abs=1e-9) for power in probes)
+    assert sorted(departures) == sorted([-40.0, -24.0] + probes)
+    assert found == pytest.approx(-19.37, abs=0.01)
+
+
+@pytest.mark.parametrize("departures, problem", [({}, "no input"),
+                                                 ({-40.0: 0.0, -24.1: -0.3}, "off the 0.25 dB lattice"),
+                                                 ({-40.0: 0.0, -24.0: math.nan}, "not a number"),
+                                                 ({-40.0: 0.0, -24.0: -1.2}, None)])
+def test_garbled_search_inputs_fail(departures, problem):
+    if problem is None:
+        # a sound bracket of 64 cells closes within the probes
+        assert p1db.lattice_search(lambda p: -10 ** (0.1 * (p + 25)), departures, abs) < -24
+        return
+    with pytest.raises(MeasureError, match=problem):
+        p1db.lattice_search(lambda p: 0.0, departures, abs)
+
+
+def test_garbled_probe_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        p1db.lattice_search(lambda p: math.nan, {-40.0: 0.0, -24.0: -0.3}, abs)
+
+
+def test_search_that_never_closes_fails():
+    # just under the limit everywhere: the probes run out climbing
+    with pytest.raises(MeasureError, match="after 3 probes"):
+        p1db.lattice_search(lambda p: -0.99, {-40.0: 0.0, -24.0: -0.3}, abs, probes=3)
 
 
 # ----------------------------------------------------------------------------
@@ -103,6 +200,18 @@ def test_chain_compression():
 
     found = p1db.find_compression(measure)
     assert found["amplitude"] == pytest.approx(corner * math.sqrt(10 ** 0.1 - 1), rel=0.01)
+
+    # the straight line across the 0.25 dB cell of current from 10 uA that holds 1 dB
+    def departure(level):
+        return 10 * math.log10(1 + (10 ** (level / 20) / corner) ** 2)
+
+    low = -100.0
+    while departure(low + 0.25) < 1.0:
+        low += 0.25
+    level = low + (1 - departure(low)) / (departure(low + 0.25) - departure(low)) * 0.25
+    assert found["amplitude"] == pytest.approx(10 ** (level / 20), rel=1e-3)
+    assert found["amplitudes"] == sorted(found["amplitudes"])
+    assert len(found["amplitudes"]) <= 7 + 4
 
 
 def test_chain_expansion_is_not_compression():

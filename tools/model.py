@@ -30,9 +30,10 @@ FIT_HIGH     = -28.0     # dBm per tone, compression, the lowest P1dB allowed
 AGREEMENT    = -35.0     # dBm per tone, both conversion gains
 RF_OFF       = -300.0    # dBm per tone
 SETTLE       = 2e-9      # s
-WINDOW       = 4e-9      # s, two beat periods
+WINDOW       = 2e-9      # s, one beat period
 CEILING      = "0.5p"    # RF runs, with p1db's reltol
-HOLD         = "1u"      # F, holds x_sq still at the beat
+HOLD_OPEN    = 1e12      # ohm, x_sq's hold while its operating point is read
+HOLD_SHUT    = 1e-3      # ohm, x_sq's hold during the pair's transients
 AC_START     = 10e6      # Hz, the chain's low-frequency transimpedance
 TEST_CURRENT = "1u"      # A, AC test current into x_sq
 GRID         = 256       # phases a tone, beat coefficient average
@@ -130,6 +131,29 @@ def pole_from_response(frequency, magnitude):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
+def hold_control(name, powers):
+    """Control lines of the held pair's runs, one transient a power.
+
+    Each run reads x_sq's operating point with the hold open, sets the source to it
+    and shuts the hold, so the source carries no DC. A 1 uF capacitor holds x_sq as
+    well, but its conductance at a 0.5 ps step made every run about 2.5 times longer.
+    """
+    control = []
+    for index, power in enumerate(powers):
+        control += [f"alterparam prf={power:.9g}",
+                    f"alterparam hold_r={HOLD_OPEN:g}",
+                    "reset",
+                    "op",
+                    "let held = v(xdut.x_sq)",
+                    "alterparam hold_v=$&held",
+                    f"alterparam hold_r={HOLD_SHUT:g}",
+                    "reset",
+                    f"tran {CEILING} {(SETTLE + WINDOW) * 1e9:.6g}n 0 {CEILING}",
+                    f"wrdata {name}_{index}.dat i(vhold)",
+                    "destroy all"]
+    return control
+
+
 class Bench(p1db.DeckBench):
     def _run(self, name, body, saves, control):
         lines = [f"* verity_beat model {name}",
@@ -169,14 +193,15 @@ class Bench(p1db.DeckBench):
         return amplitudes
 
     def pair_beats(self, powers):
-        """Beat current of match and pair, with x_sq held still by a large capacitor.
+        """Beat current of match and pair, with x_sq held at its operating point by a source.
 
         Held still, x_sq gives Q5 no beat, so tia_p, Rf and Cf carry none, and all
-        the pair's beat current flows through the capacitor's probe.
+        the pair's beat current flows through the source's probe.
         """
-        body = [f"chold xdut.x_sq hold {HOLD}", "vhold hold 0 0"]
-        control = self._transients("pair", "prf", powers, "i(vhold)", CEILING, SETTLE, WINDOW)
-        self._run("pair", body, ["i(vhold)"], control)
+        body = [f".param hold_v=0 hold_r={HOLD_OPEN:g}",
+                "rhold xdut.x_sq hold {hold_r}",
+                "vhold hold 0 dc {hold_v}"]
+        self._run("pair", body, ["i(vhold)", "v(xdut.x_sq)"], hold_control("pair", powers))
         return self._tones("pair", len(powers), SETTLE, WINDOW)
 
     def chain_response(self):

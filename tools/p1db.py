@@ -20,13 +20,20 @@ ROOT = Path(__file__).resolve().parent.parent
 # Search settings
 # ----------------------------------------------------------------------------
 
-SWEEP_LOW     = -40.0     # dBm per tone, anchors the square-law line
-SWEEP_HIGH    = -12.0     # dBm per tone
-SWEEP_STEP    = 4.0       # dB, halved by every bisection
+SWEEP_INPUTS  = (-40.0, -24.0)  # dBm per tone, square-law anchor and first point
+SWEEP_HIGH    = -12.0     # dBm per tone, highest probe
 SQUARE_LAW    = 2.0       # dB/dB
 DEPARTURE     = 1.0       # dB
-BISECTIONS    = 4
 FIF           = 500e6     # Hz, beat and test current
+
+# Probes land on the 0.25 dB lattice that four bisections of a 4 dB grid
+# reach, so the straight line across the last cell is the answer bisection
+# gives, from about half the runs.
+CELL          = 0.25      # dB, lattice step from the first input
+PROBES        = 8         # most runs a search adds to its grid
+REACH         = 8.0       # dB, longest probe step above the last input
+GROWTH        = 0.11      # decades of departure a dB, until two points give it
+USABLE        = 0.1       # dB, least departure a prediction takes the log of
 
 # The runs take reltol=1e-5 over the configuration's 1e-4. At 1e-4 the Newton
 # tolerance adds up over the steps, and each halving of the ceiling from 0.5 ps
@@ -39,7 +46,7 @@ RF_WINDOW     = 2e-9      # s, one IF period
 RF_CEILING    = "0.5p"
 CHAIN_LOW     = 10e-6     # A, test current amplitude, also the linear reference
 CHAIN_HIGH    = 2e-3      # A
-CHAIN_STEP    = 4.0       # dB of current
+CHAIN_STEP    = 8.0       # dB of current
 CHAIN_SETTLE  = 2e-9      # s
 CHAIN_WINDOW  = 4e-9      # s
 CHAIN_CEILING = "20p"
@@ -68,11 +75,6 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|t
 # Searches
 # ----------------------------------------------------------------------------
 
-def grid(low, high, step):
-    count = int(round((high - low) / step))
-    return [low + step * index for index in range(count + 1)]
-
-
 def square_law_departure(power_in, power_out, anchor_in, anchor_out, slope=SQUARE_LAW):
     """Output power above (positive) or below the square-law line through the anchor, dB."""
     return power_out - (anchor_out + slope * (power_in - anchor_in))
@@ -94,20 +96,8 @@ def first_foldback(inputs, outputs):
     return None
 
 
-def bisect(departure_at, low, high, low_departure, high_departure, size, steps=BISECTIONS, limit=DEPARTURE):
-    """Where the departure size reaches the limit between low (under it) and high (at or over it)."""
-    if not size(low_departure) < limit <= size(high_departure):
-        raise MeasureError(f"the bracket {low:g} to {high:g} does not hold the {limit:g} dB departure")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        departure = departure_at(middle)
-        if size(departure) >= limit:
-            high, high_departure = middle, departure
-        else:
-            low, low_departure = middle, departure
-    below, above = size(low_departure), size(high_departure)
-    fraction = min(max((limit - below) / (above - below), 0.0), 1.0)
-    return low + fraction * (high - low)
+class Unreached(MeasureError):
+    pass
 
 
 def compression(departure):
@@ -118,25 +108,130 @@ def either_way(departure):
     return abs(departure)
 
 
-def find_p1db(measure, inputs=None, steps=BISECTIONS):
+def bracket(sizes, limit=DEPARTURE):
+    """The highest input under the limit below the lowest input at or over it (None if no input is)."""
+    inputs = sorted(sizes)
+    over = [value for value in inputs if sizes[value] >= limit]
+    if not over:
+        return inputs[-1], None
+    under = [value for value in inputs if value < over[0]]
+    if not under:
+        raise MeasureError(f"the departure reaches {limit:g} dB at the first input, {inputs[0]:g}")
+    return under[-1], over[0]
+
+
+def predicted_crossing(sizes, low, high, limit=DEPARTURE, growth=GROWTH):
+    """Input at which the departure size reaches the limit, with log size taken as linear in the input.
+
+    The line runs through the bracket's ends when both depart by USABLE or more, else
+    through the two usable inputs nearest the crossing on one side of it. A single usable
+    input takes the slope GROWTH.
+    """
+    inputs = sorted(value for value in sizes if sizes[value] >= USABLE)
+    if high is None:
+        points = inputs[-2:]
+    elif low in inputs:
+        points = [low, high]
+    else:
+        points = [value for value in inputs if value >= high][:2]
+    if not points:
+        return None
+
+    logs = [math.log10(sizes[value]) for value in points]
+    slope = (logs[1] - logs[0]) / (points[1] - points[0]) if len(points) == 2 else growth
+    if not slope > 0:
+        slope = growth
+    return points[-1] + (math.log10(limit) - logs[-1]) / slope
+
+
+def next_probe(sizes, low, high, probes_left, cell=CELL, origin=0.0, reach=REACH, top=None, limit=DEPARTURE,
+               growth=GROWTH):
+    """The lattice point to run next.
+
+    Above the last input it is the point nearest the predicted crossing, from one cell to
+    reach above. In a bracket it is the nearer end of the predicted crossing's cell, or the
+    bracket's middle once bisection alone can close it within the probes left.
+    """
+    def on_lattice(value):
+        return origin + cell * round((value - origin) / cell)
+
+    estimate = predicted_crossing(sizes, low, high, limit, growth)
+    if high is None:
+        farthest = on_lattice(low + reach if top is None else min(low + reach, top))
+        if estimate is None:
+            return farthest
+        return min(max(on_lattice(estimate), on_lattice(low + cell)), farthest)
+
+    cells = int(round((high - low) / cell))
+    if estimate is None or math.ceil(math.log2(cells)) >= probes_left:
+        return on_lattice(low + cell * (cells // 2))
+    first, last = on_lattice(low + cell), on_lattice(high - cell)
+    below = origin + cell * math.floor((estimate - origin) / cell + 1e-9)
+    ends = {min(max(on_lattice(value), first), last) for value in (below, below + cell)}
+    return min(sorted(ends), key=lambda value: abs(value - estimate))
+
+
+def lattice_search(departure_at, departures, size, cell=CELL, origin=None, reach=REACH, top=None, probes=PROBES,
+                   limit=DEPARTURE, growth=GROWTH):
+    """Input at which the departure size first reaches the limit, interpolated across one lattice cell.
+
+    departures maps inputs already run, on a lattice of cell from origin (the first input by
+    default), to their departures, and every probe is added to it. Probes go beside the
+    predicted crossing until a cell's ends hold the limit between them, at most probes of
+    them, and the answer is the straight line across that cell.
+    """
+    if not departures:
+        raise MeasureError("no input to search from")
+    origin = min(departures) if origin is None else origin
+    for value in departures:
+        if abs((value - origin) / cell - round((value - origin) / cell)) > 1e-6:
+            raise MeasureError(f"input {value:g} is off the {cell:g} dB lattice from {origin:g}")
+
+    def checked(value, departure):
+        if not math.isfinite(departure):
+            raise MeasureError(f"the departure at {value:g} is not a number ({departure})")
+        return size(departure)
+
+    sizes = {value: checked(value, departure) for value, departure in departures.items()}
+    for used in range(probes + 1):
+        low, high = bracket(sizes, limit)
+        if high is not None and high - low < cell * 1.5:
+            below, above = sizes[low], sizes[high]
+            return low + (limit - below) / (above - below) * (high - low)
+        if high is None and top is not None and low >= top - cell / 2:
+            raise Unreached(f"the departure stays under {limit:g} dB up to {low:g}")
+        if used == probes:
+            break
+        value = next_probe(sizes, low, high, probes - used, cell, origin, reach, top, limit, growth)
+        departures[value] = departure_at(value)
+        sizes[value] = checked(value, departures[value])
+    raise MeasureError(f"no {cell:g} dB cell holds the {limit:g} dB departure after {probes} probes")
+
+
+def find_p1db(measure, inputs=SWEEP_INPUTS, probes=PROBES):
     """P1dB and fold-back from measure(list of dBm) -> list of IF dBm."""
-    inputs = grid(SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP) if inputs is None else inputs
+    inputs = list(inputs)
     outputs = measure(inputs)
-    departures = [square_law_departure(p, out, inputs[0], outputs[0]) for p, out in zip(inputs, outputs)]
-    index = first_departure(inputs, departures, either_way)
-    if index is None:
-        raise MeasureError(f"the IF output stays within {DEPARTURE:g} dB of square law up to {inputs[-1]:g} dBm")
+    anchor_in, anchor_out = inputs[0], outputs[0]
+    levels = dict(zip(inputs, outputs))
+    departures = {p: square_law_departure(p, out, anchor_in, anchor_out) for p, out in levels.items()}
 
     def departure_at(power):
-        return square_law_departure(power, measure([power])[0], inputs[0], outputs[0])
+        levels[power] = measure([power])[0]
+        return square_law_departure(power, levels[power], anchor_in, anchor_out)
 
-    p1db = bisect(departure_at, inputs[index - 1], inputs[index], departures[index - 1], departures[index],
-                  either_way, steps)
-    return {"p1db": p1db, "foldback": first_foldback(inputs, outputs),
-            "inputs": inputs, "outputs": outputs, "departures": departures}
+    try:
+        p1db = lattice_search(departure_at, departures, either_way, top=SWEEP_HIGH, probes=probes)
+    except Unreached:
+        raise MeasureError(f"the IF output stays within {DEPARTURE:g} dB of square law up to "
+                           f"{max(levels):g} dBm") from None
+    inputs = sorted(levels)
+    outputs = [levels[p] for p in inputs]
+    return {"p1db": p1db, "foldback": first_foldback(inputs, outputs), "inputs": inputs, "outputs": outputs,
+            "departures": [departures[p] for p in inputs]}
 
 
-def find_compression(measure, amplitudes=None, steps=BISECTIONS):
+def find_compression(measure, amplitudes=None, probes=PROBES):
     """Test current amplitude of 1 dB compression, from measure(list of A) -> list of output amplitudes."""
     if amplitudes is None:
         count = int(round(20 * math.log10(CHAIN_HIGH / CHAIN_LOW) / CHAIN_STEP))
@@ -152,19 +247,20 @@ def find_compression(measure, amplitudes=None, steps=BISECTIONS):
         return 20 * math.log10(output / (gain * amplitude))
 
     levels = [20 * math.log10(amplitude) for amplitude in amplitudes]
-    departures = [departure(a, out) for a, out in zip(amplitudes, outputs)]
-    index = first_departure(levels, departures, compression)
-    if index is None:
+    runs = {level: (amplitude, output) for level, amplitude, output in zip(levels, amplitudes, outputs)}
+    departures = {level: departure(a, out) for level, a, out in zip(levels, amplitudes, outputs)}
+    if first_departure(levels, [departures[level] for level in levels], compression) is None:
         raise MeasureError(f"the IF chain does not compress by {DEPARTURE:g} dB up to {amplitudes[-1]:g} A")
 
     def departure_at(level):
         amplitude = 10 ** (level / 20)
-        return departure(amplitude, measure([amplitude])[0])
+        runs[level] = (amplitude, measure([amplitude])[0])
+        return departure(*runs[level])
 
-    level = bisect(departure_at, levels[index - 1], levels[index], departures[index - 1], departures[index],
-                   compression, steps)
-    return {"amplitude": 10 ** (level / 20), "amplitudes": amplitudes, "outputs": outputs,
-            "departures": departures}
+    level = lattice_search(departure_at, departures, compression, top=levels[-1], probes=probes)
+    order = sorted(runs)
+    return {"amplitude": 10 ** (level / 20), "amplitudes": [runs[level][0] for level in order],
+            "outputs": [runs[level][1] for level in order], "departures": [departures[level] for level in order]}
 
 
 # ----------------------------------------------------------------------------
