@@ -56,7 +56,7 @@ def test_compression_point():
     assert found["p1db"] == pytest.approx(lattice_answer(departure), abs=1e-9)
     assert found["foldback"] is None
     assert calls[0] == pytest.approx(list(p1db.SWEEP_INPUTS))
-    assert 2 <= len(calls) - 1 <= 4
+    assert 2 <= len(calls) - 1 <= p1db.PROBES
     assert found["inputs"] == sorted(found["inputs"])
     assert len(found["inputs"]) == len(calls) - 1 + len(p1db.SWEEP_INPUTS)
 
@@ -137,9 +137,12 @@ def test_bracket_over_the_limit_at_the_first_input_fails():
                                                    ({-24.0: 10 ** -0.4, -16.0: 10 ** 0.4}, -16.0, -20.0),
                                                    ({-24.0: 10 ** -0.4, -22.0: 10 ** -0.2}, None, -20.0),
                                                    ({-40.0: 0.0, -16.0: 10 ** (4 * p1db.GROWTH)}, -16.0, -20.0),
-                                                   ({-40.0: 0.0, -24.0: 10 ** (-4 * p1db.GROWTH)}, None, -20.0)])
+                                                   ({-40.0: 0.0, -24.0: 10 ** (-4 * p1db.GROWTH)}, None, -20.0),
+                                                   ({-40.0: 0.0, -16.0: 10 ** (4 * p1db.GROWTH), -8.0: 10.0},
+                                                    -16.0, -20.0)])
 def test_predicted_crossing(sizes, high, expected):
-    # log size rises 0.1 a dB through the points; single points take GROWTH
+    # log size rises 0.1 a dB through the points; single points, and the clipped points
+    # above a bracket whose lower end does not depart, take GROWTH
     low = max(value for value in sizes if high is None or value < high)
     assert p1db.predicted_crossing(sizes, low, high) == pytest.approx(expected, abs=1e-9)
 
@@ -212,6 +215,32 @@ def test_chain_compression():
     assert found["amplitude"] == pytest.approx(10 ** (level / 20), rel=1e-3)
     assert found["amplitudes"] == sorted(found["amplitudes"])
     assert len(found["amplitudes"]) <= 7 + 4
+
+
+@pytest.mark.parametrize("corner", [0.3e-3, 0.45e-3, 0.6e-3, 0.8e-3])
+def test_chain_that_expands_before_it_clips(corner):
+    # a slight expansion below the knee, then a hard clip
+    def output(current):
+        return 250 * current * (1 + 50 * current) / (1 + (current / corner) ** 6) ** (1 / 6)
+
+    calls = []
+
+    def measure(currents):
+        calls.append(list(currents))
+        return [output(current) for current in currents]
+
+    found = p1db.find_compression(measure)
+    gain = output(1e-5) / 1e-5
+
+    def departure(level):
+        return -20 * math.log10(output(10 ** (level / 20)) / (gain * 10 ** (level / 20)))
+
+    low = -100.0
+    while departure(low + 0.25) < 1.0:
+        low += 0.25
+    level = low + (1 - departure(low)) / (departure(low + 0.25) - departure(low)) * 0.25
+    assert found["amplitude"] == pytest.approx(10 ** (level / 20), rel=1e-9)
+    assert len(calls) - 1 <= 4
 
 
 def test_chain_expansion_is_not_compression():

@@ -123,25 +123,28 @@ def bracket(sizes, limit=DEPARTURE):
 def predicted_crossing(sizes, low, high, limit=DEPARTURE, growth=GROWTH):
     """Input at which the departure size reaches the limit, with log size taken as linear in the input.
 
-    The line runs through the bracket's ends when both depart by USABLE or more, else
-    through the two usable inputs nearest the crossing on one side of it. A single usable
-    input takes the slope GROWTH.
+    The line runs through the bracket's ends when both depart by USABLE or more, and
+    above the last input through the last two. Below a bracket's upper end alone it
+    rises at least GROWTH, because the inputs above are often clipped flat.
     """
     inputs = sorted(value for value in sizes if sizes[value] >= USABLE)
+    least = 0.0
     if high is None:
-        points = inputs[-2:]
+        points = inputs[-2:][::-1]
     elif low in inputs:
-        points = [low, high]
+        points = [high, low]
     else:
-        points = [value for value in inputs if value >= high][:2]
+        points, least = [value for value in inputs if value >= high][:2], growth
     if not points:
         return None
 
+    # the line through the first point
     logs = [math.log10(sizes[value]) for value in points]
     slope = (logs[1] - logs[0]) / (points[1] - points[0]) if len(points) == 2 else growth
     if not slope > 0:
         slope = growth
-    return points[-1] + (math.log10(limit) - logs[-1]) / slope
+    slope = max(slope, least)
+    return points[0] + (math.log10(limit) - logs[0]) / slope
 
 
 def next_probe(sizes, low, high, probes_left, cell=CELL, origin=0.0, reach=REACH, top=None, limit=DEPARTURE,
