@@ -83,7 +83,7 @@ def test_p1db_above_and_below_the_first_point(p1db_dbm):
     found = p1db.find_p1db(measure)["p1db"]
     assert found == pytest.approx(lattice_answer(departure), abs=1e-9)
     assert found == pytest.approx(p1db_dbm, abs=0.01)
-    assert len(calls) - 1 <= 4
+    assert len(calls) - 1 <= 3
 
 
 def test_foldback():
@@ -240,7 +240,7 @@ def test_chain_that_expands_before_it_clips(corner):
         low += 0.25
     level = low + (1 - departure(low)) / (departure(low + 0.25) - departure(low)) * 0.25
     assert found["amplitude"] == pytest.approx(10 ** (level / 20), rel=1e-9)
-    assert len(calls) - 1 <= 4
+    assert len(calls) - 1 <= 3
 
 
 def test_chain_expansion_is_not_compression():

@@ -47,6 +47,7 @@ RF_CEILING    = "0.5p"
 CHAIN_LOW     = 10e-6     # A, test current amplitude, also the linear reference
 CHAIN_HIGH    = 2e-3      # A
 CHAIN_STEP    = 8.0       # dB of current
+CHAIN_GROWTH  = 0.2       # decades of compression a dB of current, clipping
 CHAIN_SETTLE  = 2e-9      # s
 CHAIN_WINDOW  = 4e-9      # s
 CHAIN_CEILING = "20p"
@@ -260,7 +261,8 @@ def find_compression(measure, amplitudes=None, probes=PROBES):
         runs[level] = (amplitude, measure([amplitude])[0])
         return departure(*runs[level])
 
-    level = lattice_search(departure_at, departures, compression, top=levels[-1], probes=probes)
+    level = lattice_search(departure_at, departures, compression, top=levels[-1], probes=probes,
+                           growth=CHAIN_GROWTH)
     order = sorted(runs)
     return {"amplitude": 10 ** (level / 20), "amplitudes": [runs[level][0] for level in order],
             "outputs": [runs[level][1] for level in order], "departures": [departures[level] for level in order]}
