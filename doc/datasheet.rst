@@ -175,9 +175,12 @@ The IF output follows square law up to P1dB at every corner. Above it the
 pair's DC rise, equal to the beat for equal tones, pushes the TIA output
 towards its one-sided limit, and the beat folds back. The figure below is
 made by ``make sweep`` from run B. The transistor curves are the p1db
-bench's own sweeps (4 dB steps from -40 to -12 dBm), with each corner's
-square-law line and P1dB marked, and the model's curves run from -45 to
--10 dBm in 1 dB steps beside them.
+bench's own sweeps of that run (4 dB steps from -40 to -12 dBm), with each
+corner's square-law line and P1dB marked, and the model's curves run from
+-45 to -10 dBm in 1 dB steps beside them. The p1db bench now stops at P1dB
+(doc/design_notes.rst, note 33), so a later ``make sweep`` plots its runs
+at -40 and -24 dBm and next to P1dB, and the table below stays the record
+of the fold-back.
 
 .. image:: if_output.png
 
@@ -279,8 +282,8 @@ The model bench (tools/model.py, a command bench on the extracted core)
 fits the parameters at each corner from the blocks' own runs:
 
 * k_sq and x_c from the beat current of match and pair at -40 and -28 dBm
-  per tone, with x_sq held still by a large capacitor, times the chain's
-  low-frequency transimpedance;
+  per tone, with x_sq held at its operating point by a source, times the
+  chain's low-frequency transimpedance;
 * pole_ghz from the -3 dB point of the chain's AC response from x_sq to the
   output;
 * clip_mv from the chain's 1 dB compression under a one-sided test current

@@ -756,3 +756,342 @@ left the noise analysis nothing to save. A ``save all`` before the noise
 runs mends it. Its next runs read no onoise_spectrum, because after each
 noise run the current plot is the integrated one, so the deck steps back
 one plot before it writes the spectrum.
+
+33 p1db and model bench run time
+================================
+
+The p1db and model benches were the two longest of CI, 548 to 660 s and
+390 to 539 s a corner in the clean-clone run of commit e2ae0cf. Each of
+their runs is a transient of the whole circuit, or of the held pair, at a
+0.5 ps ceiling and reltol 1e-5, and a 2.5 ns run of the whole circuit took
+29 to 45 s at slow_hot.
+
+The p1db bench swept eight powers from -40 to -12 dBm, bisected the 4 dB
+bracket four times, ran Q5 at P1dB and searched the IF chain's compression
+in the same way. Four bisections of a 4 dB grid end in a cell of the
+0.25 dB lattice from -40 dBm, and P1dB is the straight line across the
+cell whose ends hold the 1 dB departure. The bench now runs -40 and
+-24 dBm and then probes that lattice next to the crossing predicted from
+the logarithm of the departure, which is nearly linear in the input close
+to P1dB. It closed the same cell with two probes at every corner, so no
+figure moved, and the Q5 run at P1dB is kept as it was. The chain search
+does the same from an 8 dB grid of test currents, with two or three
+probes. A search bisects once only bisection can still close its cell
+within its eight probes, and fails if none closes.
+
+Where the lower end of a bracket does not depart, the prediction runs from
+its upper end at a fixed rise, 0.11 decades a dB for the IF. The chain
+expands slightly and then clips hard at its knee. Its search at fast_hot
+took seven probes with the line through the points above the bracket
+(commit 36b178e) and eight with 0.11 (commit 95ecd06), so it takes 0.2
+decades a dB, about the rise from 398 to 631 uA at slow_hot (0.21).
+
+The runs above P1dB are gone, so the bench no longer sees the fold-back
+and prints foldback_dbm only where its own runs fall. The fold-back record
+is the sweep of run B in the datasheet, section 5, and ``make sweep`` now
+plots the bench's runs at -40 and -24 dBm and next to P1dB.
+
+The model bench read the held pair and the whole circuit over two beat
+periods after 2 ns. Read over one period after 0.5 ns, as the p1db bench
+reads, the pair's beat at -40 dBm fell by 0.02 to 0.075 dB and the whole
+circuit's IF rose by 0.02 dB (from the 6 ns runs of the before column),
+and cg_error_db at slow_hot moved from 0.1025 to 0.1606 dB (model bench on
+a copy of the tree, core extracted). The bench therefore still settles for
+2 ns and reads one period. The 1 uF
+capacitor that held x_sq made a pair run about 2.5 times as long as a
+whole-circuit run of the same length, from its conductance at a 0.5 ps
+step. x_sq is now held through 1 mohm by a source set to its own operating
+point, read with the hold open, so the source carries no DC. At slow_hot a
+4 ns pair run took 50 and 65 s with the source, against 79 s with a 10 nF
+capacitor and 143 s with 100 nF (model bench on copies of the tree, core
+extracted). x_c moved by up to 1 % (0.4539 to 0.4584 at slow_hot), because
+it is fitted from the ratio of the beats at -28 and -40 dBm, and the beat
+at -28 dBm reads up to 0.003 dB higher over one period. The conversion
+gains moved by 0.004 dB at most.
+
+The tables below give the time and every figure of both benches at each
+corner, from ``signoff sim signoff/verity_beat.toml BENCH --corner CORNER
+--out build/sims/...`` timed by /usr/bin/time. The p1db and model benches
+of one corner ran at once, with other simulations of the project on the
+same 8 cores (load average 2.5 to 6). The before column ran on a copy of
+commit 5e5386d and the after column on a copy of commit b7178b5, with the
+core extracted and the rest as schematics. The runs are CPU-bound, and the
+same work takes longer the more of the machine is busy: the first after
+run of p1db at slow_hot took 332 s at a load average near 6, and its
+repeat 222 s near 4. The p1db bench gives the following figures.
+
+.. list-table::
+   :header-rows: 2
+
+   * - Figure
+     - typical
+     -
+     - slow_cold
+     -
+     - slow_hot
+     -
+     - fast_hot
+     -
+   * -
+     - before
+     - after
+     - before
+     - after
+     - before
+     - after
+     - before
+     - after
+   * - wall time (s)
+     - 425
+     - 279
+     - 393
+     - 223
+     - 559
+     - 332
+     - 604
+     - 275
+   * - CPU time (s)
+     - 426
+     - 271
+     - 394
+     - 223
+     - 560
+     - 322
+     - 605
+     - 276
+   * - wall time, repeat (s)
+     -
+     -
+     -
+     -
+     -
+     - 222
+     -
+     - 216
+   * - p1db_dbm
+     - -22.3388
+     - -22.3388
+     - -23.7381
+     - -23.7381
+     - -19.3041
+     - -19.3041
+     - -19.6860
+     - -19.6860
+   * - pout_p1db_dbm
+     - -17.7628
+     - -17.7628
+     - -20.5157
+     - -20.5157
+     - -18.1822
+     - -18.1822
+     - -14.8943
+     - -14.8943
+   * - q5_min_ratio
+     - 0.5271
+     - 0.5271
+     - 0.5099
+     - 0.5099
+     - 0.5001
+     - 0.5001
+     - 0.5120
+     - 0.5120
+   * - headroom_db
+     - 6.4319
+     - 6.4319
+     - 5.5102
+     - 5.5102
+     - 5.6583
+     - 5.6583
+     - 6.4300
+     - 6.4300
+   * - chain_1db_dbm
+     - -11.3309
+     - -11.3309
+     - -15.0055
+     - -15.0055
+     - -12.5239
+     - -12.5239
+     - -8.4643
+     - -8.4643
+   * - chain_1db_ua
+     - 436.7077
+     - 436.7077
+     - 273.7994
+     - 273.7994
+     - 467.7320
+     - 467.7320
+     - 660.0791
+     - 660.0791
+   * - rc_ohm
+     - 75.1771
+     - 75.1771
+     - 81.7305
+     - 81.7305
+     - 68.7220
+     - 68.7220
+     - 68.7220
+     - 68.7220
+   * - foldback_dbm
+     - -12.0000
+     - not printed
+     - -16.0000
+     - not printed
+     - -12.0000
+     - not printed
+     - -12.0000
+     - not printed
+
+The model bench gives the following figures.
+
+.. list-table::
+   :header-rows: 2
+
+   * - Figure
+     - typical
+     -
+     - slow_cold
+     -
+     - slow_hot
+     -
+     - fast_hot
+     -
+   * -
+     - before
+     - after
+     - before
+     - after
+     - before
+     - after
+     - before
+     - after
+   * - wall time (s)
+     - 344
+     - 233
+     - 340
+     - 185
+     - 530
+     - 289
+     - 536
+     - 236
+   * - CPU time (s)
+     - 345
+     - 227
+     - 340
+     - 186
+     - 531
+     - 280
+     - 537
+     - 237
+   * - wall time, repeat (s)
+     -
+     -
+     -
+     -
+     -
+     - 198
+     -
+     - 163
+   * - cg_model_db
+     - -7.2629
+     - -7.2626
+     - -7.1639
+     - -7.1599
+     - -13.7190
+     - -13.7188
+     - -9.7245
+     - -9.7227
+   * - cg_transistor_db
+     - -7.1442
+     - -7.1445
+     - -7.1128
+     - -7.1130
+     - -13.6165
+     - -13.6168
+     - -9.5630
+     - -9.5633
+   * - cg_error_db
+     - 0.1187
+     - 0.1181
+     - 0.0512
+     - 0.0469
+     - 0.1025
+     - 0.1019
+     - 0.1615
+     - 0.1595
+   * - k_sq
+     - 13.8149
+     - 13.8152
+     - 14.0540
+     - 14.0616
+     - 6.5509
+     - 6.5507
+     - 10.3509
+     - 10.3533
+   * - x_c
+     - 0.3174
+     - 0.3178
+     - 0.2988
+     - 0.2975
+     - 0.4539
+     - 0.4584
+     - 0.3983
+     - 0.3969
+   * - pole_ghz
+     - 4.3806
+     - 4.3806
+     - 3.3115
+     - 3.3115
+     - 4.0818
+     - 4.0818
+     - 5.6321
+     - 5.6321
+   * - clip_mv
+     - 223.3065
+     - 223.3065
+     - 147.6810
+     - 147.6810
+     - 195.1145
+     - 195.1145
+     - 308.9639
+     - 308.9639
+   * - pair_beat_ua
+     - 3.5881
+     - 3.5881
+     - 3.4528
+     - 3.4545
+     - 2.0873
+     - 2.0873
+     - 2.9424
+     - 2.9431
+   * - pair_beat_high_ua
+     - 54.9313
+     - 54.9370
+     - 52.6311
+     - 52.6411
+     - 32.5205
+     - 32.5308
+     - 45.6123
+     - 45.6154
+   * - zt_ohm
+     - 307.2876
+     - 307.2876
+     - 324.7559
+     - 324.7559
+     - 250.7817
+     - 250.7817
+     - 280.9989
+     - 280.9989
+   * - chain_1db_ua
+     - 436.7077
+     - 436.7077
+     - 273.7994
+     - 273.7994
+     - 467.7320
+     - 467.7320
+     - 660.0791
+     - 660.0791
+
+Every p1db figure is the same to its last digit, q5_min_ratio included,
+and the model's conversion gains and cg_error_db moved by 0.0043 dB at
+most. The after runs took 216 to 332 s (p1db) and 163 to 289 s (model) a
+corner, against 393 to 604 s and 340 to 536 s before.

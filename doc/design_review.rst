@@ -83,7 +83,8 @@ run that covers it.
        slow_cold and returns phase-inverted.
      - The p1db search runs to -10 dBm and reports fold-back, and keeps the
        whole sweep in its run folder (sweep.csv).
-     - p1db bench (foldback_dbm, sweep.csv)
+     - p1db sweeps of the signoff run of commit 8a6db88 to -12 dBm,
+       datasheet section 5 (the bench now stops at P1dB, design note 33)
    * - 8
      - minor
      - CPU time underestimated: a 10 ns transient at 60 GHz needs at least
@@ -184,7 +185,9 @@ C5, with the fix taken and the run that covers it.
      - No circuit change, because no row asks for it. The p1db bench keeps
        its coarse sweep (sweep.csv) and prints foldback_dbm, and the
        overdrive behaviour goes into the datasheet.
-     - p1db bench, foldback_dbm and sweep.csv at every corner
+     - p1db sweeps of the signoff run of commit 8a6db88 at every corner,
+       datasheet section 5 (the bench now stops at P1dB and prints
+       foldback_dbm only where its own runs fall, design note 33)
    * - C2
      - minor
      - The mismatch bench read the squaring VCE from x_sq to ground, but

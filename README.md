@@ -136,7 +136,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (commit b6627b0, with the receiver's benches) spent 1183 s in `make check` on 8 cores, inside the 30-minute aim, and the one before it (commit e2ae0cf) 1371 s. In the run of commit e2ae0cf the longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot), both over the few minutes a corner that the project aims at and listed in signoff/pending. Before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
+The last CI run of `.ci/run` on a clean clone (commit b6627b0, with the receiver's benches) spent 1183 s in `make check` on 8 cores, inside the 30-minute aim, and the one before it (commit e2ae0cf) 1371 s. In the run of commit e2ae0cf the longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot). Both have since been shortened without moving a row's figure, to 216 to 332 s (p1db) and 163 to 289 s (model) a corner with the two benches of one corner running at once and other simulations on the machine (commit b7178b5, doc/design_notes.rst, note 33). Before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
