@@ -213,3 +213,14 @@ def test_pair_levels_follow_gain():
 def test_pair_levels_fall_with_more_gain():
     weak, strong = lnap1db.pair_levels(24.0), lnap1db.pair_levels(28.0)
     assert [w - s for w, s in zip(weak, strong)] == pytest.approx([4.0, 4.0, 4.0])
+
+
+def test_deck_options_follow_the_header(case_dir):
+    header, netlist = case_dir / "header.spice", case_dir / "cells.spice"
+    header.write_text(".option reltol=1e-4\n")
+    netlist.write_text("* cells\n")
+    plain = lnap1db.Bench(case_dir, header, netlist).deck("pair01", ["tran 0.5p 1n"])
+    tight = lnap1db.Bench(case_dir, header, netlist, "reltol=1e-5").deck("pair01", ["tran 0.5p 1n"])
+    assert ".options" not in plain
+    assert tight.index(".options reltol=1e-5") > tight.index(f'.include "{header.resolve()}"')
+    assert tight.index(".options reltol=1e-5") < tight.index(".control")

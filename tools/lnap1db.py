@@ -192,10 +192,11 @@ def probed_top_level(path=ROOT / "cells" / "verity_beat_rx.sp"):
 class Bench(p1db.DeckBench):
     """Run folder, corner header and core netlist of one corner, and its ngspice runs."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, options=None):
         super().__init__(folder, header, netlist)
         self.devices = device_nodes()
         self.count = 0
+        self.options = options
 
     def deck(self, name, control):
         cells = ["match", "buffer", "pdctl", "lna", "balun"]
@@ -209,6 +210,8 @@ class Bench(p1db.DeckBench):
         nets = sorted({probe(net) for pair in self.devices for net in pair} - {"0", "vcc"})
         saves = ["v(out_p)", "v(out_n)", "v(xdut.lna_out)", "v(vcc)", "i(v.xdut.vprobe)",
                  "v(xdut.pad_p)", "v(xdut.pad_n)"] + [f"v({net})" for net in nets]
+        if self.options:
+            lines.append(f".options {self.options}")
         lines += [".save " + " ".join(saves),
                   ".control",
                   "set num_threads=1",

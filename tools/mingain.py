@@ -23,6 +23,10 @@ RUNS         = 5         # two-tone runs a corner
 DEPARTURE    = 1.0       # dB
 TONES        = ("lo", "rf")
 
+# At the least gain the anchor's IF is a few hundred uV on 0.26 V of output
+# common mode, so the runs take the converter P1dB search's reltol.
+OPTIONS      = f"reltol={p1db.RELTOL}"
+
 
 # ----------------------------------------------------------------------------
 # Arithmetic
@@ -137,8 +141,12 @@ def measure(bench):
             "runs": len(table)}
 
 
+def bench_with_options(folder, header, netlist):
+    return lnap1db.Bench(folder, header, netlist, OPTIONS)
+
+
 def main():
-    return p1db.command_main("mingain", lnap1db.Bench, measure)
+    return p1db.command_main("mingain", bench_with_options, measure)
 
 
 if __name__ == "__main__":
