@@ -1,6 +1,6 @@
 lna small-signal bench
 * ----------------------------------------------------------------------------
-* lna.sp  LNA gain, stability, match, noise figure and supply power
+* lna.sp  LNA gain law, stability, match, noise figure and supply power
 * ----------------------------------------------------------------------------
 .include cells/verity_beat.sp
 .include cells/verity_beat_rx.sp
@@ -13,6 +13,7 @@ vcca      vcca 0 {vdd}
 biref_lnaa vcca iref_lnaa i=150u*(temper + 273.15)/300.15
 vpd       pd 0 0
 vvgca     vgca 0 {vdd}
+.csparam vdd_level = {vdd}
 
 xlna rf_a lna_a iref_lnaa vgca pd vcca 0 lna
 v1   rf_a  0 dc 0 ac 0 portnum 1 z0 50
@@ -46,34 +47,76 @@ btemp n_temp 0 v=temper
 * resistor's noise is scaled from the corner's temperature to 290 K for the
 * noise figure, F = 1 + (total - source) / (source at 290 K), taken at the
 * differential pads of the converter, which stays connected as the load.
+* tools/lnameas.py reads the gain law, mu and the receiver's S11 over vgc
+* from the files written below.
 
 .control
 set num_threads=1
 
-* S-parameters of the LNA alone
-sp lin 120 1g 120g
-let s21_db = db(s_2_1)
-let s11_db = db(s_1_1)
-let s22_db = db(s_2_2)
-let delta  = s_1_1*s_2_2 - s_1_2*s_2_1
-let s11_cj = real(s_1_1) - j(imag(s_1_1))
-let mu     = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*s11_cj) + mag(s_1_2*s_2_1))
-meas sp s21_61g_db find s21_db at=61g
-meas sp s21_58g_db find s21_db at=58g
-meas sp s21_64g_db find s21_db at=64g
-meas sp lna_s11_db max  s11_db from=58g to=64g
-meas sp lna_s22_db max  s22_db from=58g to=64g
-meas sp mu_min     min  mu     from=1g  to=120g
-wrdata lna_sp.dat s21_db s11_db s22_db mu
+* LNA alone, vgc from vcc down to 0 in tenths
+* Every setting's plot is destroyed before the next one, so a setting whose
+* analysis fails leaves no file rather than the previous setting's curves.
+let setting = 10
+while setting >= 0
+  let vgc_level = setting*vdd_level/10
+  alter vvgca dc = $&vgc_level
+  sp lin 120 1g 120g
+  set index = "$&setting"
+  let s21_db = db(s_2_1)
+  let s11_db = db(s_1_1)
+  let s22_db = db(s_2_2)
+  let delta  = s_1_1*s_2_2 - s_1_2*s_2_1
+  let s11_cj = real(s_1_1) - j(imag(s_1_1))
+  let mu     = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*s11_cj) + mag(s_1_2*s_2_1))
+  let vgc    = vgc_level + 0*real(frequency)
+  meas sp s21_vgc{$index}_db find s21_db at=61g
+  wrdata lna_vgc{$index}.dat s21_db mu vgc
+  if setting = 10
+    meas sp s21_61g_db find s21_db at=61g
+    meas sp s21_58g_db find s21_db at=58g
+    meas sp s21_64g_db find s21_db at=64g
+    meas sp lna_s11_db max  s11_db from=58g to=64g
+    meas sp lna_s22_db max  s22_db from=58g to=64g
+    wrdata lna_sp.dat s21_db s11_db s22_db mu
+  end
+  destroy all
+  let setting = setting - 1
+end
 
-* input match of the loaded receiver, 50 to 70 GHz for the datasheet
+* S21 from 50 to 70 GHz at vgc = vcc, vcc/2 and 0, for the datasheet
+let setting = 10
+while setting >= 0
+  let vgc_level = setting*vdd_level/10
+  alter vvgca dc = $&vgc_level
+  sp lin 81 50g 70g
+  set index = "$&setting"
+  let s21_db = db(s_2_1)
+  wrdata lna_band_vgc{$index}.dat s21_db
+  destroy all
+  let setting = setting - 5
+end
+alter vvgca dc = $&vdd_level
+
+* input match of the loaded receiver at vgc = vcc, vcc/2 and 0, 50 to 70 GHz
 alter @vsrc[acmag] = 1
-ac lin 81 50g 70g
-let i_in   = (v(src) - v(rf_b))/50
-let s11_rx = db((v(rf_b) - 50*i_in)/(v(rf_b) + 50*i_in))
-meas ac rx_s11_db max s11_rx from=58g to=64g
-meas ac rx_s11_61g_db find s11_rx at=61g
-wrdata rx_s11_curve.dat s11_rx
+let setting = 10
+while setting >= 0
+  let vgc_level = setting*vdd_level/10
+  alter vvgcb dc = $&vgc_level
+  ac lin 81 50g 70g
+  set index = "$&setting"
+  let i_in   = (v(src) - v(rf_b))/50
+  let s11_rx = db((v(rf_b) - 50*i_in)/(v(rf_b) + 50*i_in))
+  meas ac rx_s11_vgc{$index}_db max s11_rx from=58g to=64g
+  wrdata rx_s11_vgc{$index}.dat s11_rx
+  if setting = 10
+    meas ac rx_s11_61g_db find s11_rx at=61g
+    wrdata rx_s11_curve.dat s11_rx
+  end
+  destroy all
+  let setting = setting - 5
+end
+alter vvgcb dc = $&vdd_level
 
 * noise figure into the converter's pads at 61 GHz
 op

@@ -1,6 +1,6 @@
 verity-beat receiver power-down bench
 * ----------------------------------------------------------------------------
-* pd.sp  supply current with pd high
+* pd.sp  supply current with pd high, vgc at vcc and at gnd
 * ----------------------------------------------------------------------------
 .include cells/verity_beat.sp
 .include cells/verity_beat_rx.sp
@@ -18,7 +18,10 @@ rpd  pd_drive pd 100
 * quiet 50 ohm source
 rs rf_in 0 50
 
-xdut rf_in iref iref_lna vcc pd out_p out_n vcc 0 verity_beat_rx
+* gain control from its own source, so the pin's current is counted
+vvgc vgc 0 {vdd}
+
+xdut rf_in iref iref_lna vgc pd out_p out_n vcc 0 verity_beat_rx
 
 * 100 ohm differential load with 50 fF a side
 rl   out_p out_n 100
@@ -27,7 +30,7 @@ cl_n out_n 0 50f
 
 .control
 set num_threads=1
-save vcc i(vcc)
+save vcc i(vcc) i(vvgc)
 
 * Both figures come from the transient. A failed operating point falls back
 * to a transient without a message and may not settle.
@@ -35,14 +38,24 @@ tran 1n 3u
 
 * vcc feeds everything, both reference mirrors too
 let supply_mw = -v(vcc)*i(vcc)*1e3
-let supply_ua = -i(vcc)*1e6
 meas tran power_on_mw avg supply_mw from=150n to=200n
 
 * The current falls under 10 uA within 0.3 us of pd rising and under 1 uA
 * by 2 us. The nodes behind the switches keep discharging for several us
 * (0.5 uA at 6 us, fast_hot), so the mean of the third microsecond is an
-* upper bound of the settled current.
-meas tran pd_current_ua avg supply_ua from=2u to=3u
+* upper bound of the settled current. The vgc pin's current adds in either
+* direction.
+let supply_ua = -i(vcc)*1e6 + abs(i(vvgc))*1e6
+meas tran pd_current_vcc_ua avg supply_ua from=2u to=3u
+
+* again with vgc at gnd
+alter vvgc dc = 0
+tran 1n 3u
+let supply_ua = -i(vcc)*1e6 + abs(i(vvgc))*1e6
+meas tran pd_current_gnd_ua avg supply_ua from=2u to=3u
+
+let pd_current_ua = max(tran1.pd_current_vcc_ua, tran2.pd_current_gnd_ua)
+print pd_current_ua
 .endc
 
 .end

@@ -25,23 +25,59 @@ xrref   iref_lna vref     gnd rppd w=1e-6 l=86.27e-6
 xcref   iref_lna gnd      cap_cmim w=25.56e-6 l=25.56e-6
 
 * cascode bases, cut by pd
-* The bases sit one VBE plus the drop across xrcb above gnd, so each
-* cascode's emitter idles near 0.5 V at every temperature and each upper
-* device's VCE near vcc - 0.5 V, about 1.0 V. With pd high the PMOS opens
-* and the cascodes lose their base feed.
-xmsw    sw       pd       vcc      vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=4 as=15e-12 ad=12e-12 ps=70e-6 pd=56e-6
-xrct    sw       vcas     gnd rppd w=1e-6 l=3.79e-6
+* The string sets stage 3's cascode base one VBE plus the drop across xrcb
+* above gnd, so its emitter idles near 0.5 V at every temperature and its
+* upper device's VCE near 1.0 V. With pd high the PMOS opens and every
+* cascode loses its base feed.
+* 100 um: the switch also carries the control pair's tail
+xmsw    sw       pd       vcc      vcc sg13_hv_pmos w=100e-6 l=0.45e-6 ng=10 as=33e-12 ad=30e-12 ps=127e-6 pd=106e-6
+* tap 60 to 80 mV above vcas, the top of the control divider
+xrct    sw       vtap     gnd rppd w=1e-6 l=1.94e-6
+xrch    vtap     vcas     gnd rppd w=1e-6 l=1.58e-6
 xrcb    vcas     vd       gnd rppd w=1e-6 l=13.64e-6
 xqd     vd       vd       gnd      gnd npn13G2 Nx=1
-xrc1    vcas     vcas1    gnd rppd w=1e-6 l=1.00e-6
-xrc2    vcas     vcas2    gnd rppd w=1e-6 l=1.00e-6
 xrc3    vcas     vcas3    gnd rppd w=1e-6 l=1.00e-6
-xccas1  vcas1    gnd      cap_cmim w=25.56e-6 l=25.56e-6
-xccas2  vcas2    gnd      cap_cmim w=25.56e-6 l=25.56e-6
 xccas3  vcas3    gnd      cap_cmim w=25.56e-6 l=25.56e-6
 
+* gain control pair
+* The pair splits its tail between the load cascodes' bases (vload) and
+* the dump cascodes' bases (vdump) of stages 1 and 2. vload less vdump runs
+* from about -150 to -200 mV at vgc = 0 to 150 mV or more at vgc = vcc.
+* The higher of the two stays within 0.1 V of sw, so m1 and m2 sit at least
+* as high as under a fixed base at vcas.
+xqgl    vload    vcas     tail     gnd npn13G2 Nx=1
+xqgd    vdump    vctl     tail     gnd npn13G2 Nx=1
+* one unit at the stages' density, about 0.26 mA at 27 C and PTAT
+xqgt    tail     btail    gnd      gnd npn13G2 Nx=1
+* 9.1 kohm, the stages' base feed for one unit
+xrgt    iref_lna btail    gnd rppd w=1e-6 l=34.75e-6
+* 750 ohm: about 0.2 V of swing, and the cascodes' base current moves a
+* base by 10 mV at most
+xrgl    sw       vload    gnd rppd w=1e-6 l=2.75e-6
+xrgd    sw       vdump    gnd rppd w=1e-6 l=2.75e-6
+
+* control input
+* The divider puts 0.12 of vgc on the pair's other base, which balances the
+* pair near vgc = 0.8 V at typical. With pd high the PMOS opens the divider,
+* so the pin draws no current wherever vgc is. With pd low up to 16 uA
+* flows out of the pin at vgc = 0.
+xrgh    vtap     vctl     gnd rppd w=1e-6 l=46.02e-6
+* 10 um: 2 to 4 kohm on, a few percent of the divider
+xmgp    vctl     pd       vpin     vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=1 as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
+xrgp    vpin     vgc      gnd rppd w=1e-6 l=334.5e-6
+
+* steered cascode bases
+xrc1    vload    vcas1    gnd rppd w=1e-6 l=1.00e-6
+xrc2    vload    vcas2    gnd rppd w=1e-6 l=1.00e-6
+xccas1  vcas1    gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xccas2  vcas2    gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xrd1    vdump    vdump1   gnd rppd w=1e-6 l=1.00e-6
+xrd2    vdump    vdump2   gnd rppd w=1e-6 l=1.00e-6
+xcdump1 vdump1   gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xcdump2 vdump2   gnd      cap_cmim w=25.56e-6 l=25.56e-6
+
 * ----------------------------------------------------------------------------
-* Stage 1, 6 + 6 units, 1.5 mA
+* Stage 1, 6 + 6 units and 2 dump units, 1.5 mA
 * ----------------------------------------------------------------------------
 
 * input: DC block, base and emitter inductors
@@ -72,6 +108,12 @@ xq1cd   c1       vcas1    m1       gnd npn13G2 Nx=1
 xq1ce   c1       vcas1    m1       gnd npn13G2 Nx=1
 xq1cf   c1       vcas1    m1       gnd npn13G2 Nx=1
 
+* dump cascode into vcc
+* two units: less capacitance at m1 at full gain than six, and 0.75 mA a
+* unit when it takes the whole current
+xq1da   vcc      vdump1   m1       gnd npn13G2 Nx=1
+xq1db   vcc      vdump1   m1       gnd npn13G2 Nx=1
+
 * load, with a parallel resistor
 * The rsil parallel resistors of stages 1 and 2 set the gain near 680 ohm.
 * Their +3100 ppm/K rises with temperature, where the HBTs lose fT, and
@@ -90,7 +132,7 @@ xrb2    iref_lna vb2      gnd rppd w=1e-6 l=4.26e-6
 xcvb2   vb2      gnd      cap_cmim w=14.00e-6 l=14.00e-6
 
 * ----------------------------------------------------------------------------
-* Stage 2, 8 + 8 units, 2.1 mA
+* Stage 2, 8 + 8 units and 3 dump units, 2.1 mA
 * ----------------------------------------------------------------------------
 
 * lower devices
@@ -112,6 +154,12 @@ xq2ce   c2       vcas2    m2       gnd npn13G2 Nx=1
 xq2cf   c2       vcas2    m2       gnd npn13G2 Nx=1
 xq2cg   c2       vcas2    m2       gnd npn13G2 Nx=1
 xq2ch   c2       vcas2    m2       gnd npn13G2 Nx=1
+
+* dump cascode into vcc
+* three units, 0.7 mA a unit when it takes the whole current
+xq2da   vcc      vdump2   m2       gnd npn13G2 Nx=1
+xq2db   vcc      vdump2   m2       gnd npn13G2 Nx=1
+xq2dc   vcc      vdump2   m2       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
 * inductor2 w = 3u, s = 2.1u, d = 38u, 1 turn: 95 pH estimated (current sheet)

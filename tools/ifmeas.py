@@ -201,6 +201,16 @@ def report(program, measure):
     return 0
 
 
+def run_folder(description, argv=None):
+    """The run folder of a post script: --dir, else $SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    return arguments.dir
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="IF measurements on the beat and slope benches")
     parser.add_argument("bench", choices=["beat", "slope"])
