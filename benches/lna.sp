@@ -130,10 +130,14 @@ let n_source = onoise_rsrc^2
 let nf_db = 10*log10(1 + (n_total - n_source)/(n_source*290/$temp_k))
 print nf_db
 
-* supply power of the LNA alone, no RF
+* supply power of the LNA alone, no RF, at vgc = vcc and 0
 tran 10p 3n
 let supply_mw = -v(vcca)*i(vcca)*1e3
 meas tran power_mw avg supply_mw from=2n to=3n
+alter vvgca dc = 0
+tran 10p 3n
+let supply_mw = -v(vcca)*i(vcca)*1e3
+meas tran power_vgc0_mw avg supply_mw from=2n to=3n
 .endc
 
 .end

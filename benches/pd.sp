@@ -46,13 +46,17 @@ meas tran power_on_mw avg supply_mw from=150n to=200n
 * upper bound of the settled current. The vgc pin's current adds in either
 * direction.
 let supply_ua = -i(vcc)*1e6 + abs(i(vvgc))*1e6
+let pin_ua    = abs(i(vvgc))*1e6
 meas tran pd_current_vcc_ua avg supply_ua from=2u to=3u
+meas tran pin_vcc_ua avg pin_ua from=2u to=3u
 
 * again with vgc at gnd
 alter vvgc dc = 0
 tran 1n 3u
 let supply_ua = -i(vcc)*1e6 + abs(i(vvgc))*1e6
+let pin_ua    = abs(i(vvgc))*1e6
 meas tran pd_current_gnd_ua avg supply_ua from=2u to=3u
+meas tran pin_gnd_ua avg pin_ua from=2u to=3u
 
 let pd_current_ua = max(tran1.pd_current_vcc_ua, tran2.pd_current_gnd_ua)
 print pd_current_ua

@@ -756,3 +756,124 @@ left the noise analysis nothing to save. A ``save all`` before the noise
 runs mends it. Its next runs read no onoise_spectrum, because after each
 noise run the current plot is the integrated one, so the deck steps back
 one plot before it writes the spectrum.
+
+33 Gain control by steering stages 1 and 2
+==========================================
+
+Stages 1 and 2 each gained a dump cascode from the cascode node (m1, m2)
+into vcc, of 2 and 3 units. A pair of npn13G2 units with a one-unit tail
+mirrored from iref_lna splits about 0.26 mA at 27 C between two 750 ohm
+resistors from sw. One collector feeds the load cascodes' bases (vload),
+the other the dump cascodes' bases (vdump). The pair's second base takes
+0.12 of vgc through a 100 kohm divider from a tap 60 to 80 mV above vcas,
+and a 10 um thick-oxide PMOS opens the divider with pd high. At either end
+of the range the base that carries the stage's current sits near sw, above
+the fixed base of stage 3, so the lower devices' VCE is higher there than
+before. S21 at 61 GHz at full gain moved by -0.10 dB (slow_cold) to
++0.28 dB (fast_hot) against commit 5e5386d (lna bench, ``signoff sim`` at
+commits cbe70b1 and 5e5386d, every corner, schematic).
+
+The first pair had a 0.10 divider that balanced it near vgc = 0.55 V. It
+gave 56.8 dB of range at typical but 25.2 dB at slow_hot, short of the
+project row's 32 dB. VT is 19 % larger at 85 C than at 27 C, so the pair's
+transfer is flatter and vgc = 0 reaches less of its swing, and 6 dB less
+gain at full gain leaves less to take away. rsil
+collector resistors (+3100 ppm/K) recovered only 2 dB, because the hot
+corners take the low resistor corner. A larger ratio with a higher balance
+point puts vgc = 0 deeper into the swing. The sweep of the divider is
+given in the table below (lna bench, ``signoff sim`` on copies of commit
+cbe70b1 with the divider and tap resized, LNA and receiver as schematics,
+core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider, balance near
+     - Collector resistors
+     - Range, typical
+     - Range, slow_hot
+     - Least step, typical
+     - vgc_minus15_v, typical
+   * - 0.10, 0.55 V
+     - rppd
+     - 56.8 dB
+     - 25.2 dB
+     - 0.024 dB
+     - 0.40 V
+   * - 0.10, 0.55 V
+     - rsil
+     - 51.9 dB
+     - 27.1 dB
+     - 0.025 dB
+     - 0.39 V
+   * - 0.15, 0.60 V
+     - rppd
+     - 86.6 dB
+     - 42.1 dB
+     - 0.011 dB
+     - 0.52 V
+   * - 0.12, 0.80 V, kept
+     - rppd
+     - 88.2 dB
+     - 44.1 dB
+     - 0.045 dB
+     - 0.67 V
+
+The kept divider also spends more of the vgc range on the law, so its
+least step at typical, near full gain, is the largest of those tried. The
+dump units were chosen by the sweep in the table below (same bench and
+copies, with the dump units changed). Every dump unit adds junction
+capacitance at the cascode node at full gain, while fewer units need a
+larger swing for the same range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dump units, stage 1 + 2
+     - S21 at 61 GHz, typical
+     - S21 at 61 GHz, slow_hot
+     - Range, slow_hot
+     - NF, typical
+   * - none (commit 5e5386d)
+     - 30.47 dB
+     - 24.25 dB
+     - 0 dB
+     - 4.03 dB
+   * - 2 + 3, kept
+     - 30.58 dB
+     - 24.29 dB
+     - 44.1 dB
+     - 4.13 dB
+   * - 3 + 4
+     - 30.48 dB
+     - 24.06 dB
+     - 55.8 dB
+     - 4.21 dB
+   * - 6 + 8
+     - 30.09 dB
+     - 23.24 dB
+     - 79.9 dB
+     - 4.48 dB
+
+The schematic has no wiring between the cascode node and the load, so the
+range at vgc = 0 is that of the steering alone, without the feed-through
+of drawn wiring.
+
+34 Operating points of the gain sweep
+=====================================
+
+A design deck of the LNA alone that stepped vgc with alter, one operating
+point and S-parameter run a setting, lost the operating point at one
+setting (slow_hot, vgc = 0.57 V) of a trial with rsil collector resistors.
+Dynamic gmin stepping, source stepping and the transient operating point
+all failed and the setting read no value, while a deck at that setting
+alone converged. The kept circuit converged at 21 settings at every corner
+in the same deck. Because a failed meas keeps its old value, the lna bench
+gives every setting its own meas name and file and destroys each setting's
+plot before the next, so a setting that fails leaves a missing figure and
+tools/lnameas.py stops on the missing file.
+
+The first bench run wrote the vgc column of each setting as a complex
+vector, because the S-parameter plot's frequency is complex, and
+lnameas.py refused the file's seven columns. The column now takes the real
+part of the frequency.
