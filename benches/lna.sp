@@ -56,10 +56,15 @@ set num_threads=1
 * LNA alone, vgc from vcc down to 0 in tenths
 * Every setting's plot is destroyed before the next one, so a setting whose
 * analysis fails leaves no file rather than the previous setting's curves.
+* vce_low_min_v is the least VCE of the lower devices of stages 1 and 2.
+let vce_low_min_v = 10
 let setting = 10
 while setting >= 0
   let vgc_level = setting*vdd_level/10
   alter vvgca dc = $&vgc_level
+  op
+  let vce_low = min(v(xlna.m1) - v(xlna.e1), v(xlna.m2))
+  set vce_low = "$&vce_low"
   sp lin 120 1g 120g
   set index = "$&setting"
   let s21_db = db(s_2_1)
@@ -80,8 +85,10 @@ while setting >= 0
     wrdata lna_sp.dat s21_db s11_db s22_db mu
   end
   destroy all
+  let vce_low_min_v = min(vce_low_min_v, $vce_low)
   let setting = setting - 1
 end
+print vce_low_min_v
 
 * S21 from 50 to 70 GHz at vgc = vcc, vcc/2 and 0, for the datasheet
 let setting = 10
