@@ -769,9 +769,12 @@ the other the dump cascodes' bases (vdump). The pair's second base takes
 and a 10 um thick-oxide PMOS opens the divider with pd high. At either end
 of the range the base that carries the stage's current sits near sw, above
 the fixed base of stage 3, so the lower devices' VCE is higher there than
-before. S21 at 61 GHz at full gain moved by -0.10 dB (slow_cold) to
-+0.28 dB (fast_hot) against commit 5e5386d (lna bench, ``signoff sim`` at
-commits cbe70b1 and 5e5386d, every corner, schematic).
+before. The least VCE of the lower devices of stages 1 and 2 over the 11
+settings (vce_low_min_v) is 0.528 V at typical, 0.424 V at slow_cold,
+0.467 V at slow_hot and 0.633 V at fast_hot (lna bench, ``signoff sim`` at
+commit e6eaa70, schematic). S21 at 61 GHz at full gain moved by -0.10 dB
+(slow_cold) to +0.28 dB (fast_hot) against commit 5e5386d (lna bench,
+``signoff sim`` at commits cbe70b1 and 5e5386d, every corner, schematic).
 
 The first pair had a 0.10 divider that balanced it near vgc = 0.55 V. It
 gave 56.8 dB of range at typical but 25.2 dB at slow_hot, short of the
