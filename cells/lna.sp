@@ -73,19 +73,22 @@ xq1ce   c1       vcas1    m1       gnd npn13G2 Nx=1
 xq1cf   c1       vcas1    m1       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
-* The rsil parallel resistors of stages 1 and 2 set the gain near 680 ohm.
-* Their +3100 ppm/K rises with temperature, where the HBTs lose fT, and
-* so lifts the gain at the hot corners.
-* inductor2 w = 3u, s = 2.1u, d = 44u, 1 turn: 113 pH estimated (current sheet)
-lc1     vcc      lc1_m    113.1p
-rlc1    lc1_m    c1       2.89
-xrq1    vcc      c1       gnd rsil w=0.5e-6 l=47.6e-6
+* The stages are stagger-tuned. At typical stages 1 and 2 with their
+* interstages peak above the band (68 and 66 GHz) and stage 3 with the
+* output network below it (56 GHz), so the gain holds within 0.7 dB from 58
+* to 64 GHz. The rsil parallel resistors (about 2.0 and 0.93 kohm) set each
+* stage's share. Their +3100 ppm/K rises with temperature, where the HBTs
+* lose fT, and so lifts the hot corners.
+* inductor2 w = 3u, s = 2.1u, d = 54.5u, 1 turn: 146 pH estimated (current sheet)
+lc1     vcc      lc1_m    146.2p
+rlc1    lc1_m    c1       3.74
+xrq1    vcc      c1       gnd rsil w=0.5e-6 l=142.3e-6
 
 * interstage: series MIM, shunt L to a bypassed base feed
-xcs1    c1       b2       cap_cmim w=5.27e-6 l=5.27e-6
-* inductor2 w = 3u, s = 2.1u, d = 44.5u, 2 turns: 383 pH estimated (current sheet)
-lb2     b2       lb2_m    382.5p
-rlb2    lb2_m    vb2      9.77
+xcs1    c1       b2       cap_cmim w=3.44e-6 l=3.44e-6
+* inductor2 w = 3u, s = 2.1u, d = 46u, 1 turn: 119 pH estimated (current sheet)
+lb2     b2       lb2_m    119.3p
+rlb2    lb2_m    vb2      3.05
 xrb2    iref_lna vb2      gnd rppd w=1e-6 l=4.26e-6
 xcvb2   vb2      gnd      cap_cmim w=14.00e-6 l=14.00e-6
 
@@ -114,16 +117,16 @@ xq2cg   c2       vcas2    m2       gnd npn13G2 Nx=1
 xq2ch   c2       vcas2    m2       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
-* inductor2 w = 3u, s = 2.1u, d = 38u, 1 turn: 95 pH estimated (current sheet)
-lc2     vcc      lc2_m    94.9p
-rlc2    lc2_m    c2       2.43
-xrq2    vcc      c2       gnd rsil w=0.5e-6 l=47.6e-6
+* inductor2 w = 3u, s = 2.1u, d = 48.5u, 1 turn: 127 pH estimated (current sheet)
+lc2     vcc      lc2_m    127.1p
+rlc2    lc2_m    c2       3.25
+xrq2    vcc      c2       gnd rsil w=0.5e-6 l=67.4e-6
 
 * interstage: series MIM, shunt L to a bypassed base feed
-xcs2    c2       b3       cap_cmim w=5.77e-6 l=5.77e-6
-* inductor2 w = 3u, s = 2.1u, d = 44.5u, 2 turns: 383 pH estimated (current sheet)
-lb3     b3       lb3_m    382.5p
-rlb3    lb3_m    vb3      9.77
+xcs2    c2       b3       cap_cmim w=4.04e-6 l=4.04e-6
+* inductor2 w = 3u, s = 2.1u, d = 35u, 1 turn: 86 pH estimated (current sheet)
+lb3     b3       lb3_m    86.1p
+rlb3    lb3_m    vb3      2.20
 xrb3    iref_lna vb3      gnd rppd w=1e-6 l=2.44e-6
 xcvb3   vb3      gnd      cap_cmim w=14.00e-6 l=14.00e-6
 
@@ -164,17 +167,28 @@ xq3cm   c3       vcas3    m3       gnd npn13G2 Nx=1
 xq3cn   c3       vcas3    m3       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
-* The resistor brings the collector's load near 300 ohm, which holds the
-* output match over the corners and lets 3.7 mA reach an output P1dB near
-* 0 dBm.
 * inductor2 w = 3u, s = 2.1u, d = 41u, 1 turn: 104 pH estimated (current sheet)
-lc3     vcc      lc3_m    104.0p
+lc3     vcc3     lc3_m    104.0p
 rlc3    lc3_m    c3       2.66
-xrq3    vcc      c3       gnd rppd w=2e-6 l=4.38e-6
+xrq3    vcc3     c3       gnd rppd w=2e-6 l=3.00e-6
+
+* load feed and clamp
+* Driven hard at full gain, the stage's mean current nearly doubles and c3
+* swung past 2.5 V at fast_hot. The 30 ohm feed lowers vcc3 as the mean
+* current rises, and the four diode-connected units hold c3 within a diode
+* of vcc3, so the upper devices stay below 1.5 V of VCE up to 0 dBm per
+* tone. The feed costs about 0.12 V at idle, which the output P1dB at
+* slow_hot can spare.
+xrf3    vcc      vcc3     gnd rppd w=10e-6 l=0.90e-6
+xcf3    vcc3     gnd      cap_cmim w=25.56e-6 l=25.56e-6
+xqk3a   c3       c3       vcc3     gnd npn13G2 Nx=1
+xqk3b   c3       c3       vcc3     gnd npn13G2 Nx=1
+xqk3c   c3       c3       vcc3     gnd npn13G2 Nx=1
+xqk3d   c3       c3       vcc3     gnd npn13G2 Nx=1
 
 * output: series MIM into 50 ohm, DC block
 * The shunt resistor holds lna_out at gnd and keeps |S22| below 1 at low
 * frequencies, where the stages' gain is gone and mu would approach 1.
-xcout   c3       lna_out  cap_cmim w=4.65e-6 l=4.65e-6
+xcout   c3       lna_out  cap_cmim w=7.43e-6 l=7.43e-6
 xrso    lna_out  gnd      gnd rppd w=1e-6 l=7.58e-6
 .ends lna
