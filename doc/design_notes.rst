@@ -756,3 +756,214 @@ left the noise analysis nothing to save. A ``save all`` before the noise
 runs mends it. Its next runs read no onoise_spectrum, because after each
 noise run the current plot is the integrated one, so the deck steps back
 one plot before it writes the spectrum.
+
+33 LNA band flatness
+====================
+
+All three LNA loads peaked above the band, so the LNA's gain rose by
+5.8 dB from 58 to 64 GHz at typical (lna bench, ``signoff sim`` at commit
+5e5386d, LNA and balun as schematics, core extracted) and the beat, which
+squares it, moved by 10.50 dB across the three tone pairs (flatness bench
+on a copy of commit 48411b0 with the LNA of commit 5e5386d, which gives
+the "5e5386d" flatness figures below). The loads are now stagger-tuned. Stages 1 and 2 with their
+interstages peak above the band, at 68 and 66 GHz at typical, and stage 3
+with the output network below it, at 56 GHz. Both shunt base inductors
+dropped from two turns of 383 pH to one turn (119 and 86 pH), the series
+MIMs shrank, and the parallel rsil of stage 1 rose to about 2.0 kohm, so
+the double-tuned interstages are broad. Stage 3's output MIM grew from 33
+to 84 fF.
+
+The eleven values (lc1, lc2, lc3, lb2, lb3, xcs1, xcs2, xcout, xrq1, xrq2,
+xrq3) were chosen by a damped least-squares search on copies of the lna
+and flatness decks at typical and slow_hot, from the tree of commit
+5e5386d with stage 3's feed of note 34 in place. It held the receiver's
+tone transfers to the core's rf pins and the LNA's gain flat from 58 to
+64 GHz at typical, kept S21 at 61 GHz at slow_hot at or above its old
+24.25 dB, and kept S11 below -13 dB, mu above 1.03 and S22 below -8 dB
+(-6.1 dB after the last change of xrq3, note 34). The inductors
+were then rounded to drawable inductor2 sizes and checked with ``signoff
+sim`` at commit 48411b0. The table below gives the LNA's gain between
+50 ohm ports (lna bench) and the beat flatness (flatness bench) before
+and after, every figure from the schematic LNA with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 14 14
+
+   * - Corner
+     - S21 at 58/61/64 GHz, 5e5386d
+     - S21 at 58/61/64 GHz, 48411b0
+     - Flatness, 5e5386d
+     - Flatness, 48411b0
+   * - typical
+     - 27.11 / 30.47 / 32.90 dB
+     - 34.22 / 34.32 / 34.83 dB
+     - 10.50 dB
+     - 1.31 dB
+   * - slow_cold
+     - 26.12 / 28.50 / 29.04 dB
+     - 29.95 / 30.20 / 29.84 dB
+     - 3.31 dB
+     - 3.75 dB
+   * - slow_hot
+     - 22.44 / 24.25 / 24.11 dB
+     - 25.47 / 25.58 / 24.61 dB
+     - 2.22 dB
+     - 4.52 dB
+   * - fast_hot
+     - 27.30 / 31.04 / 34.47 dB
+     - 38.62 / 38.18 / 38.45 dB
+     - 15.64 dB
+     - 2.07 dB
+
+The LNA's own spread from 58 to 64 GHz is 0.64 dB at typical and 0.37 to
+1.00 dB at the other corners. At the slow corners the balun and the
+converter's match, whose MIMs move with the cap corner against fixed
+inductors, tilt the beat down by about 3 dB across the band. The old
+LNA's rising gain offset that tilt there, so the beat's flatness grew from
+2.22 to 4.52 dB at slow_hot and from 3.31 to 3.75 dB at slow_cold. The
+row is judged at typical and only printed at the other corners. The
+noise figure at typical fell from 4.03 to 3.48 dB and S21 at 61 GHz at
+slow_hot rose by 1.33 dB. The costs are the gain spread over the corners,
+which grew from 6.8 to 12.6 dB at 61 GHz, and the LNA's output match,
+whose worst S22 in the band moved from -7.9 to -6.1 dB. With 3.9 dB more
+gain at typical and 7.1 dB more at fast_hot, the receiver leaves square
+law 1 dB at -56.67 dBm per tone at typical and -58.08 dBm at fast_hot
+(lnap1db bench, ``signoff sim`` at commit 48411b0), below the -55 dBm at
+which the receiver's rows are judged, so at full gain those corners run
+about 1.3 dB into compression there. The gain control absorbs this.
+
+The receiver's rows at full gain hold at commit 48411b0 (rx and lna
+benches, ``signoff sim``). The conversion gain is 39.48, 30.70, 15.77 and
+44.46 dB at typical, slow_cold, slow_hot and fast_hot (13.15 dB at
+slow_hot before), the SNR estimate 16.54 dB at typical and 10.18 dB at
+slow_hot, the receiver's power 33.62 mW at typical, the worst S11 at
+rf_in -15.43 dB (slow_hot) and the least mu 1.0475 (slow_cold).
+
+34 Stage 3's collector swing at full gain
+=========================================
+
+At full gain, fast_hot, two tones of -30 and -20 dBm took the largest VCE
+of stage 3's upper devices to 2.12 and 2.62 V (lnaswing bench, ``signoff
+sim`` of the tree of commit 5e5386d with the bench added). Stage 3's base
+is held by a stiff feed, so its mean current rectifies under drive, from
+4.7 to 8.4 mA at -20 dBm, and c3 swung from 0.36 to 3.21 V. A load whose
+current-limited swing stays near 0.45 V does not bound it: a smaller
+parallel resistor (292 and 150 ohm in place of 601 ohm) still gave 2.48
+and 2.26 V at -20 dBm. Stage 3's tank is now fed from vcc through 30 ohm with a 1 pF
+MIM to ground (vcc3), so vcc3 falls as the mean current rises, and four
+diode-connected npn13G2 units clamp c3 within a diode of vcc3. At idle
+the feed drops about 0.12 V.
+
+The attempts are listed below, each on the receiver with the LNA of note
+33 at its stage of the search. The VCE figures came from two-tone
+transients of the lnaswing bench's form at fast_hot and the P1dB figures
+from the lnap1db bench on copies of the tree, all with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - Attempt
+     - Stage 3 load
+     - Largest upper VCE, fast_hot
+     - lna_op1db, slow_hot
+   * - 1
+     - 80 ohm feed, no clamp, 370 ohm parallel
+     - 1.43 V at -20 dBm
+     - -6.13 dBm, missed
+   * - 2
+     - 55 ohm feed, clamp, 265 ohm parallel
+     - 1.19, 1.33 and 1.36 V at -20, -10 and 0 dBm
+     - -6.11 dBm, missed
+   * - 3
+     - clamp to vcc alone, no feed
+     - 1.91 V at -20 and -10 dBm
+     - -5.66 dBm
+   * - 4
+     - 30 ohm feed, clamp, 423 ohm parallel, kept
+     - 1.38 and 1.44 V at -20 and -10 dBm
+     - -5.75 dBm
+
+The clamp alone holds c3 only near 0.95 V above vcc, and the feed alone
+costs the output P1dB at slow_hot the headroom that it takes, so both are
+kept. The figures of the kept design at commit 48411b0 are in the table
+below (lnaswing bench at fast_hot, ``signoff sim``, with the -10 dBm level
+added to the bench's three for this run, and lnap1db bench). The clamp
+units' VCE is c3 less vcc3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Largest VCE at fast_hot, full gain
+     - -30 dBm
+     - -20 dBm
+     - -10 dBm
+     - 0 dBm
+   * - Stage 3 upper devices
+     - 1.386 V
+     - 1.406 V
+     - 1.434 V
+     - 1.450 V
+   * - Stage 3 lower devices
+     - 0.705 V
+     - 0.873 V
+     - 1.044 V
+     - 1.051 V
+   * - Stage 3 clamp units
+     - 0.823 V
+     - 0.874 V
+     - 0.888 V
+     - 0.857 V
+   * - Stage 2 upper devices
+     - 1.652 V
+     - 2.331 V
+     - 2.567 V
+     - 2.513 V
+   * - Stage 1 upper devices
+     - 1.145 V
+     - 1.328 V
+     - 2.116 V
+     - 2.533 V
+
+The LNA's output P1dB is 0.01 dBm at typical, -5.15 dBm at slow_cold,
+-5.74 dBm at slow_hot and 3.24 dBm at fast_hot. Stages 1 and 2 are not
+bounded by this. At -20 dBm per tone stage 2's upper devices reach
+2.331 V (1.89 V before, the higher interstage gain drives them harder)
+and stage 1's 1.328 V, which the steering of stages 1 and 2 must take up.
+
+35 Flatness bench against a two-tone transient
+==============================================
+
+The flatness bench reads the beat's gain as the sum in dB of the two
+tones' small-signal transfers to the core's rf pins. It was checked once
+against the receiver's conversion gain in two-tone transients at typical,
+from the rx bench on copies of commit 48411b0 with flo and frf moved to
+each pair and -65 dBm per tone, 8 dB below the receiver's departure from
+square law, because at -55 dBm typical now runs about 1.3 dB compressed.
+The table below gives both, each taken against the 61.0/61.5 GHz pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Tone pair
+     - ac product (flatness bench)
+     - Conversion gain (rx bench)
+     - Difference
+   * - 58.0/58.5 GHz
+     - +0.18 dB
+     - +0.23 dB
+     - 0.05 dB
+   * - 61.0/61.5 GHz
+     - 0 (83.58 dB)
+     - 0 (30.52 dB)
+     - 0
+   * - 63.5/64.0 GHz
+     - -1.14 dB
+     - -1.15 dB
+     - 0.01 dB
+
+The flatness is 1.31 dB from the ac product and 1.38 dB from the
+transients. This check is not part of CI.
