@@ -17,7 +17,7 @@ comma := ,
 S11_RUNS    := build/signoff/s11curve
 S11_CORNERS := typical,slow_cold,slow_hot,fast_hot
 S11_NOTE    := made by make s11curve: signoff sim $(CONFIG) s11 --corner $(S11_CORNERS), extracted core
-PLOTS       := s11 sweep ifresponse rx
+PLOTS       := s11 sweep ifresponse rx gain band safe
 
 # model records beside the transistor figures of the last signoff run
 SIGNOFF_RUN  := build/signoff/verity_beat
@@ -145,13 +145,15 @@ ifresponse:
 	  --note "made by make ifresponse: model from model.params $(RECORD_NOTE), at -35 dBm per tone; transistors from the model bench's AC run of the chain from x_sq to the output"; \
 	status=$$?; $(PYTHON) tools/plots.py png ifresponse && exit $$status
 
-# receiver S11 and LNA gain against frequency, from the lna bench's runs
+# receiver S11, LNA gain against frequency and the gain law, from the lna bench's runs
 RX_CORNERS := typical slow_cold slow_hot fast_hot
 
 rxcurve:
 	$(PYTHON) tools/plots.py rxcsv $(addprefix $(SIGNOFF_RUN)/spec/lna/,$(RX_CORNERS)) \
-	  --note "made by make rxcurve: the lna bench's curves $(RECORD_NOTE)"; \
-	status=$$?; $(PYTHON) tools/plots.py png rx && exit $$status
+	  --note "made by make rxcurve: the lna bench's curves $(RECORD_NOTE)" && \
+	$(PYTHON) tools/plots.py gaincsv $(addprefix $(SIGNOFF_RUN)/spec/lna/,$(RX_CORNERS)) \
+	  --note "made by make rxcurve: the lna bench's gain law and band $(RECORD_NOTE)"; \
+	status=$$?; $(PYTHON) tools/plots.py png rx gain band && exit $$status
 
 # largest input per tone that keeps every LNA VCE within 1.5 V, against vgc
 # at fast_hot, run once and never in CI

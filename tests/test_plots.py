@@ -29,7 +29,8 @@ def run(capsys, *arguments):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, png", [("s11", "s11.png"), ("sweep", "if_output.png"),
-                                       ("ifresponse", "if_response.png")])
+                                       ("ifresponse", "if_response.png"), ("gain", "gain_vgc.png"),
+                                       ("band", "lna_band.png"), ("safe", "safe_input.png")])
 def test_png_is_small_and_names_its_source(case_dir, capsys, name, png):
     status, error = run(capsys, "png", name, "--source", RECORD, "--out", case_dir)
     assert status == 0, error
@@ -202,3 +203,53 @@ def test_rx_png_corner_without_gain_fails(case_dir, capsys):
     status, error = run(capsys, "png", "rx", "--source", case_dir, "--out", case_dir)
     assert status == 1
     assert "slow_hot has no lna_s21 curve" in error
+
+
+# ----------------------------------------------------------------------------
+# Gain-control records
+# ----------------------------------------------------------------------------
+
+def write_lna_run(folder, law):
+    """The lna bench's per-setting files: S21 law(setting) flat in frequency, mu 1.2, vgc a tenth of 1.5 V a step."""
+    import numpy as np
+    wide = np.linspace(1e9, 120e9, 120)
+    band = np.linspace(50e9, 70e9, 81)
+    folder.mkdir(parents=True, exist_ok=True)
+    for setting in range(11):
+        columns = [wide, np.full_like(wide, law(setting)), wide, np.full_like(wide, 1.2),
+                   wide, np.full_like(wide, 0.15 * setting)]
+        np.savetxt(folder / f"lna_vgc{setting}.dat", np.column_stack(columns), fmt="% .10e")
+    for setting in (0, 5, 10):
+        np.savetxt(folder / f"lna_band_vgc{setting}.dat", np.column_stack([band, np.full_like(band, law(setting))]),
+                   fmt="% .10e")
+
+
+def test_gain_records_hold_every_setting_in_volts(case_dir, capsys):
+    write_lna_run(case_dir / "typical", lambda setting: 3.0 * setting - 5.0)
+    write_lna_run(case_dir / "slow_hot", lambda setting: 2.0 * setting)
+    status, error = run(capsys, "gaincsv", case_dir / "typical", case_dir / "slow_hot", "--out", case_dir,
+                        "--note", "test case")
+    assert status == 0, error
+    law = (case_dir / "gain_vgc.csv").read_text().splitlines()
+    assert law[:2] == ["# test case", "corner,vgc_v,s21_db"]
+    assert "typical,0.0000,-5.0000" in law and "typical,1.5000,25.0000" in law
+    assert "slow_hot,0.7500,10.0000" in law
+    band = (case_dir / "lna_band.csv").read_text().splitlines()
+    assert "typical,vcc/2,50.0000,10.0000" in band
+    assert "slow_hot,0,70.0000,0.0000" in band
+
+
+def test_gain_record_with_a_setting_missing_fails(case_dir, capsys):
+    write_lna_run(case_dir / "typical", lambda setting: 3.0 * setting)
+    (case_dir / "typical" / "lna_vgc7.dat").unlink()
+    status, error = run(capsys, "gaincsv", case_dir / "typical", "--out", case_dir, "--note", "test case")
+    assert status == 1
+    assert "lna_vgc7.dat" in error
+
+
+def test_safe_record_with_a_bad_flag_fails(case_dir, capsys):
+    text = (RECORD / "safeinput.csv").read_text().replace("0.6,15,-18.1,1", "0.6,15,-18.1,2")
+    (case_dir / "safeinput.csv").write_text(text)
+    status, error = run(capsys, "png", "safe", "--source", case_dir, "--out", case_dir)
+    assert status == 1
+    assert "neither 0 nor 1" in error

@@ -9,6 +9,7 @@ import textwrap
 from pathlib import Path
 
 import ifmeas
+import lnameas
 
 import matplotlib
 import numpy as np
@@ -172,11 +173,16 @@ def save(figure, axes, out, sources):
 # Plots
 # ----------------------------------------------------------------------------
 
+def corner_traces(path, x, y):
+    """Origin, one curve of y against x a corner, and each corner's colour, from a record."""
+    origin, rows = read_record(path, ["corner", x, y], {x, y})
+    traces = curves(path, rows, ["corner"], x, y)
+    return origin, traces, corner_colors([corner for corner, in traces])
+
+
 def plot_s11(source, out):
     path = Path(source) / "s11.csv"
-    origin, rows = read_record(path, ["corner", "freq_ghz", "s11_db"], {"freq_ghz", "s11_db"})
-    traces = curves(path, rows, ["corner"], "freq_ghz", "s11_db")
-    colors = corner_colors([corner for corner, in traces])
+    origin, traces, colors = corner_traces(path, "freq_ghz", "s11_db")
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.axvspan(*BAND, color="0.9", label=f"band {BAND[0]:g} to {BAND[1]:g} GHz")
@@ -293,7 +299,66 @@ def plot_rx(source, out):
     return save(figure, [match, gain], Path(out) / "rx_sparams.png", [(path, origin)])
 
 
-PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse, "rx": plot_rx}
+def plot_gain(source, out):
+    path = Path(source) / "gain_vgc.csv"
+    origin, traces, colors = corner_traces(path, "vgc_v", "s21_db")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for (corner,), (vgc, s21) in traces.items():
+        axes.plot(vgc, s21, color=colors[corner], marker="o", markersize=3, linewidth=1.2, label=corner)
+    axes.set_xlabel("vgc (V)")
+    axes.set_ylabel("LNA S21 at 61 GHz (dB)")
+    axes.set_title("LNA gain against vgc, 50 ohm ports", fontsize=10)
+    return save(figure, axes, Path(out) / "gain_vgc.png", [(path, origin)])
+
+
+def plot_band(source, out, corner="typical"):
+    path = Path(source) / "lna_band.csv"
+    origin, rows = read_record(path, ["corner", "vgc", "freq_ghz", "s21_db"], {"freq_ghz", "s21_db"})
+    traces = curves(path, [row for row in rows if row["corner"] == corner], ["vgc"], "freq_ghz", "s21_db")
+    if not traces:
+        raise PlotError(f"{path}: no {corner} curves")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axvspan(*BAND, color="0.9", label=f"band {BAND[0]:g} to {BAND[1]:g} GHz")
+    for (vgc,), (frequency, s21) in traces.items():
+        axes.plot(frequency, s21, linewidth=1.2, label=f"vgc = {vgc}")
+    axes.set_xlim(*RX_RANGE)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("LNA S21 (dB)")
+    axes.set_title(f"LNA gain against frequency, {corner}, 50 ohm ports", fontsize=10)
+    return save(figure, axes, Path(out) / "lna_band.png", [(path, origin)])
+
+
+def plot_safe(source, out):
+    path = Path(source) / "safeinput.csv"
+    origin, rows = read_record(path, ["vgc_v", "below_db", "safe_dbm", "crossed"],
+                               {"vgc_v", "below_db", "safe_dbm", "crossed"})
+    for row in rows:
+        if row["crossed"] not in (0, 1):
+            raise PlotError(f"{path}:{row['line']}: crossed {row['crossed']:g} is neither 0 nor 1")
+    rows.sort(key=lambda row: row["vgc_v"])
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two settings")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot([row["vgc_v"] for row in rows], [row["safe_dbm"] for row in rows], color="tab:orange",
+              marker="o", markersize=4, linewidth=1.2, label="largest input, every VCE within 1.5 V")
+    above = [row for row in rows if not row["crossed"]]
+    if above:
+        axes.plot([row["vgc_v"] for row in above], [row["safe_dbm"] for row in above], color="tab:orange",
+                  marker="^", markersize=7, linestyle="none", label="safe up to the search's top at least")
+    for row in rows:
+        axes.annotate(f"-{row['below_db']:.0f} dB", (row["vgc_v"], row["safe_dbm"]), fontsize=6,
+                      textcoords="offset points", xytext=(3, -9))
+    axes.set_xlabel("vgc (V)")
+    axes.set_ylabel("Input per tone at rf_in (dBm)")
+    axes.set_title("Largest safe input per tone, fast_hot", fontsize=10)
+    return save(figure, axes, Path(out) / "safe_input.png", [(path, origin)])
+
+
+PLOTS = {"s11": plot_s11, "sweep": plot_sweep, "ifresponse": plot_ifresponse, "rx": plot_rx,
+         "gain": plot_gain, "band": plot_band, "safe": plot_safe}
 
 
 # ----------------------------------------------------------------------------
@@ -376,6 +441,33 @@ def write_rx_csv(folders, out, note, low=RX_RANGE[0] * 1e9, high=RX_RANGE[1] * 1
 
 
 # ----------------------------------------------------------------------------
+# Gain-control records
+# ----------------------------------------------------------------------------
+
+def write_gain_csv(folders, out, note):
+    """doc/gain_vgc.csv, the LNA's S21 at 61 GHz at each vgc setting of the lna bench, every corner."""
+    lines = [f"# {note}", "corner,vgc_v,s21_db"]
+    for corner, folder in corner_folders(folders):
+        for setting in lnameas.SETTINGS:
+            try:
+                vgc, s21, _ = lnameas.read_setting(folder, setting)
+            except ifmeas.MeasureError as problem:
+                raise PlotError(str(problem)) from None
+            lines.append(f"{corner},{vgc:.4f},{s21:.4f}")
+    return write_lines(out, lines)
+
+
+def write_band_csv(folders, out, note):
+    """doc/lna_band.csv, the LNA's S21 against frequency at vgc = vcc, vcc/2 and 0, every corner."""
+    lines = [f"# {note}", "corner,vgc,freq_ghz,s21_db"]
+    for corner, folder in corner_folders(folders):
+        for setting, name in ((10, "vcc"), (5, "vcc/2"), (0, "0")):
+            frequency, s21 = read_db_curve(folder / lnameas.BAND_FILE.format(setting), 1)
+            lines += [f"{corner},{name},{hertz / 1e9:.4f},{db:.4f}" for hertz, db in zip(frequency, s21)]
+    return write_lines(out, lines)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -393,6 +485,11 @@ def main(argv=None):
     rxcsv.add_argument("--out", default=str(ROOT / "doc" / "rx_sparams.csv"))
     rxcsv.add_argument("--note", required=True, help="first comment line, naming the run")
 
+    gaincsv = commands.add_parser("gaincsv", help="write the gain law and band records from the lna bench")
+    gaincsv.add_argument("folders", nargs="+", help="one run folder a corner, named by its corner")
+    gaincsv.add_argument("--out", default=str(ROOT / "doc"), help="folder of the two CSVs")
+    gaincsv.add_argument("--note", required=True, help="first comment line, naming the run")
+
     png = commands.add_parser("png", help="write PNGs from their CSVs")
     png.add_argument("plots", nargs="+", choices=sorted(PLOTS))
     png.add_argument("--source", default=str(ROOT / "doc"), help="folder of the CSVs")
@@ -404,6 +501,9 @@ def main(argv=None):
             print(write_s11_csv(arguments.folders, arguments.out, arguments.note))
         elif arguments.command == "rxcsv":
             print(write_rx_csv(arguments.folders, arguments.out, arguments.note))
+        elif arguments.command == "gaincsv":
+            print(write_gain_csv(arguments.folders, Path(arguments.out) / "gain_vgc.csv", arguments.note))
+            print(write_band_csv(arguments.folders, Path(arguments.out) / "lna_band.csv", arguments.note))
         else:
             for name in arguments.plots:
                 print(PLOTS[name](arguments.source, arguments.out))
