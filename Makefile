@@ -74,7 +74,7 @@ hbt     = "bcs"
 endef
 export CROSSINGS_TOML
 
-.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse rxcurve safeinput plots test test-model check clean
+.PHONY: all beat pairlaw leak layout layout-png rf-feed crossings s11curve sweep ifresponse rxcurve safeinput range plots test test-model check clean
 
 all: beat
 
@@ -164,6 +164,14 @@ safeinput: layout
 	signoff sim $(CONFIG) safeinput --corner fast_hot --out $(SAFE_RUNS)
 	{ echo "# made by make safeinput: signoff sim $(CONFIG) safeinput --corner fast_hot at commit $$(git rev-parse --short HEAD), core extracted"; \
 	  cat $(SAFE_RUNS)/spec/safeinput/fast_hot/safeinput.csv; } > doc/safeinput.csv
+
+# SNR edge of the input range at vgc = 0 from the rx bench, every corner, run
+# once and never in CI; the full-gain edges and both departures come from
+# signoff run (rx, lnap1db and mingain)
+RANGE_RUNS := build/signoff/range
+
+range: layout
+	signoff sim $(CONFIG) rx --corner $(S11_CORNERS) --at vgc_v=0 -j 2 --out $(RANGE_RUNS)
 
 plots:
 	$(PYTHON) tools/plots.py png $(PLOTS)
