@@ -28,56 +28,72 @@ xcref   iref_lna gnd      cap_cmim w=25.56e-6 l=25.56e-6
 * The string sets stage 3's cascode base one VBE plus the drop across xrcb
 * above gnd, so its emitter idles near 0.5 V at every temperature and its
 * upper device's VCE near 1.0 V. With pd high the PMOS opens and every
-* cascode loses its base feed.
-* 100 um: the switch also carries the control pair's tail
+* string and divider below it goes dead.
 xmsw    sw       pd       vcc      vcc sg13_hv_pmos w=100e-6 l=0.45e-6 ng=10 as=33e-12 ad=30e-12 ps=127e-6 pd=106e-6
-* tap 60 to 80 mV above vcas, the top of the control divider
-xrct    sw       vtap     gnd rppd w=1e-6 l=1.94e-6
-xrch    vtap     vcas     gnd rppd w=1e-6 l=1.58e-6
+xrct    sw       vcas     gnd rppd w=1e-6 l=4.75e-6
 xrcb    vcas     vd       gnd rppd w=1e-6 l=13.64e-6
 xqd     vd       vd       gnd      gnd npn13G2 Nx=1
 xrc3    vcas     vcas3    gnd rppd w=1e-6 l=1.00e-6
 xccas3  vcas3    gnd      cap_cmim w=25.56e-6 l=25.56e-6
 
-* gain control pair
-* The pair splits its tail between the load cascodes' bases (vload) and
-* the dump cascodes' bases (vdump) of stages 1 and 2. vload less vdump runs
-* from about -150 to -200 mV at vgc = 0 to 150 mV or more at vgc = vcc.
-* The higher of the two stays within 0.1 V of sw, so m1 and m2 sit at least
-* as high as under a fixed base at vcas.
-xqgl    vload    vcas     tail     gnd npn13G2 Nx=1
-xqgd    vdump    vctl     tail     gnd npn13G2 Nx=1
-* one unit at the stages' density, about 0.26 mA at 27 C and PTAT
-xqgt    tail     btail    gnd      gnd npn13G2 Nx=1
-* 9.1 kohm, the stages' base feed for one unit
-xrgt    iref_lna btail    gnd rppd w=1e-6 l=34.75e-6
-* 750 ohm: about 0.2 V of swing, and the cascodes' base current moves a
-* base by 10 mV at most
-xrgl    sw       vload    gnd rppd w=1e-6 l=2.75e-6
-xrgd    sw       vdump    gnd rppd w=1e-6 l=2.75e-6
+* ----------------------------------------------------------------------------
+* Gain control
+* ----------------------------------------------------------------------------
+
+* Stages 1 and 2 split their lower devices' current between the load
+* cascodes and a group whose bases move together: dump units into vcc and
+* one floor unit into the load. At vgc = 0 the group takes the whole
+* current, so each stage passes the floor's share of it (1 of 6 and 1 of
+* 14) at every corner and drive level. Each stage has its own pair. Stage 1
+* steers as vgc falls from full gain and stage 2 below it, so near 15 dB
+* under full gain stage 2's cascodes still sit on a high base.
+
+* pair references, fixed fractions of sw
+xrra    sw       vref1    gnd rppd w=1e-6 l=9.34e-6
+xrrb    vref1    vref2    gnd rppd w=1e-6 l=8.00e-6
+xrrc    vref2    gnd      gnd rppd w=1e-6 l=122.69e-6
 
 * control input
-* The divider puts 0.12 of vgc on the pair's other base, which balances the
-* pair near vgc = 0.8 V at typical. With pd high the PMOS opens the divider,
-* so the pin draws no current wherever vgc is. With pd low up to 16 uA
-* flows out of the pin at vgc = 0.
-xrgh    vtap     vctl     gnd rppd w=1e-6 l=46.02e-6
+* vctl sits 0.2 of sw less vgc below sw, the pairs' other base. With pd
+* high the PMOS opens the divider, so the pin draws no current wherever
+* vgc is. With pd low about 15 uA flows out of the pin at vgc = 0.
+xrgh    sw       vctl     gnd rppd w=1e-6 l=73.24e-6
 * 10 um: 2 to 4 kohm on, a few percent of the divider
 xmgp    vctl     pd       vpin     vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=1 as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
-xrgp    vpin     vgc      gnd rppd w=1e-6 l=334.5e-6
+xrgp    vpin     vgc      gnd rppd w=1e-6 l=282.18e-6
+
+* tails, one unit each at the stages' density
+xqgt1   tail1    btail    gnd      gnd npn13G2 Nx=1
+xqgt2   tail2    btail    gnd      gnd npn13G2 Nx=1
+* 4.55 kohm, the stages' base feed for two units
+xrgt    iref_lna btail    gnd rppd w=1e-6 l=17.33e-6
+
+* stage 1 pair, balanced near vgc = 1.0 V at typical
+* The collector resistors hang from vcc, not sw, so the tails do not drop
+* across the switch and the bases of stages 1 and 2 sit about 60 mV higher.
+xqgl1   load1    vref1    tail1    gnd npn13G2 Nx=1
+xqgd1   dump1    vctl     tail1    gnd npn13G2 Nx=1
+xrgl1   vcc      load1    gnd rppd w=1e-6 l=2.75e-6
+xrgd1   vcc      dump1    gnd rppd w=1e-6 l=2.75e-6
+
+* stage 2 pair, balanced near vgc = 0.55 V at typical
+xqgl2   load2    vref2    tail2    gnd npn13G2 Nx=1
+xqgd2   dump2    vctl     tail2    gnd npn13G2 Nx=1
+xrgl2   vcc      load2    gnd rppd w=1e-6 l=2.75e-6
+xrgd2   vcc      dump2    gnd rppd w=1e-6 l=2.75e-6
 
 * steered cascode bases
-xrc1    vload    vcas1    gnd rppd w=1e-6 l=1.00e-6
-xrc2    vload    vcas2    gnd rppd w=1e-6 l=1.00e-6
+xrc1    load1    vcas1    gnd rppd w=1e-6 l=1.00e-6
+xrc2    load2    vcas2    gnd rppd w=1e-6 l=1.00e-6
 xccas1  vcas1    gnd      cap_cmim w=25.56e-6 l=25.56e-6
 xccas2  vcas2    gnd      cap_cmim w=25.56e-6 l=25.56e-6
-xrd1    vdump    vdump1   gnd rppd w=1e-6 l=1.00e-6
-xrd2    vdump    vdump2   gnd rppd w=1e-6 l=1.00e-6
+xrd1    dump1    vdump1   gnd rppd w=1e-6 l=1.00e-6
+xrd2    dump2    vdump2   gnd rppd w=1e-6 l=1.00e-6
 xcdump1 vdump1   gnd      cap_cmim w=25.56e-6 l=25.56e-6
 xcdump2 vdump2   gnd      cap_cmim w=25.56e-6 l=25.56e-6
 
 * ----------------------------------------------------------------------------
-* Stage 1, 6 + 6 units and 2 dump units, 1.5 mA
+* Stage 1, 6 + 6 units and a group of 5 dump and 1 floor unit, 1.5 mA
 * ----------------------------------------------------------------------------
 
 * input: DC block, base and emitter inductors
@@ -90,29 +106,19 @@ rlb1    lb1_m    b1       3.05
 xrb1    iref_lna b1       gnd rppd w=1e-6 l=5.68e-6
 
 * lower devices
-xq1a    m1       b1       e1       gnd npn13G2 Nx=1
-xq1b    m1       b1       e1       gnd npn13G2 Nx=1
-xq1c    m1       b1       e1       gnd npn13G2 Nx=1
-xq1d    m1       b1       e1       gnd npn13G2 Nx=1
-xq1e    m1       b1       e1       gnd npn13G2 Nx=1
-xq1f    m1       b1       e1       gnd npn13G2 Nx=1
+* Units of one role share one instance (m), which makes the receiver's
+* transients about a third shorter than one instance a unit.
+xq1     m1       b1       e1       gnd npn13G2 Nx=1 m=6
 * inductor2 w = 3u, s = 2.1u, d = 18.5u, 1 turn: 40 pH estimated (current sheet)
 le1     e1       le1_m    40.5p
 rle1    le1_m    gnd      1.03
 
 * cascode
-xq1ca   c1       vcas1    m1       gnd npn13G2 Nx=1
-xq1cb   c1       vcas1    m1       gnd npn13G2 Nx=1
-xq1cc   c1       vcas1    m1       gnd npn13G2 Nx=1
-xq1cd   c1       vcas1    m1       gnd npn13G2 Nx=1
-xq1ce   c1       vcas1    m1       gnd npn13G2 Nx=1
-xq1cf   c1       vcas1    m1       gnd npn13G2 Nx=1
+xq1c    c1       vcas1    m1       gnd npn13G2 Nx=1 m=6
 
-* dump cascode into vcc
-* two units: less capacitance at m1 at full gain than six, and 0.75 mA a
-* unit when it takes the whole current
-xq1da   vcc      vdump1   m1       gnd npn13G2 Nx=1
-xq1db   vcc      vdump1   m1       gnd npn13G2 Nx=1
+* steered group: dump units into vcc, floor unit into the load
+xq1d    vcc      vdump1   m1       gnd npn13G2 Nx=1 m=5
+xq1f    c1       vdump1   m1       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
 * The stages are stagger-tuned. At typical stages 1 and 2 with their
@@ -135,39 +141,25 @@ xrb2    iref_lna vb2      gnd rppd w=1e-6 l=4.26e-6
 xcvb2   vb2      gnd      cap_cmim w=14.00e-6 l=14.00e-6
 
 * ----------------------------------------------------------------------------
-* Stage 2, 8 + 8 units and 3 dump units, 2.1 mA
+* Stage 2, 8 + 8 units and a group of 13 dump and 1 floor unit, 2.1 mA
 * ----------------------------------------------------------------------------
 
 * lower devices
-xq2a    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2b    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2c    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2d    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2e    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2f    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2g    m2       b2       gnd      gnd npn13G2 Nx=1
-xq2h    m2       b2       gnd      gnd npn13G2 Nx=1
+xq2     m2       b2       gnd      gnd npn13G2 Nx=1 m=8
 
 * cascode
-xq2ca   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2cb   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2cc   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2cd   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2ce   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2cf   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2cg   c2       vcas2    m2       gnd npn13G2 Nx=1
-xq2ch   c2       vcas2    m2       gnd npn13G2 Nx=1
+xq2c    c2       vcas2    m2       gnd npn13G2 Nx=1 m=8
 
-* dump cascode into vcc
-* three units, 0.7 mA a unit when it takes the whole current
-xq2da   vcc      vdump2   m2       gnd npn13G2 Nx=1
-xq2db   vcc      vdump2   m2       gnd npn13G2 Nx=1
-xq2dc   vcc      vdump2   m2       gnd npn13G2 Nx=1
+* steered group: dump units into vcc, floor unit into the load
+xq2d    vcc      vdump2   m2       gnd npn13G2 Nx=1 m=13
+xq2f    c2       vdump2   m2       gnd npn13G2 Nx=1
 
 * load, with a parallel resistor
-* inductor2 w = 3u, s = 2.1u, d = 48.5u, 1 turn: 127 pH estimated (current sheet)
-lc2     vcc      lc2_m    127.1p
-rlc2    lc2_m    c2       3.25
+* The floor unit's collector adds capacitance at c2, so the coil is 6 pH
+* under the stagger search's 127 pH to keep stage 2's peak where it was.
+* inductor2 w = 3u, s = 2.1u, d = 46.5u, 1 turn: 121 pH estimated (current sheet)
+lc2     vcc      lc2_m    120.9p
+rlc2    lc2_m    c2       3.09
 xrq2    vcc      c2       gnd rsil w=0.5e-6 l=67.4e-6
 
 * interstage: series MIM, shunt L to a bypassed base feed
@@ -183,36 +175,10 @@ xcvb3   vb3      gnd      cap_cmim w=14.00e-6 l=14.00e-6
 * ----------------------------------------------------------------------------
 
 * lower devices
-xq3a    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3b    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3c    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3d    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3e    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3f    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3g    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3h    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3i    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3j    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3k    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3l    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3m    m3       b3       gnd      gnd npn13G2 Nx=1
-xq3n    m3       b3       gnd      gnd npn13G2 Nx=1
+xq3     m3       b3       gnd      gnd npn13G2 Nx=1 m=14
 
 * cascode
-xq3ca   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cb   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cc   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cd   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3ce   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cf   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cg   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3ch   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3ci   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cj   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3ck   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cl   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cm   c3       vcas3    m3       gnd npn13G2 Nx=1
-xq3cn   c3       vcas3    m3       gnd npn13G2 Nx=1
+xq3c    c3       vcas3    m3       gnd npn13G2 Nx=1 m=14
 
 * load, with a parallel resistor
 * inductor2 w = 3u, s = 2.1u, d = 41u, 1 turn: 104 pH estimated (current sheet)
@@ -229,10 +195,7 @@ xrq3    vcc3     c3       gnd rppd w=2e-6 l=3.00e-6
 * slow_hot can spare.
 xrf3    vcc      vcc3     gnd rppd w=10e-6 l=0.90e-6
 xcf3    vcc3     gnd      cap_cmim w=25.56e-6 l=25.56e-6
-xqk3a   c3       c3       vcc3     gnd npn13G2 Nx=1
-xqk3b   c3       c3       vcc3     gnd npn13G2 Nx=1
-xqk3c   c3       c3       vcc3     gnd npn13G2 Nx=1
-xqk3d   c3       c3       vcc3     gnd npn13G2 Nx=1
+xqk3    c3       c3       vcc3     gnd npn13G2 Nx=1 m=4
 
 * output: series MIM into 50 ohm, DC block
 * The shunt resistor holds lna_out at gnd and keeps |S22| below 1 at low

@@ -66,6 +66,25 @@ def test_no_crossing_gives_none_and_an_early_one_fails():
         mingain.departure_dbm({-31.5: 1.2, -28.5: 2.0})
 
 
+def test_departure_above_every_run_is_a_lower_bound():
+    # no run departs: the highest run bounds the departure from below, whichever run is largest
+    assert mingain.departure_or_bound({-31.5: 0.2, -28.5: 0.5, -25.5: 0.4}) == (-25.5, True)
+    assert mingain.departure_or_bound({-31.5: 0.4, -28.5: 0.2, -25.5: 0.5}) == (-25.5, True)
+
+
+def test_departure_found_is_not_a_bound():
+    level, bound = mingain.departure_or_bound({-31.5: 0.4, -28.5: 1.6})
+    assert level == pytest.approx(-30.0, abs=1e-9)
+    assert not bound
+
+
+def test_departure_with_no_runs_or_an_early_one_fails():
+    with pytest.raises(MeasureError):
+        mingain.departure_or_bound({})
+    with pytest.raises(MeasureError):
+        mingain.departure_or_bound({-31.5: 1.2, -28.5: 2.0})
+
+
 @pytest.mark.parametrize("sizes, expected", [
     ({-31.5: 0.4, -28.5: 1.6}, -30.0),
     ({-31.5: 0.4, -28.5: 0.9}, -25.5),

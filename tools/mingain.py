@@ -98,6 +98,23 @@ def departure_dbm(sizes, limit=DEPARTURE):
     return lnap1db.crossing(levels, [sizes[level] for level in levels], limit)
 
 
+def departure_or_bound(sizes, limit=DEPARTURE):
+    """The departure, and whether it is only a lower bound.
+
+    Where no run reaches limit the receiver departs above the highest run, and
+    that run's level is returned as a lower bound, which an 'at least' row reads
+    on the safe side. A search with its five runs can't reach a departure much
+    above the bracket, and a receiver that departs well above its row is not a
+    failed measurement.
+    """
+    if not sizes:
+        raise MeasureError("no two-tone runs above the anchor")
+    found = departure_dbm(sizes, limit)
+    if found is None:
+        return max(sizes), True
+    return found, False
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -123,9 +140,7 @@ def measure(bench):
     if extra is not None and len(table) < RUNS:
         pairs([extra])
     sizes = departures(REFERENCE, anchor, table)
-    found = departure_dbm(sizes)
-    if found is None:
-        raise MeasureError(f"no {DEPARTURE:g} dB departure up to {max(sizes):g} dBm per tone in {len(table)} runs")
+    found, bound = departure_or_bound(sizes)
 
     levels = sorted(table)
     p1db.log_table(bench.folder / "mingain.csv", "input_dbm,lna_lo_dbm,lna_rf_dbm,pads_lo_dbm,if_dbm,departure_db",
@@ -136,6 +151,7 @@ def measure(bench):
             "pads_gain_db": pads_gain,
             "anchor_dbm": anchor,
             "departure_dbm": found,
+            "departure_bound": float(bound),
             "lna_compression_db": compression_at(REFERENCE, table, COMPRESSION),
             "vce_max_v": max(figures["vce_max"] for figures in table.values()),
             "runs": len(table)}
