@@ -1430,3 +1430,274 @@ The table below gives both, each taken against the 61.0/61.5 GHz pair.
 
 The flatness is 1.31 dB from the ac product and 1.38 dB from the
 transients. This check is not part of CI.
+
+39 Least gain set by a unit ratio
+=================================
+
+The first steering of note 34 switched the load cascodes of stages 1 and 2
+fully off at vgc = 0, so the least gain was whatever I R / VT of the pair
+and the feed-through left. The lna bench gave the figures in the first
+column of the table below (``signoff sim`` at commit 8dcec81, LNA as
+schematic, core extracted), and at typical the mingain bench stopped
+because its first run was already 2.3 dB off square law. A trial that kept
+the pair but bounded it (divider top at sw, xrgl 1.8 um) gave 50.0 dB of
+range at typical and 29.3 dB at slow_hot, and the LNA's gain rose by 0.92
+and 0.30 dB at two tones of -30 dBm (design deck of the LNA alone into
+50 ohm on a copy of commit 8dcec81, schematic). A load cascode that is
+nearly off takes a share set by the exponential of a small base
+difference, measured against dump units that carry the whole stage current,
+so every drop that moves with that current moves the share with the signal.
+
+Each stage now steers into a group of units whose bases are tied together,
+dump units into vcc and one floor unit whose collector is on the stage's
+load. At vgc = 0 the group takes the whole current and the floor unit
+passes its share of it, exactly one unit's worth at the group's own density
+and VBE, so the least gain is a ratio of identical devices. Stage 1 has
+5 dump units and a floor unit (1 of 6, 15.6 dB) and stage 2 has 13 and one
+(1 of 14, 22.9 dB). The load cascodes left on by the pair add a few tenths
+of a dB at the slow corners. Each stage has its own pair, and stage 1's
+pair steers first as vgc falls (note 40). The table below compares the
+steering before and after (lna bench, ``signoff sim`` at commits 8dcec81
+and 299326b, LNA as schematic, core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at vgc = vcc, 8dcec81
+     - S21 at vgc = 0, 8dcec81
+     - S21 at vgc = vcc, 299326b
+     - S21 at vgc = 0, 299326b
+     - Range, 299326b
+   * - typical
+     - 34.49 dB
+     - -53.16 dB
+     - 33.97 dB
+     - -5.05 dB
+     - 39.02 dB
+   * - slow_cold
+     - 30.15 dB
+     - -65.29 dB
+     - 28.89 dB
+     - -10.03 dB
+     - 38.91 dB
+   * - slow_hot
+     - 25.74 dB
+     - -18.21 dB
+     - 24.22 dB
+     - -13.85 dB
+     - 38.07 dB
+   * - fast_hot
+     - 38.56 dB
+     - -35.11 dB
+     - 38.40 dB
+     - -0.48 dB
+     - 38.87 dB
+
+The group's junction capacitance at the cascode node is what the range
+costs at full gain, in noise at stage 1 and in gain at the hot corners at
+both stages. The split between the stages was chosen by the sweep in the
+table below (design decks of the LNA alone into 50 ohm, on copies of the
+tree with the control of attempt 2 of note 40, schematic). Moving units
+from stage 1 to stage 2 lowers the noise figure at typical and costs little
+gain at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dump and floor units, stage 1 + stage 2
+     - NF at 61 GHz, typical
+     - S21 at 61 GHz, slow_hot
+     - Range, typical
+     - Range, slow_hot
+   * - 2 + 3 dump, no floor (commit 8dcec81)
+     - 3.58 dB
+     - 25.74 dB
+     - 87.65 dB
+     - 43.95 dB
+   * - 4 + 1, 15 + 1
+     - 3.90 dB
+     - 23.92 dB
+     - 38.56 dB
+     - 37.65 dB
+   * - 5 + 1, 13 + 1, kept
+     - 3.97 dB
+     - 24.03 dB
+     - 38.92 dB
+     - 38.00 dB
+   * - 5 + 1, 11 + 1
+     - 3.96 dB
+     - 24.26 dB
+     - 37.62 dB
+     - 36.71 dB
+   * - 7 + 1, 11 + 1
+     - 4.12 dB
+     - 24.04 dB
+     - 40.01 dB
+     - 39.08 dB
+   * - 9 + 1, 8 + 1
+     - 4.28 dB
+     - 24.16 dB
+     - 39.50 dB
+     - 38.59 dB
+   * - 11 + 1, 6 + 1
+     - 4.44 dB
+     - 24.15 dB
+     - 39.01 dB
+     - 38.12 dB
+
+At commit 299326b the LNA's own gain change at two tones of -30 dBm per
+tone against -70 dBm is 0.033 dB at typical, 0.019 dB at slow_cold,
+0.013 dB at slow_hot and 0.067 dB at fast_hot (mingain bench, ``signoff
+sim``, core extracted). The noise figure at typical rose from 3.58 to
+3.95 dB and the receiver's conversion gain at slow_hot fell from 16.17 to
+13.51 dB (lna and rx benches, ``signoff sim`` at commits 8dcec81 and
+299326b). The supply current does not depend on vgc, apart from the
+divider's 15 uA out of the pin at vgc = 0 (12.415 and 12.435 mW for the
+LNA at vgc = vcc and 0, lna bench at typical).
+
+40 Gain rise under drive 15 dB under full gain
+==============================================
+
+At the vgc that puts S21 15 dB under full gain, two tones of -20 dBm took
+stage 2's upper devices to 2.01 V of VCE at fast_hot (overdrive bench,
+``signoff sim`` at commit 8dcec81). The gain there rose with the drive.
+Under drive stage 3's cascodes saturate at the troughs of c3 and draw base
+current from vcas, which was also the pair's reference base. With the first
+floor units in place, vcas fell by 83 mV at -20 dBm per tone and the pair
+moved 51 mV toward the load cascodes, so stage 2's collector swung twice as
+far as its small-signal gain gives (design deck of the LNA alone at
+fast_hot, vgc = 0.722 V). The pairs now take their references from a
+divider of their own from sw.
+
+The rest was the sag in the middle of the law. There both bases sit about
+half of I R below the top, so the cascode node falls by about 75 mV and the
+upper devices take that much more VCE. With one pair a stage and stage 1
+steering first, stage 1 is near its floor and stage 2 near full gain at
+15 dB under full gain, so each stage's conducting base sits near its top.
+The pairs' collector resistors hang from vcc rather than sw, which lifts
+the bases of stages 1 and 2 by about 60 mV, and xrct grew from 3.52 to
+4.75 um of merged string to hold vcas, which the switch no longer drops by
+the tails' current. The attempts are listed in the table below (overdrive
+bench at fast_hot, ``signoff sim``, LNA as schematic, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - Attempt
+     - Circuit
+     - vgc_minus15_v
+     - vce_minus15_v
+     - Time
+   * - 1
+     - commit 8dcec81
+     - 0.587 V
+     - 2.012 V
+     - 127 s
+   * - 2
+     - copy of 8dcec81 with the floor units and a pair reference of its own
+     - 0.751 V
+     - 1.524 V
+     - 168 s
+   * - 3
+     - as 2, one pair a stage, stage 1 first, collector resistors on vcc
+     - 0.848 V
+     - 1.386 V
+     - 158 s
+   * - 4
+     - commit 299326b, as 3 with stage 2's coil of note 41
+     - 0.838 V
+     - 1.373 V
+     - 115 s
+
+In attempt 2 the largest VCE came 0.10 ns after the tones start at full
+amplitude, before stage 3's bias follows the drive, and stage 2's upper
+devices reached 1.42 V once it settled. At commit 299326b the largest VCE
+at vgc = 0 is 0.983 V.
+
+41 Band tilt of the floor unit
+==============================
+
+The floor unit's collector adds its junction capacitance at c2, which
+pulled stage 2's peak down from above the band, and the beat's flatness at
+typical grew from 1.71 to 3.27 dB (flatness bench, ``signoff sim`` at
+commit 8dcec81 and on a copy of commit 299326b with lc2 at 127.1 pH, core
+extracted). The row allows 3 dB. lc2 was stepped down in drawable
+inductor2 sizes on copies of that tree, with the results in the table
+below (flatness and lna benches and design decks, typical and slow_hot,
+LNA as schematic). 121 pH is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lc2, inductor2 d
+     - Flatness, typical
+     - S21 at 61 GHz, typical
+     - S21 at 61 GHz, slow_hot
+   * - 127.1 pH, 48.5 um
+     - 3.27 dB
+     - 34.43 dB
+     - 24.16 dB
+   * - 124.0 pH, 47.5 um
+     - 2.85 dB
+     - 34.22 dB
+     - 24.22 dB
+   * - 122.4 pH, 47.0 um
+     - 2.65 dB
+     - 34.10 dB
+     - 24.23 dB
+   * - 120.9 pH, 46.5 um, kept
+     - 2.48 dB
+     - 33.97 dB
+     - 24.22 dB
+
+The group's capacitance also tilts the slow corners, where the HBTs' fT is
+lowest. The beat's flatness is 2.48 dB at typical, 6.52 dB at slow_cold,
+7.80 dB at slow_hot and 2.33 dB at fast_hot, against 1.71, 4.31, 5.17 and
+2.06 dB at commit 8dcec81 (flatness bench, ``signoff sim`` at commits
+299326b and 8dcec81, core extracted). The row is judged at typical.
+
+42 Departure at least gain beyond the search
+============================================
+
+With the least gain set by the floor units, the receiver at vgc = 0 no
+longer departs from square law near the bracket of -31.5 and -28.5 dBm.
+The departure read 0.08 and 0.21 dB there at typical and 0.17 and 0.32 dB
+at fast_hot, and at slow_hot, with the pads about 13.5 dB below rf_in, it stayed
+under 0.08 dB (mingain bench on copies of the tree with the LNA of attempt
+3 of note 40, core extracted). Receivers that depart well above the row's
+-30 dBm ran out of the search's five runs at -25.5 dBm, and the bench
+stopped with no figure, so the row read as not measured. A sixth run does
+not fit in five minutes a corner (one run at -6 dBm per tone took 170 s at
+slow_hot). Where no run departs, the bench now prints the highest run's
+level as departure_dbm, a lower bound of the departure, with
+departure_bound = 1. A departure found between runs prints as before with
+departure_bound = 0.
+
+The same runs were about a third longer with one instance a unit in the
+LNA. A receiver two-tone run at -28.5 dBm per tone and typical took 88 s
+with 88 npn13G2 instances and 62 s with units of one role merged into one
+instance with m, with every figure of the run within 0.0002 dB (two runs
+at once, design deck with the mingain bench's run, core extracted). With
+the LNA replaced by an ideal gain block the run took 43 s alone, so the
+converter now takes most of each run. The LNA's units are merged. The times of the
+mingain bench at commit 299326b were 253, 215, 245 and 297 s at typical,
+slow_cold, slow_hot and fast_hot with two benches running at once, and the
+overdrive bench took 115 s at fast_hot.
+
+43 Last transient step at a stop time
+=====================================
+
+The lnap1db bench at typical stopped on its second one-tone run with
+'Timestep too small; time = 6e-10, timestep = 3.125e-25' on a device of
+the converter's core (``signoff sim`` at commit 299326b). ngspice had
+reached 0.16 fs short of the run's stop time of 0.6 ns and could not take
+that last step, so it aborted the run and exited 1 with every other point
+written. The same run passed with a stop time of 0.5999 or 0.6001 ns and
+failed again with 0.60025 ns. DeckBench no longer counts a step failure
+whose time is a transient's own stop time, nor the abort and exit status
+that follow it, and any other failure in the log still stops the bench. A
+reading window may end up to a thousandth of the last step past the last
+sample, which covers the missing 0.16 fs and moves a 60 GHz tone's reading
+by about one part in a million.

@@ -358,3 +358,50 @@ def test_garbled_waveform_fails(case_dir):
     assert done.returncode != 0
     assert "not a row of numbers" in done.stderr
     assert "p1db_dbm" not in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# Simulator failures
+# ----------------------------------------------------------------------------
+
+LAST_STEP = CASES / "p1db_ngspice_last_step"
+DECK = "* two runs\n.control\ntran 0.25p 0.6n 0 0.25p\ntran 0.5p 2.5n 0 0.5p\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("text, expected", [("0.6n", 0.6e-9), ("6e-10", 6e-10), ("250p", 2.5e-10),
+                                            ("2.5ns", 2.5e-9), ("1", 1.0)])
+def test_spice_times(text, expected):
+    assert p1db.seconds(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["0.6x", "n", "", "6e-10,"])
+def test_garbled_time_fails(text):
+    with pytest.raises(MeasureError):
+        p1db.seconds(text)
+
+
+@pytest.mark.parametrize("log", ["at_stop.log", "at_stop_between_runs.log"])
+def test_last_step_at_a_stop_time_is_no_failure(log):
+    assert p1db.failure(DECK, (LAST_STEP / log).read_text()) is None
+
+
+def test_last_step_short_of_every_stop_fails():
+    assert p1db.failure(DECK, (LAST_STEP / "before_stop.log").read_text()) is not None
+    assert p1db.failure(DECK.replace("0.6n", "0.7n"), (LAST_STEP / "at_stop.log").read_text()) is not None
+
+
+def test_other_errors_still_fail_beside_a_last_step():
+    log = (LAST_STEP / "at_stop.log").read_text() + "Error: unknown subckt: xfoo\n"
+    assert p1db.failure(DECK, log) is not None
+
+
+@pytest.mark.parametrize("log, fails", [("at_stop.log", False), ("before_stop.log", True)])
+def test_exit_status_of_a_last_step(case_dir, monkeypatch, log, fails):
+    monkeypatch.setenv("PATH", f"{LAST_STEP}:{os.environ['PATH']}")
+    monkeypatch.setenv("LAST_STEP_LOG", str(LAST_STEP / log))
+    bench = p1db.DeckBench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    if fails:
+        with pytest.raises(MeasureError):
+            bench.run_deck("tone", DECK)
+    else:
+        bench.run_deck("tone", DECK)

@@ -71,6 +71,20 @@ PORTS          = (SUPPLY_PORT, "v(xdut.tia_p)", "v(rc_test)", f"i(v.xdut.{FEEDBA
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
 
+# ngspice can come within a fraction of a femtosecond of a transient's stop
+# time and then fail on the vanishing last step. It reports the step as too
+# small, aborts the analysis (and, where that was the deck's last run, finds
+# no simulation left) and exits 1, with every point but the last written,
+# which is not a failed run.
+LAST_STEP = re.compile(r"(?i)timestep too small; time = (\S+), timestep = \S+:.*\n"
+                       r"(?:[ \t]*\n)*"
+                       r"tran simulation\(s\) aborted\n"
+                       r"(?:error: incomplete or empty netlist\n"
+                       r"[ \t]+or no \"\.plot\", \"\.print\", or \"\.fourier\" lines in batch mode;\n"
+                       r"no simulations run!\n)?")
+TRAN_STOP = re.compile(r"(?im)^\s*tran\s+\S+\s+(\S+)")
+TIME_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
 
 # ----------------------------------------------------------------------------
 # Searches
@@ -319,6 +333,25 @@ def measured_resistance(voltage, current, name):
     return resistance
 
 
+def seconds(text):
+    """A SPICE time such as 2.5n or 6e-10, in seconds."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text} is not a time")
+    return float(match[1]) * TIME_UNITS[match[2]]
+
+
+def failure(deck, log):
+    """The first failure in an ngspice log, leaving out a last step lost at a transient's own stop time."""
+    stops = [seconds(stop) for stop in TRAN_STOP.findall(deck)]
+
+    def unless_at_stop(match):
+        time = seconds(match[1])
+        return "" if any(abs(time - stop) <= 1e-9 * stop for stop in stops) else match[0]
+
+    return FAILURE.search(LAST_STEP.sub(unless_at_stop, log))
+
+
 class DeckBench:
     """A command bench's run folder, corner header and netlist, and its ngspice runs."""
 
@@ -338,8 +371,9 @@ class DeckBench:
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        problem = FAILURE.search(log.read_text(errors="replace"))
-        if done.returncode or problem:
+        text = log.read_text(errors="replace")
+        problem = failure(deck.read_text(), text)
+        if problem or (done.returncode and not LAST_STEP.search(text)):
             cause = problem[0].strip() if problem else f"exit {done.returncode}"
             raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
 
