@@ -1436,9 +1436,9 @@ transients. This check is not part of CI.
 
 The first steering of note 34 switched the load cascodes of stages 1 and 2
 fully off at vgc = 0, so the least gain was whatever I R / VT of the pair
-and the feed-through left. The lna bench gave the figures in the first
-column of the table below (``signoff sim`` at commit 8dcec81, LNA as
-schematic, core extracted), and at typical the mingain bench stopped
+and the feed-through left. The lna bench gave the 8dcec81 columns of
+the table below (``signoff sim``, LNA as schematic, core extracted), and
+at typical the mingain bench stopped
 because its first run was already 2.3 dB off square law. A trial that kept
 the pair but bounded it (divider top at sw, xrgl 1.8 um) gave 50.0 dB of
 range at typical and 29.3 dB at slow_hot, and the LNA's gain rose by 0.92
@@ -1561,8 +1561,7 @@ LNA at vgc = vcc and 0, lna bench at typical).
 
 At the vgc that puts S21 15 dB under full gain, two tones of -20 dBm took
 stage 2's upper devices to 2.01 V of VCE at fast_hot (overdrive bench,
-``signoff sim`` at commit 8dcec81). The gain there rose with the drive.
-Under drive stage 3's cascodes saturate at the troughs of c3 and draw base
+``signoff sim`` at commit 8dcec81). Under drive stage 3's cascodes saturate at the troughs of c3 and draw base
 current from vcas, which was also the pair's reference base. With the first
 floor units in place, vcas fell by 83 mV at -20 dBm per tone and the pair
 moved 51 mV toward the load cascodes, so stage 2's collector swung twice as
@@ -1606,7 +1605,7 @@ bench at fast_hot, ``signoff sim``, LNA as schematic, core extracted).
      - 1.386 V
      - 158 s
    * - 4
-     - commit 299326b, as 3 with stage 2's coil of note 41
+     - commit 299326b, as 3 with stage 2's pair balanced lower and the coil of note 41
      - 0.838 V
      - 1.373 V
      - 115 s
