@@ -372,7 +372,10 @@ idles near 0.5 V and every upper one near 1.0 V of VCE. One diode mirror
 biases the three stages from iref_lna, which must be proportional to
 absolute temperature. The balun is a series 184 pH inductor and a series
 37 fF MIM from lna_out to the pads, with a shunt 44 fF MIM at pad_p and a
-shunt 249 pH inductor at pad_n, tuned into the converter's input. Every
+shunt 184 pH inductor at pad_n. A trap at the pads gives the common mode a
+low impedance: a 249 pH inductor from each pad to a 55 fF MIM to ground
+resonates at 61 GHz for the common mode, and a 14 fF MIM across the pads
+tunes the same inductors out of the differential path. Every
 inductor is an ideal L with a series R for Q = 15 at 61 GHz, and the
 inductor2 size that draws it (w, s, d, turns, current-sheet estimate) is
 given beside it.
@@ -503,14 +506,12 @@ The inductors of the LNA and the balun are ideal with a series loss for
 Q = 15 and are not drawn. The LNA, balun and switches are schematics, and
 the wiring between them and the converter is not estimated. The
 real-number model covers the converter only. The noise under drive is an
-estimate (section 10.3). The balun holds 1 dB of amplitude balance into
-50 ohm a side only at typical (0.89 dB, and 1.66 to 1.72 dB at the other
-corners, balun bench at commit bfcac6f, schematic balun, core extracted in
-the converter's input), because the MIM corners move its resonance against
-the fixed inductors, and into the converter's high common-mode impedance
-the balance is 3.1 dB at typical and 7.4 dB at fast_hot. No row holds the
-balun's balance, the loss into the converter stays at 1.4 dB or less, and
-the receiver's gain rows are measured through it. No rx_p1db row and no
+estimate (section 10.3). No row holds the balun's balance. Into the
+converter it is 0.64 dB and 6.2 degrees at worst from 58 to 64 GHz, and
+the loss into the converter is 1.32 dB at worst (balun bench at every
+corner, ``signoff sim`` at commit 2b904ae, schematic balun, core extracted
+in the converter's input). The receiver's gain rows are measured through
+it. No rx_p1db row and no
 gain step are built, and the full wake transient with the tones on
 throughout is not run.
 

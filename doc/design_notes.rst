@@ -1700,3 +1700,184 @@ that follow it, and any other failure in the log still stops the bench. A
 reading window may end up to a thousandth of the last step past the last
 sample, which covers the missing 0.16 fs and moves a 60 GHz tone's reading
 by about one part in a million.
+
+44 Common-mode trap at the balun's pads
+=======================================
+
+At its centre frequency the lattice drives equal and opposite currents into
+any load. Away from it, or when the MIM corners move its capacitors against
+its fixed inductors, the difference leaves as common-mode current, and the
+pads' common-mode voltage is that current times what they present to
+ground. The converter presents about 14 - j106 ohm a side to the common
+mode at 61 GHz (typical, AC run of the converter alone with a common-mode
+test current at the pads, on the netlist of the balun bench at commit
+a9c5fb8, core extracted), so a small common-mode current gave 3.09 dB and
+11.1 degrees of imbalance at typical and 7.42 dB and 34.4 degrees at
+fast_hot (note 26).
+
+A trap at the pads now gives the common mode a low impedance while the
+differential signal barely sees it. An inductor runs from each pad to a
+shared node, and one MIM from that node to ground resonates with the two in
+series at 61 GHz for the common mode. A MIM across the pads resonates the
+same inductors in parallel for the differential signal, so they load it
+only by their loss. With the trap in place the lattice's shunt inductor
+returns from 249 to 184 pH, its value for equal loads to ground.
+
+Three variants were run with ``signoff sim`` of the balun bench on copies
+of commit a9c5fb8 with cells/balun.sp replaced (core extracted, balun as
+schematic). Variant 1 puts a 38.3 fF MIM from each pad to ground and cancels
+it differentially with a 355 pH inductor across the pads (inductor2
+d = 124.5 um), with the shunt inductor at 184 pH. Variant 2 is the trap with
+150 pH a pad (d = 60.5 um), 90.9 fF to ground and 22.7 fF across, and the
+shunt inductor kept at 249 pH. Variant 3 is the trap with 249 pH a pad
+(d = 92.5 um), 54.8 fF to ground and 13.6 fF across, and the shunt inductor
+at 184 pH. Variant 3 is kept as commit 2b904ae, and the runs at that commit
+repeat its figures exactly. The table below gives the worst figure from 58
+to 64 GHz at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 26 14 26
+
+   * - Circuit
+     - Corner
+     - Imbalance into the converter
+     - Loss into the converter
+     - Imbalance into 50 ohm a side
+   * - a9c5fb8
+     - typical
+     - 3.09 dB, 11.1 deg
+     - 0.68 dB
+     - 0.89 dB, 7.2 deg
+   * - a9c5fb8
+     - slow_cold
+     - 1.67 dB, 8.7 deg
+     - 1.08 dB
+     - 1.71 dB, 6.5 deg
+   * - a9c5fb8
+     - slow_hot
+     - 1.66 dB, 9.1 deg
+     - 1.01 dB
+     - 1.72 dB, 6.5 deg
+   * - a9c5fb8
+     - fast_hot
+     - 7.42 dB, 34.4 deg
+     - 1.40 dB
+     - 1.66 dB, 7.9 deg
+   * - variant 1
+     - typical
+     - 0.74 dB, 8.6 deg
+     - 0.96 dB
+     - 0.98 dB, 5.4 deg
+   * - variant 1
+     - slow_cold
+     - 1.09 dB, 4.2 deg
+     - 1.40 dB
+     - 1.62 dB, 2.4 deg
+   * - variant 1
+     - slow_hot
+     - 1.10 dB, 4.4 deg
+     - 1.33 dB
+     - 1.63 dB, 2.4 deg
+   * - variant 1
+     - fast_hot
+     - 1.13 dB, 19.6 deg
+     - 1.36 dB
+     - 1.24 dB, 9.1 deg
+   * - variant 2
+     - typical
+     - 0.25 dB, 0.5 deg
+     - 1.02 dB
+     - 0.18 dB, 0.5 deg
+   * - variant 2
+     - slow_cold
+     - 0.15 dB, 2.3 deg
+     - 1.53 dB
+     - 0.24 dB, 2.6 deg
+   * - variant 2
+     - slow_hot
+     - 0.15 dB, 2.4 deg
+     - 1.46 dB
+     - 0.24 dB, 2.6 deg
+   * - variant 2
+     - fast_hot
+     - 0.77 dB, 3.0 deg
+     - 1.37 dB
+     - 0.43 dB, 1.7 deg
+   * - variant 3, 2b904ae
+     - typical
+     - 0.11 dB, 1.9 deg
+     - 0.90 dB
+     - 0.06 dB, 1.8 deg
+   * - variant 3, 2b904ae
+     - slow_cold
+     - 0.39 dB, 5.6 deg
+     - 1.32 dB
+     - 0.08 dB, 5.2 deg
+   * - variant 3, 2b904ae
+     - slow_hot
+     - 0.38 dB, 5.8 deg
+     - 1.25 dB
+     - 0.08 dB, 5.2 deg
+   * - variant 3, 2b904ae
+     - fast_hot
+     - 0.64 dB, 6.2 deg
+     - 1.30 dB
+     - 0.26 dB, 4.8 deg
+
+Variant 1 gives the common mode only the pads' MIMs, about -j43 ohm against
+the converter's -j106 ohm, and missed 10 degrees at fast_hot. Variant 2
+balanced best but lost 1.53 dB into the converter at slow_cold, above the
+1.4 dB held for that loss. The trap's
+inductors set that trade. A smaller inductor gives the common mode less
+residual reactance where the cap corner detunes the series resonance, and
+a larger one a higher differential tank resistance (Q times its reactance).
+The trap inductor and the shunt inductor of variant 3 were chosen by a
+sweep of 200, 250 and 300 pH against 184, 200 and 215 pH, every point at
+the four corners, on copies of the balun bench's generated decks at commit
+a9c5fb8 run by ngspice with the balun replaced. With the shunt inductor at
+184 pH the worst loss into the converter was 1.38, 1.32 and 1.30 dB and the
+worst imbalance 0.52 dB and 5.3 degrees, 0.64 dB and 6.3 degrees, and
+0.76 dB and 7.3 degrees. A larger shunt inductor traded amplitude for phase
+at every trap inductor (1.14 dB and 6.1 degrees at 300 and 215 pH).
+
+The receiver's rows that the balun touches hold at commit 2b904ae, and the
+table below compares them with commit a9c5fb8 (``signoff sim``, core
+extracted, LNA, balun and switches as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, bench, corner
+     - a9c5fb8
+     - 2b904ae
+     - Bound
+   * - rx_conversion_gain, rx, slow_hot
+     - 13.51 dB
+     - 13.22 dB
+     - at least 10 dB
+   * - rx_sensitivity, rx, typical
+     - 13.03 dB
+     - 13.03 dB
+     - at least 10 dB
+   * - rx_flatness, flatness, typical
+     - 2.48 dB
+     - 2.77 dB
+     - at most 3 dB
+   * - rx_s11, lna, typical
+     - -18.09 dB
+     - -18.09 dB
+     - at most -10 dB
+   * - lna_op1db, lnap1db, slow_hot
+     - -5.56 dBm
+     - -5.33 dBm
+     - at least -6 dBm
+
+The trap costs 0.22 dB of loss into the converter at typical and 0.25 dB at
+slow_hot, which the beat doubles, and it leaves 0.23 dB of the flatness
+row's margin at typical. The flatness printed at the other corners moved
+from 6.52, 7.80 and 2.33 dB to 6.63, 7.91 and 1.94 dB at slow_cold,
+slow_hot and fast_hot. A balun run took 3 to 6 s a corner, an rx run 121
+to 160 s and an lnap1db run at slow_hot 182 s at a9c5fb8 and 245 s at the
+trap, each with a second bench running.

@@ -186,7 +186,7 @@ With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typ
 
 ## 6 Receiver
 
-The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA a unit at typical, lna_density bench of one schematic unit, `signoff sim` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs tuned into the converter's own input. Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
+The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA a unit at typical, lna_density bench of one schematic unit, `signoff sim` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs with a common-mode trap at the pads, so it keeps its balance into the converter's high common-mode input (doc/design_notes.rst, note 44). Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
 
 ```
  rf_in          lna_out            pad_p/pad_n
