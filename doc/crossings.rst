@@ -62,18 +62,21 @@ includes signoff/verity_beat.toml for its cells and benches and adds the
 four crossings as corners, and runs the shortest bench of each block at
 every crossing, two simulations at a time::
 
-    signoff sim build/crossings.toml s11 beat power startup stability ifbw \
+    signoff sim build/crossings.toml s11 beat power startup stability ifbw lna rx \
       --corner slow_cold_bcs,slow_hot_wcs,fast_hot_low_vcc,fast_cold_wcs \
       -j 2 --out build/signoff/crossings
 
 The s11 bench covers the match, beat the squaring pair and the whole path,
 power and startup the bias, and stability and ifbw the TIA and the buffer.
-The core is simulated from its extracted layout, and the match and buffer
-from their schematics. The corner list replaces each row's own corners, so
-the power row, which the specification gives at typical only, is judged at
-every crossing as well. The target takes about 3 minutes of wall time and is
-not part of ``make check``. It copies the row figures of the run
-(spec/values.csv) into doc/crossings.csv.
+The lna bench covers the LNA's gain, gain law, match, noise and stability,
+and the rx bench the whole receiver at two tones of -55 dBm and vgc = vcc.
+The core is simulated from its extracted layout, and the match, buffer,
+LNA, balun and switches from their schematics. The corner list replaces
+each row's own corners, so the rows that are judged at typical only (power,
+rx_snr, rx_power, lna_nf, vgc_monotonic and rx_sensitivity) are printed at
+every crossing as well. The target took 20 minutes of wall time with two
+other simulations on the machine, and is not part of ``make check``. It
+copies the row figures of the run (spec/values.csv) into doc/crossings.csv.
 
 The p1db bench was run at every crossing too, because Q5's current at the
 crest of the pair's current is the tightest figure of the core::
@@ -87,9 +90,12 @@ The slope and mismatch benches were not run at the crossings.
 3 Results
 =========
 
-The table below gives each bench figure at each crossing, from the runs of
-section 2 on the extracted core of commit 8a6db88 (run B of the README),
-beside the bound of its row in signoff/verity_beat.toml.
+The table below gives each converter figure at each crossing, beside the
+bound of its row in signoff/verity_beat.toml. The figures of the first
+eight lines come from ``make crossings`` at commit edad546 and those of the
+p1db bench from its run on the extracted core of commit 8a6db88 (run B of
+the README), before the power-down switches, which move the converter's
+rows by at most 0.03 dB of conversion gain.
 
 .. list-table::
    :header-rows: 1
@@ -118,23 +124,23 @@ beside the bound of its row in signoff/verity_beat.toml.
    * - beat.cg_db
      - conversion_gain
      - at least -17 dB
-     - -8.43
-     - -12.18
-     - -9.89
-     - -3.27
+     - -8.45
+     - -12.21
+     - -9.91
+     - -3.28
    * - power.power_mw
      - power
      - at most 24 mW
-     - 19.82
-     - 18.94
-     - 22.47
-     - 23.39
+     - 19.53
+     - 18.64
+     - 22.16
+     - 23.20
    * - power.offset_mv
      - idle_offset
      - -10 to 10 mV
-     - 1.40
-     - 2.46
-     - 0.62
+     - 1.39
+     - 2.45
+     - 0.61
      - 0.66
    * - startup.started
      - startup
@@ -148,14 +154,14 @@ beside the bound of its row in signoff/verity_beat.toml.
      - at least 45 deg
      - 112.8
      - 114.9
-     - 108.4
+     - 108.5
      - 113.9
    * - ifbw.bw_ghz
      - if_bandwidth
      - at least 2 GHz
-     - 4.33
-     - 3.34
-     - 5.20
+     - 4.32
+     - 3.33
+     - 5.19
      - 4.43
    * - p1db.p1db_dbm
      - p1db
@@ -185,6 +191,96 @@ IF bandwidth at least 3 GHz. Every locked row is met at every crossing.
 The project row tia_crest_current is missed at fast_hot_low_vcc, with
 0.452 (section 4).
 
+The receiver's figures at the crossings are given in the next table, from
+the same ``make crossings`` run at commit edad546. Rows marked typical are
+judged only at typical in the configuration and printed here for
+reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench figure
+     - Row
+     - Bound
+     - slow_cold_bcs
+     - slow_hot_wcs
+     - fast_hot_low_vcc
+     - fast_cold_wcs
+   * - rx.beat_mhz
+     - rx_function
+     - 450 to 550 MHz
+     - 500
+     - 500
+     - 500
+     - 500
+   * - rx.cg_db
+     - rx_conversion_gain
+     - at least 10 dB
+     - 20.68
+     - 20.17
+     - 42.73
+     - 38.42
+   * - rx.snr_db
+     - rx_snr, typical
+     - at least 10 dB
+     - 12.47
+     - 11.60
+     - 15.91
+     - 17.66
+   * - rx.power_mw
+     - rx_power, typical
+     - at most 45 mW
+     - 28.82
+     - 32.33
+     - 36.94
+     - 36.82
+   * - rx.sensitivity_snr_db
+     - rx_sensitivity, typical
+     - at least 10 dB
+     - 7.76 (below)
+     - 6.99 (below)
+     - 12.88
+     - 14.43
+   * - lna.rx_s11_db
+     - rx_s11
+     - at most -10 dB
+     - -19.89
+     - -20.01
+     - -16.16
+     - -14.39
+   * - lna.nf_db
+     - lna_nf, typical
+     - at most 6 dB
+     - 5.07
+     - 5.91
+     - 3.68
+     - 2.76
+   * - lna.mu_min
+     - lna_stability
+     - above 1
+     - 1.0573
+     - 1.0470
+     - 1.0566
+     - 1.0475
+   * - lna.gain_range_db
+     - lna_gain_range
+     - at least 32 dB
+     - 38.27
+     - 38.79
+     - 38.85
+     - 38.98
+   * - lna.vgc_step_min_db
+     - vgc_monotonic, typical
+     - at least 0.01 dB
+     - 0.0631
+     - 0.1640
+     - 0.0738
+     - -0.0006 (below)
+
+Every receiver row that the configuration judges at every corner holds at
+every crossing. Three figures of rows judged at typical fall short of their
+bound at a crossing (section 4).
+
 4 Remarks
 =========
 
@@ -198,11 +294,26 @@ still does not clip before the pair departs from square law. The case is
 listed in signoff/pending (tia_crest_current_fast_hot_low_vcc) with its
 figure, and is not a corner of the configuration.
 
-The lowest conversion gain at a crossing is -12.18 dB at slow_hot_wcs,
-1.4 dB above the -13.60 dB of the locked slow_hot corner, so slow_hot with
-bcs resistors remains the gain corner. The smallest S11 margin is at
-fast_hot_low_vcc (-9.19 dB), beside the -9.17 dB of fast_hot.
-fast_cold_wcs gives the highest gain, -3.27 dB against -7.16 dB at typical,
-and the highest power, 23.39 mW at 1.575 V. The figures of the locked
-corners in this section come from ``signoff run signoff/verity_beat.toml``
-on the extracted core (run B).
+The lowest conversion gain at a crossing is -12.21 dB at slow_hot_wcs,
+1.4 dB above the -13.60 dB of the locked slow_hot corner in run B, so
+slow_hot with bcs resistors remains the gain corner. The smallest S11
+margin is at fast_hot_low_vcc (-9.19 dB), beside the -9.17 dB of fast_hot
+in run B. fast_cold_wcs gives the highest gain, -3.28 dB against -7.16 dB
+at typical in run B, and the highest power, 23.20 mW at 1.575 V.
+
+The receiver's gain at a crossing lies inside the span of the locked
+corners: 20.17 dB at slow_hot_wcs against 13.22 dB at slow_hot (rx bench,
+``signoff sim`` at commit 2b904ae, core extracted). The SNR at -58 dBm per
+tone is 7.76 and 6.99 dB at the two slow crossings, as at the locked slow
+corners, where the LNA's gain is lowest and its noise figure highest. That
+row is the link budget at typical.
+
+At fast_cold_wcs the gain law flattens at its foot. S21 at 61 GHz is
+1.8335 dB at vgc = 0.1 vcc and 1.8341 dB at vgc = 0, a rise of 0.0006 dB
+as vgc falls, because at 0 C the pairs have steered the whole current of
+both stages into their floor and dump units before vgc reaches 0. The
+least gain is then the floor units' ratio, and the law has no slope over
+its last tenth. vgc_monotonic is judged at typical, where the least step
+is 0.036 dB, and the range row holds at every crossing with 38.27 dB at
+worst. A gain loop sees no control over the last tenth at that crossing,
+and at most 0.001 dB of reversal.

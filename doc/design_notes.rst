@@ -1319,7 +1319,7 @@ diode-connected npn13G2 units clamp c3 within a diode of vcc3. At idle
 the feed drops about 0.12 V.
 
 The attempts are listed below, each on the receiver with the LNA of note
-33 at its stage of the search. The VCE figures came from two-tone
+36 at its stage of the search. The VCE figures came from two-tone
 transients of the lnaswing bench's form at fast_hot and the P1dB figures
 from the lnap1db bench on copies of the tree, all with the core extracted.
 

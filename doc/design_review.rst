@@ -394,3 +394,121 @@ switch gives 3.4 ohm per mm at slow_cold, off leakage is about 13 nA per mm
 at fast_hot, and C_B recharges in about 12 ns after power-down. The compact
 pair array and the DC feed together are estimated at -14.1 to -13.0 dB of
 conversion gain at slow_hot, and neither alone reaches -14 dB.
+
+6 Review of the receiver and the gain-control plan
+===================================================
+
+Findings D1 to D6 come from a reading of the receiver as built (LNA,
+balun and power-down, run C): its netlists, benches, measurement scripts
+and S-parameter curves, and a clean-clone run of commit 089f6b5. The
+gain-control plan written from them was then reviewed by reading and hand
+calculation, with no simulation, which gave E1 to E5. The table below gives each finding, the fix taken and
+the row or run that covers it, from run D (see README, section 6) unless it
+names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 17
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - At one gain the receiver worked from about -59.4 dBm per tone (SNR
+       10 dB, estimate) to -52.1 dBm (1 dB departure) at typical and from
+       -53.5 to -43.9 dBm at slow_hot. The two ranges overlapped by about
+       1.4 dB, and at -55 dBm slow_hot's SNR was 8.2 dB.
+     - Current steering in LNA stages 1 and 2 from one analog pin, vgc
+       (cells/lna.sp), so that the range moves with the setting. Floor
+       units set the least gain by a ratio of units (design note 39).
+     - lna_gain_range, rx_departure_min_gain and rx_sensitivity rows; the
+       range at one gain per corner in the datasheet, section 10.5
+   * - D2
+     - serious
+     - All three LNA loads peaked above the band, so the LNA's gain rose
+       5.8 dB from 58 to 64 GHz at typical and 7.2 dB at fast_hot, which
+       square law doubles in the beat. No row read it.
+     - Loads stagger-tuned: stages 1 and 2 peak above the band and stage 3
+       with the output network below it (design notes 36 and 41). A
+       common-mode trap at the balun's pads holds its balance into the
+       converter (design note 44).
+     - rx_flatness row at typical, printed at every corner by
+       rx_flatness_corners
+   * - D3
+     - serious
+     - Q5 kept 0.0001 of margin on its crest current, so the power-down
+       header grew to 40 mm of thick-oxide PMOS.
+     - Belongs to the converter's drawing (Rc and Rf trimmed with the core
+       redrawn), which is not part of this step.
+     - open: tia_crest_current still reads 0.5001 at slow_hot and the
+       header stays 40 mm
+   * - D4
+     - minor
+     - The receiver's conversion gain at -55 dBm per tone spanned 13.15 to
+       31.30 dB over the corners.
+     - The gain control absorbs the spread. The datasheet gives the gain
+       law at every corner, from which the vgc of a set output level is
+       read.
+     - datasheet, section 10.4 (gain against vgc at the four corners)
+   * - D5
+     - minor
+     - iref_lna must be proportional to absolute temperature and comes from
+       outside, so the reference's own spread adds to the LNA's.
+     - The datasheet states the requirement. An on-chip reference is later
+       work.
+     - datasheet, section 10.2 (pin table)
+   * - D6
+     - minor
+     - lna_stability reads mu near 1.05 with ideal grounds and supply. The
+       shared returns of a drawn LNA may break it.
+     - The drawn LNA's stability bench will hold the drawn returns.
+     - open: the LNA is not drawn
+   * - E1
+     - serious
+     - At full gain, fast_hot and -30 dBm per tone the LNA of run C reached
+       2.25 to 2.5 V of VCE. Steering in stages 1 and 2 does not bound stage
+       3, and a gain loop that starts at full gain drives it there.
+     - Stage 3's tank is fed through 30 ohm and four diode-connected units
+       clamp its collector (design note 37). The row reads vgc = 0 and 15 dB
+       under full gain. Stage 1 steers first, so stage 2 still runs near
+       full gain there (design note 40). The datasheet gives the largest
+       safe input per vgc and says that a gain loop starts from vgc = 0.
+     - lna_vce_overdrive row at fast_hot; ``make safeinput`` record in the
+       datasheet, section 10.4
+   * - E2
+     - serious
+     - With stage 1 at a 0.5 dB budget two tones cost 1.0 dB of beat, the
+       converter adds about 0.17 dB, and the departure at vgc = 0 reads
+       about -30.7 dBm and fails. A compression row read at the departure
+       lands at about 0.5 dB by construction.
+     - The LNA's compression is read at fixed tones of -30 dBm against its
+       gain at -70 dBm, at most 0.4 dB, with a range of at least 32 dB.
+     - lna_compression_min_gain and rx_departure_min_gain rows (mingain
+       bench)
+   * - E3
+     - serious
+     - 3 dB of beat flatness leaves nothing for the converter's own 0.6 dB,
+       and holding every corner by low Q would cost about 8 dB at slow_hot.
+     - Staggered tanks aimed at about 1 dB of LNA spread at typical, the
+       row judged at typical and printed at every corner.
+     - rx_flatness row; rx_conversion_gain at slow_hot
+   * - E4
+     - serious
+     - A departure search at vgc = 0 started from the full-gain departure
+       plus the range begins near -14 dBm at slow_hot, finds no crossing,
+       or anchors inside stage 1's compression.
+     - A bench of its own (tools/mingain.py): the LNA's gain at -70 dBm, an
+       anchor 42 dB down at the pads, a bracket at -31.5 and -28.5 dBm and
+       at most five two-tone runs, the anchor's own LNA compression counted.
+     - rx_departure_min_gain row at every corner
+   * - E5
+     - serious
+     - The new rows would add 50 to 70 CPU minutes and take make check to
+       29 to 32 minutes.
+     - Flatness from one ac run, the -58 dBm SNR scaled from the -55 dBm
+       noise split, the departure search in its own short bench, and the
+       p1db and model benches shortened first (design note 33).
+     - the README's clean-clone wall time
