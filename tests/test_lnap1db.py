@@ -13,6 +13,7 @@ ROOT = TESTS.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import lnap1db
+import p1db
 from ifmeas import MeasureError
 
 CELL = TESTS / "cases" / "lnap1db_cell"
@@ -224,3 +225,18 @@ def test_deck_options_follow_the_header(case_dir):
     assert ".options" not in plain
     assert tight.index(".options reltol=1e-5") > tight.index(f'.include "{header.resolve()}"')
     assert tight.index(".options reltol=1e-5") < tight.index(".control")
+
+
+def test_transients_run_a_tail_past_their_window(case_dir, monkeypatch):
+    header, netlist = case_dir / "header.spice", case_dir / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    bench = lnap1db.Bench(case_dir, header, netlist)
+    runs = []
+    monkeypatch.setattr(bench, "run", lambda name, control: runs.append(control))
+    bench.transients([-40.0], pair=False)
+    bench.transients([-40.0, -37.0], pair=True)
+    stops = [[p1db.seconds(line.split()[2]) for line in control if line.startswith("tran ")] for control in runs]
+    assert stops[0] == pytest.approx([0.601e-9], rel=1e-9)
+    assert stops[1] == pytest.approx([2.501e-9, 2.501e-9], rel=1e-9)
+    assert bench.tail == pytest.approx(1e-12)

@@ -390,6 +390,15 @@ def test_last_step_short_of_every_stop_fails():
     assert p1db.failure(DECK.replace("0.6n", "0.7n"), (LAST_STEP / "at_stop.log").read_text()) is not None
 
 
+def test_last_step_lost_inside_a_tail():
+    # lost 4 fs short of a 0.6 ns stop: a 1 ps tail covers it, 1 fs or none does not
+    short = (LAST_STEP / "short_of_stop.log").read_text()
+    assert p1db.failure(DECK, short, tail=1e-12) is None
+    assert p1db.failure(DECK, short) is not None
+    assert p1db.failure(DECK, short, tail=1e-15) is not None
+    assert p1db.failure(DECK, (LAST_STEP / "before_stop.log").read_text(), tail=1e-12) is not None
+
+
 def test_other_errors_still_fail_beside_a_last_step():
     log = (LAST_STEP / "at_stop.log").read_text() + "Error: unknown subckt: xfoo\n"
     assert p1db.failure(DECK, log) is not None

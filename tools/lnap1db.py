@@ -39,6 +39,11 @@ PAIR_SETTLE  = 0.5e-9    # s
 PAIR_WINDOW  = 2.0e-9    # s, one IF period, 120 and 121 tone periods
 PAIR_CEILING = "0.5p"
 
+# ngspice may lose the vanishing last step before a stop time on a device of
+# the core and abort with every earlier point written. Each run goes on 1 ps
+# past its window, and a step lost in that tail is not a failure.
+TAIL         = 1e-12     # s
+
 # searches, dBm per tone at rf_in unless named otherwise
 TONE_ANCHOR    = -70.0
 TONE_OUTPUTS   = (-3.0, 1.0, 5.0)   # dBm at the LNA output, linear gain
@@ -192,6 +197,8 @@ def probed_top_level(path=ROOT / "cells" / "verity_beat_rx.sp"):
 class Bench(p1db.DeckBench):
     """Run folder, corner header and core netlist of one corner, and its ngspice runs."""
 
+    tail = TAIL
+
     def __init__(self, folder, header, netlist, options=None):
         super().__init__(folder, header, netlist)
         self.devices = device_nodes()
@@ -238,7 +245,7 @@ class Bench(p1db.DeckBench):
             control += [f"alterparam plo={power:.6g}",
                         f"alterparam prf={power if pair else RF_OFF:.6g}",
                         "reset",
-                        f"tran {ceiling} {(settle + window) * 1e9:.6g}n 0 {ceiling}",
+                        f"tran {ceiling} {(settle + window + TAIL) * 1e9:.6g}n 0 {ceiling}",
                         f"wrdata {path.name} " + " ".join(columns),
                         "destroy all"]
             files.append(path)

@@ -341,19 +341,22 @@ def seconds(text):
     return float(match[1]) * TIME_UNITS[match[2]]
 
 
-def failure(deck, log):
-    """The first failure in an ngspice log, leaving out a last step lost at a transient's own stop time."""
+def failure(deck, log, tail=0.0):
+    """The first failure in an ngspice log, leaving out a last step lost within tail of a transient's stop time."""
     stops = [seconds(stop) for stop in TRAN_STOP.findall(deck)]
 
     def unless_at_stop(match):
         time = seconds(match[1])
-        return "" if any(abs(time - stop) <= 1e-9 * stop for stop in stops) else match[0]
+        return "" if any(stop - tail - 1e-9 * stop <= time <= stop * (1 + 1e-9) for stop in stops) else match[0]
 
     return FAILURE.search(LAST_STEP.sub(unless_at_stop, log))
 
 
 class DeckBench:
     """A command bench's run folder, corner header and netlist, and its ngspice runs."""
+
+    # time that a transient runs past its last reading, in which a lost step is no failure
+    tail = 0.0
 
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
@@ -372,7 +375,7 @@ class DeckBench:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
-        problem = failure(deck.read_text(), text)
+        problem = failure(deck.read_text(), text, self.tail)
         if problem or (done.returncode and not LAST_STEP.search(text)):
             cause = problem[0].strip() if problem else f"exit {done.returncode}"
             raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
