@@ -519,7 +519,7 @@ throughout is not run.
 ===============
 
 ``make check`` runs the project's tests, the model tests in both
-simulators, draws the core, and signs off both configurations. Five faults
+simulators, draws the core, and signs off both configurations. Six faults
 are planted as patches on a copy and must each be caught, as listed in the
 table below.
 
@@ -531,6 +531,7 @@ One R_E unit of the out_p follower returned to vcc       idle_offset row
 Match series MIMs sized for the differential 21.9 fF     s11 row
 Replica feed drawn and netlisted with four units         idle_offset row
 LNA cascode-bias switch with its gate on gnd             pd_current row
+LNA stage 2 dump units' collectors on the load           lna_gain_range row
 ======================================================== ==========================
 
 With the third fault the model bench's k_sq falls from 13.83 to 11.13
@@ -545,8 +546,12 @@ The second fault moves the idle output offset by 246 to 308 mV over the
 corners, and the fifth leaves 143.6 uA of supply current with pd high at
 typical (power and pd benches on patched copies of commit 09f265b).
 
-The crossing corners are recorded in doc/crossings.rst. The receiver's
-benches were not run at the crossings.
+The sixth fault leaves the steered current of stage 2 on its load, so the
+gain range falls from 39 to 15.76 dB at typical and the law is no longer
+monotonic (lna bench on a patched copy of commit b78abeb).
+
+The crossing corners are recorded in doc/crossings.rst, with the
+receiver's lna and rx benches among them.
 
 12 Not covered
 ==============

@@ -1881,3 +1881,18 @@ from 6.52, 7.80 and 2.33 dB to 6.63, 7.91 and 1.94 dB at slow_cold,
 slow_hot and fast_hot. A balun run took 3 to 6 s a corner, an rx run 121
 to 160 s and an lnap1db run at slow_hot 182 s at a9c5fb8 and 245 s at the
 trap, each with a second bench running.
+
+45 Last transient step short of its stop time
+=============================================
+
+The clean-clone run of commit 1ce7f7d stopped the lnap1db bench at
+typical on its second one-tone run with 'Timestep too small; time =
+5.99996e-10' on the same core device as in note 43, 4 fs short of the
+run's stop time of 0.6 ns. The balun's common-mode trap (note 44) had
+moved the run's last steps, and the rule of note 43, which passes a lost
+step only at the stop time itself, did not cover it. Every run of the
+LNA's transient benches (lnap1db, mingain, overdrive and safeinput) now
+goes on 1 ps past its reading window, four steps of the one-tone ceiling,
+and a step lost inside that tail is not a failure. Any other failure, and
+a lost step before the tail, still stop the bench, and a window that the
+written points do not cover still fails its reading.

@@ -170,7 +170,7 @@ The wiring on each rf input is given in the table below, for the array of run A 
 
 Without mismatch, the LO leaks to the output at -86.1 dBc at typical and -78.6 dBc at slow_hot (lo_leak_dbc of the beat bench in run B, extracted core), where run A gave -62.6 and -60.1 dBc. These figures say only how evenly the two inputs are drawn. The fundamental cancels at x_sq only as well as Q1 and Q2 match, so mismatch sets the leak of a real part. `make leak` runs the beat bench at typical over 32 mismatch samples of the extracted core and writes each sample's leak to doc/lo_leak.csv. With mismatch the leak has a median of -42.7 dBc and spreads from -66.6 to -32.3 dBc over the 32 samples (`make leak` at commit 8a6db88), much as on run A's core (-43.0 dBc median), because mismatch, not the drawing, sets it.
 
-Five faults are planted and must be caught, as listed in the table below.
+Six faults are planted and must be caught, as listed in the table below.
 
 | Patch in tests/faults/ | Slip | Caught by |
 |---|---|---|
@@ -179,10 +179,11 @@ Five faults are planted and must be caught, as listed in the table below.
 | match_series_cap_differential.patch | the match's series MIMs sized for the differential 21.9 fF | s11 row |
 | replica_feed_at_main_size.patch | the replica's feed drawn and netlisted with the main feed's four units | idle_offset row |
 | lna_cascode_switch_on_gnd.patch | the gate of the LNA's cascode-bias switch tied to gnd in place of pd | pd_current row |
+| lna_dump_collector_on_load.patch | the collectors of the LNA's stage 2 dump units drawn to the stage's load in place of vcc | lna_gain_range row |
 
 The buffer fault was first aimed at the conversion_gain row, whose beat bench reruns for about 4 minutes at every corner. It moves the idle output offset by 246 to 308 mV over the corners (power bench on a patched copy of commit 09f265b), so the idle_offset row now catches it in seconds.
 
-With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typical and the conversion gain at slow_hot to -14.83 dB (model and beat benches on a patched copy of commit 8a6db88, extracted core). The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS.
+With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typical and the conversion gain at slow_hot to -14.83 dB (model and beat benches on a patched copy of commit 8a6db88, extracted core). The fourth fault puts 150 uA in place of 37.5 uA into x_ref and moves the idle output offset from 1.1 to 124.0 mV at typical (power bench on a patched copy of commit 8a6db88, extracted core), and it passes DRC and LVS. The sixth fault leaves stage 2's steered current on its load, and the LNA's gain range falls to 15.76 dB at typical (lna bench on a patched copy of commit b78abeb). The lna bench is the shortest that reads the range, about 30 s a corner.
 
 ## 6 Receiver
 
