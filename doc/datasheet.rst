@@ -362,23 +362,30 @@ a lumped lattice balun ahead of the converter's pads and leaves the
 converter unchanged behind them. The LNA's stages have 6, 8 and 14 unit
 pairs of npn13G2 at about 0.26 mA a unit, on the flat bottom of NFmin
 against current (1.88 dB at 0.30 mA a unit, 60 GHz, lna_density bench at
-typical, one schematic unit, ``signoff sim`` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter inductor and a
-119 pH base inductor. Series MIMs and shunt inductors of 383 pH join the
-stages, and each load is a tuned inductor with a parallel resistor, rsil
-on stages 1 and 2 so that the gain rises where the HBTs lose fT. A 33 fF
-MIM matches the last collector to lna_out and blocks its DC. The cascode
-bases sit one VBE and a resistor drop above ground, so every lower device
-idles near 0.5 V and every upper one near 1.0 V of VCE. One diode mirror
+typical, one schematic unit, ``signoff sim`` at commit bfcac6f). Stage 1
+is matched to 50 ohm by a 40 pH emitter inductor and a 119 pH base
+inductor. Series MIMs and one-turn shunt inductors of 119 and 86 pH join
+the stages, and each load is a tuned inductor with a parallel resistor.
+The loads are stagger-tuned. Stages 1 and 2 with their interstages peak
+above the band and stage 3 with the output network below it, so the LNA's
+gain is flat across 58 to 64 GHz at typical (section 10.4). Stage 3's tank
+is fed from vcc through 30 ohm, and four diode-connected units clamp its
+collector within a diode of that feed, so the upper devices stay below
+1.5 V of VCE when stage 3 is driven hard. An 84 fF MIM matches the last
+collector to lna_out and blocks its DC. The cascode bases hold every lower
+device near 0.5 V and every upper one near 1.0 V of VCE. One diode mirror
 biases the three stages from iref_lna, which must be proportional to
-absolute temperature. The balun is a series 184 pH inductor and a series
-37 fF MIM from lna_out to the pads, with a shunt 44 fF MIM at pad_p and a
-shunt 184 pH inductor at pad_n. A trap at the pads gives the common mode a
-low impedance: a 249 pH inductor from each pad to a 55 fF MIM to ground
-resonates at 61 GHz for the common mode, and a 14 fF MIM across the pads
-tunes the same inductors out of the differential path. Every
-inductor is an ideal L with a series R for Q = 15 at 61 GHz, and the
-inductor2 size that draws it (w, s, d, turns, current-sheet estimate) is
-given beside it.
+absolute temperature. Stages 1 and 2 carry the gain control of section
+10.4.
+
+The balun is a series 184 pH inductor and a series 37 fF MIM from lna_out
+to the pads, with a shunt 44 fF MIM at pad_p and a shunt 184 pH inductor
+at pad_n. A trap at the pads gives the common mode a low impedance: a
+249 pH inductor from each pad to a 55 fF MIM to ground resonates at
+61 GHz for the common mode, and a 14 fF MIM across the pads tunes the same
+inductors out of the differential path. Every inductor is an ideal L with
+a series R for Q = 15 at 61 GHz, and the inductor2 size that draws it (w,
+s, d, turns, current-sheet estimate) is given beside it.
 
 10.2 Pins
 ---------
@@ -392,53 +399,75 @@ Pin            Direction Function
 rf_in          input     60 GHz input, 50 ohm single-ended, AC coupled
 iref           input     converter reference current, 150 uA from vcc
 iref_lna       input     LNA reference from vcc, 150 uA at 27 C, proportional to T
+vgc            input     gain control, analog from gnd (least gain) to vcc (full gain)
 pd             input     power-down, CMOS level from gnd to vcc, high for off
 out_p, out_n   output    IF output into 100 ohm differential
 vcc            supply    1.425 to 1.575 V
 gnd            supply    ground and substrate
 ============== ========= ==========================================================
 
+The receiver has two modes. With pd low it runs with its gain set by vgc.
+With pd high it is off (section 10.6). vgc may sit anywhere from gnd to
+vcc in either mode. With pd low about 15 uA flows out of the pin at
+vgc = 0, and with pd high the pin draws no current.
+
 10.3 Characteristics
 --------------------
 
-Every figure in the table below comes from run C, ``make check`` of commit
-09f265b (both configurations SIGNOFF PASS), with the core extracted and
-the LNA, balun, switches, match and buffer as schematics. Two tones of
--55 dBm each at 60 and 60.5 GHz enter rf_in from a 50 ohm source unless
-stated. Minimum and maximum are taken over the four corners.
+Every figure in the table below comes from run D, ``make check`` of commit
+c5c2448 on a clean clone (both configurations SIGNOFF PASS), with the core
+extracted and the LNA, balun, switches, match and buffer as schematics. Two
+tones of -55 dBm each at 60 and 60.5 GHz enter rf_in from a 50 ohm source,
+and vgc is at vcc, unless stated. Minimum and maximum are taken over the
+four corners.
 
-============================== ======== ======== ======== ======== ==========================
+============================== ======== ======== ======== ======== ============================
 Figure                         Min      Typical  Max      Unit     Bench figure
-============================== ======== ======== ======== ======== ==========================
-Conversion gain, -55 dBm       13.15    31.30    31.30    dB       rx.cg_db
+============================== ======== ======== ======== ======== ============================
+Conversion gain, -55 dBm       13.22    38.89    44.75    dB       rx.cg_db
 Beat line                      500      500      500      MHz      rx.beat_mhz
-SNR estimate, 0.1 to 2 GHz     8.18     15.19    15.19    dB       rx.snr_db
-LNA gain s21 at 61 GHz         24.25    30.47    31.04    dB       lna.s21_61g_db
-S11 at rf_in, 58 to 64 GHz     -18.33   -17.68   -15.84   dB       lna.rx_s11_db
-Noise figure, LNA and balun    3.88     4.03     6.06     dB       lna.nf_db
-LNA output P1dB, one tone      -3.91    2.12     4.90     dBm      lnap1db.op1db_dbm
-Departure from square law      -52.12   -52.12   -43.91   dBm      lnap1db.rx_departure_dbm
-Largest LNA VCE at departure   1.093    1.101    1.133    V        lnap1db.vce_max_v
-Stability factor mu, least     1.046    1.051    1.056             lna.mu_min
-LNA supply power               9.62     11.55    15.31    mW       lna.power_mw
-Receiver supply power          26.97    33.97    44.84    mW       pd.power_on_mw
-Supply current, pd high        0.62     0.65     0.90     uA       pd.pd_current_ua
+SNR estimate, 0.1 to 2 GHz     8.19     16.13    16.13    dB       rx.snr_db
+SNR estimate, -58 dBm          2.82     13.03    13.03    dB       rx.sensitivity_snr_db
+SNR edge, 10 dB                -60.92   -60.86   -53.93   dBm      rx.snr_edge_dbm
+LNA gain s21 at 61 GHz         24.22    33.97    38.39    dB       lna.s21_61g_db
+LNA gain spread, 58-64 GHz     0.09     0.09     2.63     dB       flatness.lna_spread_db
+Beat flatness, 3 tone pairs    1.94     2.77     7.91     dB       flatness.flatness_db
+LNA gain range, vgc            38.07    39.02    39.02    dB       lna.gain_range_db
+Least gain step, vcc/10        0.0355   0.0364   0.2724   dB       lna.vgc_step_min_db
+S11 at rf_in, all vgc          -20.92   -18.09   -15.75   dB       lna.rx_s11_db
+Noise figure, LNA and balun    3.63     3.95     6.30     dB       lna.nf_db
+LNA output P1dB, one tone      -5.33    0.19     3.22     dBm      lnap1db.op1db_dbm
+Departure, vgc = vcc           -58.31   -56.33   -43.47   dBm      lnap1db.rx_departure_dbm
+Largest LNA VCE there          0.931    0.956    0.956    V        lnap1db.vce_max_v
+Departure at vgc = 0, least    -25.5    -25.5    -25.5    dBm      mingain.departure_dbm
+LNA compression, vgc = 0       0.011    0.034    0.067    dB       mingain.lna_compression_db
+Stability factor mu, least     1.0475   1.0517   1.0569            lna.mu_min
+LNA supply power               10.31    12.42    16.50    mW       lna.power_mw
+Receiver supply power          27.65    34.83    46.03    mW       pd.power_on_mw
+Supply current, pd high        0.62     0.64     0.87     uA       pd.pd_current_ua
 Beat 200 ns after wake         0.00     0.00     0.00     dB       pdwake.wake_error_db
-============================== ======== ======== ======== ======== ==========================
+============================== ======== ======== ======== ======== ============================
 
-The corners of the extremes are given in the next table.
+The rx_power row holds 45 mW at typical, where the receiver draws
+34.47 mW (rx bench). At fast_hot it draws 45.67 mW in the rx bench and
+46.03 mW in the pd bench, whose references are PMOS mirrors, and the LNA
+alone takes 16.50 mW, because iref_lna rises with absolute temperature
+and vcc is at its highest. The corners of the extremes are given in the next table.
 
 ============================== ================= =================
 Figure                         Worst             Best
 ============================== ================= =================
-Conversion gain                slow_hot          typical
+Conversion gain                slow_hot          fast_hot
 SNR estimate                   slow_hot          typical
+SNR edge                       slow_hot          fast_hot
 LNA gain                       slow_hot          fast_hot
-S11 at rf_in                   slow_hot          slow_cold
+Beat flatness                  slow_hot          fast_hot
+LNA gain range                 slow_hot          typical
+S11 at rf_in                   fast_hot          slow_cold
 Noise figure                   slow_hot          fast_hot
 LNA output P1dB                slow_hot          fast_hot
-Departure from square law      typical           slow_hot
-Largest LNA VCE                fast_hot          slow_cold
+Departure, vgc = vcc           fast_hot          slow_hot
+Largest LNA VCE                typical           slow_hot
 Receiver supply power          fast_hot          slow_cold
 Supply current, pd high        fast_hot          slow_cold
 ============================== ================= =================
@@ -451,47 +480,176 @@ front end's noise at the pads beaten against both tones through the
 squaring coefficient measured in the same transient. It leaves out the
 converter's own noise under drive, noise folded down from the tones'
 harmonics and the noise-by-noise term, and it counts the converter's own
-input noise at the pads twice. The receiver's departure from square law
+input noise at the pads twice. The SNR at -58 dBm per tone (rx_sensitivity)
+is the -55 dBm estimate scaled by the square law, so that for each dB
+less input the beat falls 2 dB, the beaten noise 1 dB and the idle noise
+not at all, and the SNR edge is the level where that scaling reaches
+10 dB. The receiver's departure from square law
 is taken from two-tone runs 3 dB apart at rf_in, interpolated, and the
 LNA's two-tone compression there is printed beside it
-(lnap1db.lna_compression_db, 0.012 to 0.068 dB over the corners), so the
-converter, not the LNA, leaves square law first. The departure and the
-LNA's compression come from the clean-clone CI run of commit e2ae0cf,
-whose lnap1db bench no longer runs the two-tone levels of the LNA's own
-1 dB point. Run C, with those levels, interpolated the departure at
-slow_hot between other runs and read -43.65 dBm; the other corners, the
-one-tone P1dB and the largest VCE are unchanged. The largest VCE is interpolated between the
-two runs either side of the departure. Driven far past it, at -30 dBm per
-tone at fast_hot, the largest LNA VCE reaches 2.25 to 2.5 V, so inputs
-above the departure must be kept off rf_in until a gain step is built.
+(lnap1db.lna_compression_db), so the converter, not the LNA, leaves square
+law first. The largest VCE is interpolated between the two runs either side
+of the departure.
+
+The beat's flatness is read from one ac run of the whole receiver as the
+sum in dB of the two tones' transfers from rf_in to the core's rf pins, at
+the tone pairs 58.0/58.5, 61.0/61.5 and 63.5/64.0 GHz, and checked once
+against two-tone transients (design note 38). At the slow corners the
+balun and the converter's match, whose MIMs move with the cap corner
+against fixed inductors, tilt the beat down across the band, so the row is
+judged at typical and printed at every corner.
 
 The receiver's S11 and the LNA's gain between 50 ohm ports are shown
-against frequency below (``make rxcurve`` from the lna bench of run C).
-The gain rises by 5.8 dB from 58 to 64 GHz at typical, because the loads
-peak above the band.
+against frequency below at vgc = vcc (``make rxcurve`` from the lna bench
+of run D).
 
 .. image:: rx_sparams.png
 
-10.4 Power-down
+10.4 Gain control
+-----------------
+
+vgc sets the gain of LNA stages 1 and 2 by current steering. Each stage's
+lower devices keep their current, and a group of units whose bases move
+together takes the share that the control sets away from the load
+cascodes. The group holds dump units with their collectors on vcc and one
+floor unit with its collector on the stage's load. At vgc = 0 the group
+takes the whole current and the floor unit passes its share of it, 1 of 6
+in stage 1 and 1 of 14 in stage 2, so the least gain is set by a ratio of
+identical units at every corner and drive level. Stage 1 steers first as
+vgc falls from vcc and stage 2 below it, so at 15 dB under full gain stage 2
+still runs near full gain with its cascodes on a high base. Stage 3 is not
+steered.
+
+Each stage has its own pair of npn13G2 units, with a one-unit tail mirrored
+from iref_lna and collector resistors from vcc, whose outputs drive the
+load cascodes' and the group's bases. The pairs' fixed bases take their
+references from a divider of the switched supply. The other bases take
+vgc through a resistor divider and a 10 um thick-oxide PMOS that pd opens,
+so the pin draws no current with pd high. The law is monotonic and falls
+in two steps, stage 1's pair balanced near 1.0 V and stage 2's near
+0.55 V at typical, where the gain moves by up to 13 dB for a tenth of vcc.
+The top and bottom fifths of the range move the gain by less than 0.5 dB
+at typical, and the setting 15 dB under full gain is 0.79 V. The table below gives S21 at 61 GHz between 50 ohm ports against vgc at
+the four corners (lna bench of run D, LNA alone, vgc in tenths of vcc).
+
+============ ========== ========== ========== ==========
+vgc          typical    slow_cold  slow_hot   fast_hot
+============ ========== ========== ========== ==========
+vcc          33.97      28.89      24.22      38.39
+0.9 vcc      33.93      28.84      23.95      38.35
+0.8 vcc      33.71      28.57      22.79      38.06
+0.7 vcc      30.92      25.27      19.43      35.40
+0.6 vcc      21.74      15.98      13.78      27.13
+0.5 vcc      17.97      12.79      8.61       22.53
+0.4 vcc      13.51      8.52       3.65       17.82
+0.3 vcc      0.38       -4.47      -3.76      5.84
+0.2 vcc      -4.61      -9.63      -10.63     0.25
+0.1 vcc      -5.00      -9.99      -13.19     -0.39
+0            -5.05      -10.03     -13.85     -0.48
+============ ========== ========== ========== ==========
+
+The same law is drawn below (``make rxcurve`` from the lna bench of run D).
+
+.. image:: gain_vgc.png
+
+The LNA's gain between 50 ohm ports against frequency at vgc = vcc,
+vcc/2 and 0 is drawn below at typical (the same run). At typical the gain holds within 0.09 dB from 58 to 64 GHz at vgc = vcc
+and vcc/2 and within 0.21 dB at vgc = 0, so the control moves the band
+as a whole. At slow_hot the spread is 2.63, 2.25 and 1.72 dB at the three
+settings, and at fast_hot 0.32, 0.35 and 0.51 dB (doc/lna_band.csv).
+
+.. image:: lna_band.png
+
+Driven hard, the LNA's upper devices take more VCE than at idle, most at
+fast_hot, where the gain is highest. The table below gives the largest
+input per tone that keeps every LNA VCE within 1.5 V against the gain
+setting (``make safeinput`` at commit edad546, fast_hot, two tones
+at 60 and 60.5 GHz into the receiver, core extracted). The search steps
+the input in 5 dB from -45 dBm and bisects twice, up to -10 dBm.
+
+====================== ============ ==========================
+Under full gain        vgc          Largest input per tone
+====================== ============ ==========================
+0 dB (full gain)       1.575 V      -32.12 dBm
+5 dB                   1.056 V      -27.14 dBm
+10 dB                  0.968 V      -22.45 dBm
+15 dB                  0.838 V      -18.05 dBm
+20 dB                  0.641 V      -13.27 dBm
+25 dB                  0.564 V      -10.85 dBm
+30 dB                  0.505 V      above -10 dBm
+38.9 dB (vgc = 0)      0.000 V      above -10 dBm
+====================== ============ ==========================
+
+.. image:: safe_input.png
+
+At full gain two tones of -32.1 dBm each take an LNA VCE to 1.5 V, and
+each 5 dB of gain taken off raises that level by 2.4 to 5.0 dB, up to
+-10.85 dBm at 25 dB under full gain. At 30 dB under full gain and at
+vgc = 0 no level up to -10 dBm reaches 1.5 V. A gain loop must therefore start from vgc = 0 and raise the
+gain until the output reaches its level, and never start at full gain
+with an unknown input. The lna_vce_overdrive row holds two tones of
+-20 dBm at vgc = 0 and at the vgc 15 dB under full gain at fast_hot.
+
+10.5 Input range
+----------------
+
+At one setting the receiver works between its SNR edge, where the
+estimated SNR falls to 10 dB, and its 1 dB departure from square law. The
+table below gives both per corner at vgc = vcc and at vgc = 0. The edges at
+vgc = 0 come from ``make range`` at commit edad546 and the rest from run D.
+No run of the mingain bench departs up to its highest level of -25.5 dBm
+per tone, so the departures at vgc = 0 are lower bounds.
+
+============ ================ ================ ================ ==================
+Corner       Edge, vcc        Departure, vcc   Edge, vgc = 0    Departure, vgc = 0
+============ ================ ================ ================ ==================
+typical      -60.86 dBm       -56.33 dBm       -28.20 dBm       above -25.5 dBm
+slow_cold    -58.70 dBm       -51.76 dBm       -22.72 dBm       above -25.5 dBm
+slow_hot     -53.93 dBm       -43.47 dBm       -17.10 dBm       above -25.5 dBm
+fast_hot     -60.92 dBm       -58.31 dBm       -32.05 dBm       above -25.5 dBm
+============ ================ ================ ================ ==================
+
+At typical the receiver reaches 10 dB of SNR from -60.86 dBm per tone at
+full gain and stays in square law up to at least -25.5 dBm at vgc = 0,
+which holds the plan's -60 to -30 dBm per tone. At slow_hot the LNA's
+lower gain and higher noise figure put the full-gain SNR edge at
+-53.93 dBm, 6.1 dB short of -60 dBm. The rx_sensitivity row, the link
+budget, is judged at typical.
+
+Between the two ends the window moves with the LNA's gain. Taking gain
+away raises the departure by the same amount while the LNA stays linear
+(its compression at vgc = 0 and -30 dBm per tone is 0.067 dB at most), and
+raises the SNR edge by no more, because the later stages' share of the
+input-referred noise grows at most as fast as the gain ahead of them
+falls. Each window is therefore at least as wide as the full-gain one,
+2.6 dB at fast_hot and 4.5 dB at typical, and the settings in between
+carry the span from the full-gain edge to the least-gain departure. This
+is argued from the two ends. The settings in between are not run one by
+one, and no bench runs a gain loop.
+
+10.6 Power-down
 ---------------
 
 pd high opens a 40 mm thick-oxide PMOS header (cells/pdctl.sp) between
 vcc and the core's vcc port, which stops the TIA and the DC feed, opens
 2 mm thick-oxide NMOS foot switches under the followers' R_E
-(cells/buffer.sp), and opens a PMOS switch in the LNA's cascode bias.
-iref and iref_lna must stop at their source. The power-down benches model
-each as a thick-oxide PMOS mirror whose master current falls to zero with
-pd, because an ideal current source into an opened pin would be forced to
-any voltage. Four thick-oxide inverters drive the switches from pd. On
-wake the foot switches close 3.9 ns after pd falls and the header's gate
-falls by 11.6 ns, and 200 ns after pd falls the beat equals that of a copy
-awake throughout (pdwake bench of run C). The pd bench reads the supply
-current as the mean from 2 to 3 us after pd rises, an upper bound, because
-nodes behind the switches keep discharging for several microseconds (0.5
-uA at 6 us at fast_hot). The edge times, the 6 us figure and the header's
-drop below come from transients run while the switches were sized, with
-the core extracted and the switches as schematics, and are not rerun by a
-committed bench.
+(cells/buffer.sp), and opens a PMOS switch in the LNA's cascode bias,
+which also feeds the gain control's references and divider. A second
+thick-oxide PMOS opens the vgc input. iref and iref_lna must stop at their
+source. The power-down benches model each as a thick-oxide PMOS mirror
+whose master current falls to zero with pd, because an ideal current
+source into an opened pin would be forced to any voltage. Four thick-oxide
+inverters drive the switches from pd. On wake the foot switches close
+3.9 ns after pd falls and the header's gate falls by 11.6 ns, and 200 ns
+after pd falls the beat equals that of a copy awake throughout (pdwake
+bench of run D). The pd bench reads the supply current, with the vgc
+pin's current added, as the mean from 2 to 3 us after pd rises, with vgc
+at vcc and again at gnd. It is an upper bound, because nodes behind the
+switches keep discharging for several microseconds (0.5 uA at 6 us at
+fast_hot). The edge times, the 6 us figure and the header's drop below
+come from transients run while the switches were sized, with the core
+extracted and the switches as schematics, and are not rerun by a committed
+bench.
 
 The header drops 2.5 mV at slow_hot. With it and the foot switches in
 place the converter's rows at its own pads move by at most 0.03 dB of
@@ -499,21 +657,22 @@ conversion gain, and tia_crest_current falls from 0.501 to 0.5001 at
 slow_hot (README, section 1). A 13 mm header gave 0.4983 and a 26 mm one
 0.4996, below the row's 0.5.
 
-10.5 Not covered
+10.7 Not covered
 ----------------
 
 The inductors of the LNA and the balun are ideal with a series loss for
 Q = 15 and are not drawn. The LNA, balun and switches are schematics, and
 the wiring between them and the converter is not estimated. The
-real-number model covers the converter only. The noise under drive is an
-estimate (section 10.3). No row holds the balun's balance. Into the
-converter it is 0.64 dB and 6.2 degrees at worst from 58 to 64 GHz, and
-the loss into the converter is 1.32 dB at worst (balun bench at every
-corner, ``signoff sim`` at commit 2b904ae, schematic balun, core extracted
-in the converter's input). The receiver's gain rows are measured through
-it. No rx_p1db row and no
-gain step are built, and the full wake transient with the tones on
-throughout is not run.
+real-number model covers the converter only, and has no gain control. The
+noise under drive is an estimate (section 10.3). No row holds the balun's
+balance. Into the converter it is 0.64 dB and 6.2 degrees at worst from
+58 to 64 GHz, and the loss into the converter is 1.32 dB at worst (balun
+bench at every corner, ``signoff sim`` at commit 2b904ae, schematic balun,
+core extracted in the converter's input). The receiver's gain rows are
+measured through it. No rx_p1db row is built. The gain law's settling
+time, its noise and the vgc pin's own bandwidth are not simulated, nor is
+a gain loop. The departure at vgc = 0 is a lower bound (section 10.5), and
+the full wake transient with the tones on throughout is not run.
 
 11 Verification
 ===============

@@ -136,7 +136,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (commit b6627b0, with the receiver's benches) spent 1183 s in `make check` on 8 cores, inside the 30-minute aim, and the one before it (commit e2ae0cf) 1371 s. In the run of commit e2ae0cf the longest benches were p1db (660 s at slow_hot) and the model bench (539 s at slow_hot). Both have since been shortened without moving a row's figure, to 216 to 332 s (p1db) and 163 to 289 s (model) a corner with the two benches of one corner running at once and other simulations on the machine (commit b7178b5, doc/design_notes.rst, note 33). Before the receiver, commit 72a0f52 spent 836 s. The wall time counts `make check` alone, not the set-up or the main job before it.
+The last CI run of `.ci/run` on a clean clone (run D, commit c5c2448, with the gain-control benches) spent 1363 s in `make check` on 8 cores, inside the 30-minute aim, with both configurations at SIGNOFF PASS. Its longest benches took 300 s (slope, at typical only), 213 to 289 s a corner (p1db), 214 to 257 s (mingain) and at most 206 s (model), read from the times of the files in each run folder. The p1db and model benches had taken 548 to 660 s and 390 to 539 s a corner in the clean-clone run of commit e2ae0cf, and were shortened without moving a row's figure (commit b7178b5, doc/design_notes.rst, note 33). Earlier clean-clone runs spent 1183 s (commit b6627b0, with the receiver's benches) and, before the receiver, 836 s (commit 72a0f52). The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
@@ -187,14 +187,15 @@ With the third fault the model bench's k_sq falls from 13.83 to 11.13 1/V at typ
 
 ## 6 Receiver
 
-The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 23 to 30 dB of net gain over the corners. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA a unit at typical, lna_density bench of one schematic unit, `signoff sim` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (doc/design_notes.rst, note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs with a common-mode trap at the pads, so it keeps its balance into the converter's high common-mode input (doc/design_notes.rst, note 44). Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
+The receiver puts a low-noise amplifier and a balun ahead of the converter's pads, so a single-ended 50 ohm antenna feed reaches the converter with 24 to 37 dB of net gain over the corners at full gain. A square-law converter's output SNR falls 2 dB for each dB less input, so the LNA's gain lifts the beat above the converter's own noise, and a gain control in the LNA keeps strong inputs inside the converter's square law. The LNA (cells/lna.sp) has three cascode npn13G2 stages of 6, 8 and 14 unit pairs at about 0.26 mA a unit, the flat bottom of NFmin against current (1.88 dB at 0.30 mA a unit at typical, lna_density bench of one schematic unit, `signoff sim` at commit bfcac6f). Stage 1 is matched to 50 ohm by a 40 pH emitter and a 119 pH base inductor, the stages are joined by series MIMs and shunt inductors, and each load is a tuned inductor with a parallel resistor. The loads are stagger-tuned so that the band is flat (doc/design_notes.rst, notes 36 and 41). Stage 3's tank is fed through 30 ohm and clamped by four diode-connected units, so its upper devices stay below 1.5 V of VCE under drive (note 37). The cascode bases hold every lower device near 0.5 V and every upper one near 1.0 V of VCE at idle. A diode mirror biases all three stages from iref_lna, which must be proportional to absolute temperature (150 uA at 27 C), so that gm holds over temperature (note 29). The balun (cells/balun.sp) is a lumped lattice of two inductors and two MIMs with a common-mode trap at the pads, so it keeps its balance into the converter's high common-mode input (note 44). Every inductor is an ideal L with a series R for Q = 15 at 61 GHz, with a size that the kit's inductor2 PCell can draw named beside it. cells/verity_beat_rx.sp joins LNA, balun and the converter, unchanged behind its pads.
 
 ```
  rf_in          lna_out            pad_p/pad_n
  50 ohm --> lna ------> balun -------------> verity_beat --------------------> out_p/out_n
  single     3 cascode    lattice, 50 ohm      match, core (drawn), buffer       100 ohm diff
- ended      stages       to 100 ohm diff      pdctl header, foot switches
-             ^ iref_lna (PTAT), pd              ^ iref, pd
+ ended      stages       to 100 ohm diff,     pdctl header, foot switches
+             ^ stages 1, 2 steered by vgc     common-mode trap   ^ iref, pd
+             ^ iref_lna (PTAT), pd
 ```
 
 The receiver's top level `verity_beat_rx` has the pins below.
@@ -204,27 +205,44 @@ The receiver's top level `verity_beat_rx` has the pins below.
 | rf_in | input | 60 GHz input, 50 ohm single-ended, AC coupled |
 | iref | input | converter reference current, 150 uA from vcc |
 | iref_lna | input | LNA reference current from vcc, 150 uA at 27 C, proportional to absolute temperature |
+| vgc | input | gain control, analog from gnd (least gain) to vcc (full gain) |
 | pd | input | power-down, CMOS level from gnd to vcc, high for off |
 | out_p, out_n | output | IF output into 100 ohm differential |
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
 
-The receiver has two modes. With pd low it runs as described. With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias, and the references must stop at their source, so the receiver draws at most 0.90 uA (pd bench of run C, with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench of run C). Both benches hold the core extracted and the LNA, balun and switches as schematics.
+The receiver has two modes. With pd low it runs with its gain set by vgc. Stages 1 and 2 of the LNA each steer their current between the load cascodes and a group of dump units into vcc and one floor unit into the load, so at vgc = 0 the floor units' shares (1 of 6 and 1 of 14) set the least gain at every corner (note 39). Stage 1 steers first as vgc falls, and stage 2 below it (note 40). About 15 uA flows out of vgc at vgc = 0. With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias and the gain-control divider, and the references must stop at their source, so the receiver draws at most 0.87 uA (pd bench of run D, the clean-clone `make check` of commit c5c2448 with both configurations at SIGNOFF PASS, with vgc at vcc and at gnd and with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench of run D). Both benches hold the core extracted and the LNA, balun and switches as schematics.
 
-The receiver's rows are project rows of signoff/verity_beat.toml, judged at two tones of -55 dBm each into rf_in unless the row says otherwise. The table below gives the worst value over the corners each row names, from run C (commit 09f265b, core extracted, LNA, balun and switches as schematics).
+The LNA's gain at 61 GHz against vgc is drawn below at the four corners (lna bench of run D, LNA alone between 50 ohm ports).
+
+![LNA gain against vgc](doc/gain_vgc.png)
+
+The receiver's rows are project rows of signoff/verity_beat.toml, judged at two tones of -55 dBm each into rf_in and vgc = vcc unless the row says otherwise. The table below gives the worst value over the corners each row names, from run D (core extracted, LNA, balun and switches as schematics).
 
 | Row | Bound | Worst | Corner |
 |---|---|---|---|
 | rx_function, beat line | 450 to 550 MHz | 500 MHz | typical |
-| rx_conversion_gain | at least 10 dB | 13.15 dB | slow_hot |
-| rx_snr, estimate, 0.1 to 2 GHz | at least 10 dB | 15.19 dB | typical |
-| rx_power | at most 45 mW | 33.57 mW | typical |
-| rx_s11, 58 to 64 GHz, 50 ohm | at most -10 dB | -15.84 dB | slow_hot |
-| lna_nf, LNA and balun, 61 GHz | at most 6 dB | 4.03 dB | typical |
-| lna_op1db, one tone | at least -6 dBm | -3.91 dBm | slow_hot |
-| lna_vce, at the receiver's departure | at most 1.5 V | 1.133 V | fast_hot |
-| lna_stability, mu from 1 to 120 GHz | above 1 | 1.046 | slow_cold |
-| pd_current, pd high | at most 10 uA | 0.90 uA | fast_hot |
+| rx_conversion_gain | at least 10 dB | 13.22 dB | slow_hot |
+| rx_snr, estimate, 0.1 to 2 GHz | at least 10 dB | 16.13 dB | typical |
+| rx_sensitivity, estimate at -58 dBm | at least 10 dB | 13.03 dB | typical |
+| rx_power | at most 45 mW | 34.47 mW | typical |
+| rx_s11, 58 to 64 GHz, vgc = vcc, vcc/2 and 0 | at most -10 dB | -15.75 dB | fast_hot |
+| lna_nf, LNA and balun, 61 GHz | at most 6 dB | 3.95 dB | typical |
+| lna_op1db, one tone | at least -6 dBm | -5.33 dBm | slow_hot |
+| lna_vce, at the receiver's departure | at most 1.5 V | 0.942 V | fast_hot |
+| lna_vce_overdrive, -20 dBm, vgc = 0 and 15 dB under full gain | at most 1.5 V | 1.417 V | fast_hot |
+| lna_stability, mu from 1 to 120 GHz, 11 vgc values | above 1 | 1.0475 | slow_cold |
+| lna_gain_range, S21 at 61 GHz | at least 32 dB | 38.07 dB | slow_hot |
+| vgc_monotonic, least step of vcc/10 | at least 0.01 dB | 0.0364 dB | typical |
+| rx_departure_min_gain, vgc = 0 | at least -30 dBm | above -25.5 dBm | every corner |
+| lna_compression_min_gain, -30 dBm, vgc = 0 | at most 0.4 dB | 0.067 dB | fast_hot |
+| rx_flatness, three tone pairs | at most 3 dB | 2.77 dB | typical |
+| rx_flatness_corners (stretch) | at most 3 dB | 7.91 dB | slow_hot |
+| pd_current, pd high, vgc at vcc and gnd | at most 10 uA | 0.87 uA | fast_hot |
 | pd_wake, beat 200 ns after pd falls | within 1 dB | 0.00 dB | every corner |
 
-The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-39.4 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm, both from the rx bench of run C), so at this gain the LNA's noise figure, not the converter's noise, sets the SNR. At slow_hot the estimate is 8.2 dB (run C), below the 10 dB that the row asks at typical. The receiver leaves square law 1 dB at -52.1 dBm per tone at typical and -43.9 dBm at slow_hot (lnap1db bench, clean-clone run of commit e2ae0cf), where the LNA itself is compressed by 0.07 dB at most, so the converter leaves square law first. A stronger input needs the gain step that is not built yet. The full datasheet section is doc/datasheet.rst, section 10.
+rx_flatness_corners is a stretch row, printed and gating nothing. It misses at slow_cold and slow_hot (6.63 and 7.91 dB), where the MIMs of the balun and of the converter's match move with the cap corner against fixed inductors and tilt the beat down across the band (doc/design_notes.rst, notes 36 and 41).
+
+The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-32.3 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm, both from the rx bench of run D), so at full gain the LNA's noise figure, not the converter's noise, sets the SNR. rx_sensitivity scales the -55 dBm estimate to -58 dBm, and the SNR edge is the level where the same scaling reaches 10 dB.
+
+At one setting the receiver works between its SNR edge and its 1 dB departure from square law, and vgc moves that window. At full gain it runs from -60.86 to -56.33 dBm per tone at typical and from -53.93 to -43.47 dBm at slow_hot (rx and lnap1db benches of run D). At vgc = 0 the SNR edge is -28.20 dBm at typical and -17.10 dBm at slow_hot (`make range` at commit edad546), and no run of the mingain bench departs up to its highest level of -25.5 dBm per tone at any corner. Taking gain away raises the departure by the same amount while the LNA stays linear, and the SNR edge by no more, so every window is at least as wide as the full-gain one and the settings in between carry the span from the full-gain SNR edge up past -30 dBm. That is argued from the two ends, and no bench runs the settings in between one by one. At slow_hot the full-gain edge lies 6.1 dB above -60 dBm. The datasheet, section 10.5, gives the range per corner. Driven hard at full gain the LNA's upper devices pass 1.5 V of VCE at fast_hot from -32.1 dBm per tone (`make safeinput` at commit edad546), so a gain loop must start from vgc = 0 and raise the gain (datasheet, section 10.4). The full datasheet section is doc/datasheet.rst, section 10.
