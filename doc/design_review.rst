@@ -402,9 +402,9 @@ Findings D1 to D6 come from a reading of the receiver as built (LNA,
 balun and power-down, run C): its netlists, benches, measurement scripts
 and S-parameter curves, and a clean-clone run of commit 089f6b5. The
 gain-control plan written from them was then reviewed by reading and hand
-calculation, with no simulation, which gave E1 to E5. The table below gives each finding, the fix taken and
-the row or run that covers it, from run D (see README, section 6) unless it
-names another.
+calculation, with no simulation, which gave E1 to E5. The table below
+gives each finding, the fix taken and the row or run that covers it, from
+run D (see README, section 6) unless it names another.
 
 .. list-table::
    :header-rows: 1
@@ -511,4 +511,5 @@ names another.
      - Flatness from one ac run, the -58 dBm SNR scaled from the -55 dBm
        noise split, the departure search in its own short bench, and the
        p1db and model benches shortened first (design note 33).
-     - the README's clean-clone wall time
+     - the README's clean-clone wall time, 1363 s of ``make check`` in
+       run D
