@@ -1894,5 +1894,8 @@ step only at the stop time itself, did not cover it. Every run of the
 LNA's transient benches (lnap1db, mingain, overdrive and safeinput) now
 goes on 1 ps past its reading window, four steps of the one-tone ceiling,
 and a step lost inside that tail is not a failure. Any other failure, and
-a lost step before the tail, still stop the bench, and a window that the
-written points do not cover still fails its reading.
+a lost step before the tail, still stop the bench. The tail replaces the
+rule of note 43 and its slack in the reading window, so a window that the
+written points do not cover fails its reading again, and a bench whose runs
+have no tail (the converter's p1db and model benches) fails on any lost
+step.

@@ -171,14 +171,13 @@ def test_short_run_fails():
         ifmeas.strongest_line(time, value)
 
 
-def test_window_may_end_a_sliver_past_the_last_step():
-    # a run cut 0.16 fs short of its 0.6 ns stop, with 0.25 ps steps
-    time = np.append(np.arange(0, 2400) * 0.25e-12, 0.6e-9 - 0.16e-15)
+def test_window_past_the_last_sample_fails():
+    # a run cut 4 fs short of its 0.6 ns stop, with 0.25 ps steps
+    time = np.append(np.arange(0, 2400) * 0.25e-12, 0.6e-9 - 4e-15)
     value = np.cos(2 * np.pi * 60e9 * time)
-    assert abs(ifmeas.tone(time, value, 60e9, 0.4e-9, 0.6e-9)) == pytest.approx(1.0, abs=1e-4)
-    ifmeas.window(time, value, 0.4e-9, 0.6e-9 - 0.16e-15 + 0.2e-15)
+    assert abs(ifmeas.tone(time, value, 60e9, 0.4e-9, 0.59e-9)) == pytest.approx(1.0, abs=2e-3)
     with pytest.raises(MeasureError, match="outside the run"):
-        ifmeas.window(time, value, 0.4e-9, 0.6e-9 - 0.16e-15 + 0.3e-15)
+        ifmeas.window(time, value, 0.4e-9, 0.6e-9)
 
 
 def test_no_run_folder_fails():

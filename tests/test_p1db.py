@@ -380,35 +380,38 @@ def test_garbled_time_fails(text):
         p1db.seconds(text)
 
 
-@pytest.mark.parametrize("log", ["at_stop.log", "at_stop_between_runs.log"])
-def test_last_step_at_a_stop_time_is_no_failure(log):
-    assert p1db.failure(DECK, (LAST_STEP / log).read_text()) is None
+TAIL = 1e-12
 
 
-def test_last_step_short_of_every_stop_fails():
-    assert p1db.failure(DECK, (LAST_STEP / "before_stop.log").read_text()) is not None
-    assert p1db.failure(DECK.replace("0.6n", "0.7n"), (LAST_STEP / "at_stop.log").read_text()) is not None
+@pytest.mark.parametrize("log", ["at_stop.log", "at_stop_between_runs.log", "short_of_stop.log"])
+def test_last_step_lost_inside_a_tail_is_no_failure(log):
+    assert p1db.failure(DECK, (LAST_STEP / log).read_text(), tail=TAIL) is None
 
 
-def test_last_step_lost_inside_a_tail():
-    # lost 4 fs short of a 0.6 ns stop: a 1 ps tail covers it, 1 fs or none does not
-    short = (LAST_STEP / "short_of_stop.log").read_text()
-    assert p1db.failure(DECK, short, tail=1e-12) is None
-    assert p1db.failure(DECK, short) is not None
-    assert p1db.failure(DECK, short, tail=1e-15) is not None
-    assert p1db.failure(DECK, (LAST_STEP / "before_stop.log").read_text(), tail=1e-12) is not None
+@pytest.mark.parametrize("log", ["at_stop.log", "short_of_stop.log"])
+def test_last_step_without_a_tail_fails(log):
+    assert p1db.failure(DECK, (LAST_STEP / log).read_text()) is not None
+
+
+def test_last_step_before_the_tail_fails():
+    # lost 4 fs short of a 0.6 ns stop: a 1 fs tail does not cover it
+    assert p1db.failure(DECK, (LAST_STEP / "short_of_stop.log").read_text(), tail=1e-15) is not None
+    assert p1db.failure(DECK, (LAST_STEP / "before_stop.log").read_text(), tail=TAIL) is not None
+    assert p1db.failure(DECK.replace("0.6n", "0.7n"), (LAST_STEP / "at_stop.log").read_text(), tail=TAIL) is not None
 
 
 def test_other_errors_still_fail_beside_a_last_step():
     log = (LAST_STEP / "at_stop.log").read_text() + "Error: unknown subckt: xfoo\n"
-    assert p1db.failure(DECK, log) is not None
+    assert p1db.failure(DECK, log, tail=TAIL) is not None
 
 
-@pytest.mark.parametrize("log, fails", [("at_stop.log", False), ("before_stop.log", True)])
-def test_exit_status_of_a_last_step(case_dir, monkeypatch, log, fails):
+@pytest.mark.parametrize("log, tail, fails", [("at_stop.log", TAIL, False), ("before_stop.log", TAIL, True),
+                                              ("at_stop.log", 0.0, True)])
+def test_exit_status_of_a_last_step(case_dir, monkeypatch, log, tail, fails):
     monkeypatch.setenv("PATH", f"{LAST_STEP}:{os.environ['PATH']}")
     monkeypatch.setenv("LAST_STEP_LOG", str(LAST_STEP / log))
     bench = p1db.DeckBench(case_dir, INPUTS / "header.spice", INPUTS / "cells.spice")
+    bench.tail = tail
     if fails:
         with pytest.raises(MeasureError):
             bench.run_deck("tone", DECK)

@@ -75,11 +75,7 @@ def _trapezoid(y, x):
 
 def window(time, value, start, stop):
     """The samples from start to stop, with both ends interpolated."""
-    # A run whose last step failed at its stop time ends a fraction of a
-    # femtosecond short of it (p1db.LAST_STEP), so the window may end up to a
-    # thousandth of the last step past the last sample.
-    slack = 1e-3 * (time[-1] - time[-2]) if len(time) > 1 else 0.0
-    if start < time[0] or stop > time[-1] * (1 + 1e-9) + slack or stop <= start:
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
     stop = min(stop, time[-1])
     inside = (time > start) & (time < stop)

@@ -71,11 +71,11 @@ PORTS          = (SUPPLY_PORT, "v(xdut.tia_p)", "v(rc_test)", f"i(v.xdut.{FEEDBA
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|^undefined parameter|too (few|many) parameters")
 
-# ngspice can come within a fraction of a femtosecond of a transient's stop
-# time and then fail on the vanishing last step. It reports the step as too
-# small, aborts the analysis (and, where that was the deck's last run, finds
-# no simulation left) and exits 1, with every point but the last written,
-# which is not a failed run.
+# ngspice can come within a few femtoseconds of a transient's stop time and
+# then fail on the vanishing last step. It reports the step as too small,
+# aborts the analysis (and, where that was the deck's last run, finds no
+# simulation left) and exits 1, with every earlier point written. A bench
+# whose runs go on past their readings (DeckBench.tail) may pass that.
 LAST_STEP = re.compile(r"(?i)timestep too small; time = (\S+), timestep = \S+:.*\n"
                        r"(?:[ \t]*\n)*"
                        r"tran simulation\(s\) aborted\n"
@@ -345,11 +345,11 @@ def failure(deck, log, tail=0.0):
     """The first failure in an ngspice log, leaving out a last step lost within tail of a transient's stop time."""
     stops = [seconds(stop) for stop in TRAN_STOP.findall(deck)]
 
-    def unless_at_stop(match):
+    def unless_in_tail(match):
         time = seconds(match[1])
-        return "" if any(stop - tail - 1e-9 * stop <= time <= stop * (1 + 1e-9) for stop in stops) else match[0]
+        return "" if any(stop - tail <= time <= stop * (1 + 1e-9) for stop in stops) and tail > 0 else match[0]
 
-    return FAILURE.search(LAST_STEP.sub(unless_at_stop, log))
+    return FAILURE.search(LAST_STEP.sub(unless_in_tail, log))
 
 
 class DeckBench:
@@ -376,7 +376,7 @@ class DeckBench:
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
         problem = failure(deck.read_text(), text, self.tail)
-        if problem or (done.returncode and not LAST_STEP.search(text)):
+        if problem or (done.returncode and not (self.tail and LAST_STEP.search(text))):
             cause = problem[0].strip() if problem else f"exit {done.returncode}"
             raise MeasureError(f"ngspice failed on {deck} ({cause}); see {log}")
 
