@@ -308,12 +308,12 @@ tone is 7.76 and 6.99 dB at the two slow crossings, as at the locked slow
 corners, where the LNA's gain is lowest and its noise figure highest. That
 row is the link budget at typical.
 
-At fast_cold_wcs the gain law flattens at its foot. S21 at 61 GHz is
-1.8335 dB at vgc = 0.1 vcc and 1.8341 dB at vgc = 0, a rise of 0.0006 dB
-as vgc falls, because at 0 C the pairs have steered the whole current of
-both stages into their floor and dump units before vgc reaches 0. The
-least gain is then the floor units' ratio, and the law has no slope over
-its last tenth. vgc_monotonic is judged at typical, where the least step
-is 0.036 dB, and the range row holds at every crossing with 38.27 dB at
-worst. A gain loop sees no control over the last tenth at that crossing,
-and at most 0.001 dB of reversal.
+At fast_cold_wcs the gain law flattens at its foot. S21 at 61 GHz is 1.8335
+dB at vgc = 0.1 vcc and 1.8341 dB at vgc = 0, a rise of 0.0006 dB as vgc
+falls, because at 0 C the pairs have steered the whole current of both
+stages into their floor and dump units before vgc reaches 0. The least gain
+is then the floor units' ratio, and the law has no slope over its last
+tenth. vgc_monotonic is judged at typical, where the least step is 0.036 dB
+(lna bench of run D, commit c5c2448, schematic LNA), and the range row
+holds at every crossing with 38.27 dB at worst. A gain loop sees no control
+over the last tenth at that crossing, and at most 0.001 dB of reversal.

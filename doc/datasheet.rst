@@ -408,8 +408,10 @@ gnd            supply    ground and substrate
 
 The receiver has two modes. With pd low it runs with its gain set by vgc.
 With pd high it is off (section 10.6). vgc may sit anywhere from gnd to
-vcc in either mode. With pd low about 15 uA flows out of the pin at
-vgc = 0, and with pd high the pin draws no current.
+vcc in either mode. With pd low about 13 uA flows from vcc out of the pin
+at vgc = 0, from the 0.020 mW rise of the LNA's supply power at typical
+(lna bench of run D, section 10.3). With pd high the pin draws at most
+0.1 nA at every corner with vgc at vcc or gnd (pd bench of run D).
 
 10.3 Characteristics
 --------------------

@@ -51,6 +51,26 @@ def test_unsafe_at_the_start_fails():
         safeinput.largest_safe(vce_at)
 
 
+def test_seeded_start_steps_up_or_down_to_the_crossing():
+    for start, crossing in ((-37.1, -27.1), (-22.5, -31.0)):
+        vce_at, calls = linear_vce(crossing)
+        found, _ = safeinput.largest_safe(vce_at, start=start)
+        assert found == pytest.approx(crossing, abs=1e-9)
+        assert len(calls) <= 4 + safeinput.BISECTIONS
+
+
+def test_seeded_start_unsafe_down_to_the_lowest_fails():
+    vce_at, calls = linear_vce(-50.0)
+    with pytest.raises(MeasureError):
+        safeinput.largest_safe(vce_at, start=-30.0)
+    assert min(calls) >= safeinput.START - 1e-9
+
+
+@pytest.mark.parametrize("found, expected", [(None, -15.0), (-27.1, -32.1), (-48.0, -45.0)])
+def test_next_start_sits_a_step_under_the_last_crossing(found, expected):
+    assert safeinput.next_start(found) == pytest.approx(expected)
+
+
 def test_settings_from_the_gain_law():
     settings = list(np.linspace(0.0, 1.5, 61))
     gains = [-5.0 + 35.0 * min(max((v - 0.3) / 0.35, 0.0), 1.0) for v in settings]

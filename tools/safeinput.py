@@ -29,33 +29,50 @@ def settings_below(settings, gains, steps=BELOW):
     return chosen
 
 
-def largest_safe(vce_at, start=START, step=STEP, highest=HIGHEST, bisections=BISECTIONS, limit=VCE_LIMIT):
+def largest_safe(vce_at, start=START, step=STEP, highest=HIGHEST, bisections=BISECTIONS, limit=VCE_LIMIT,
+                 lowest=START):
     """The input at which vce_at(dBm) first reaches limit, linear in dBm, or None up to highest.
 
-    vce_at is called on a rising grid from start, then within the first step that
-    crosses the limit, so the number of runs is bounded by the grid and bisections.
+    vce_at is called on a grid of step from start, upward while safe or downward
+    to lowest while not, then within the step that crosses the limit, so the
+    number of runs is bounded by the grid and bisections.
     """
     points = {}
-    level = start
-    while level <= highest + 1e-9:
+
+    def at(level):
         points[level] = vce_at(level)
-        if points[level] >= limit:
-            break
-        level += step
+        return points[level] >= limit
+
+    level = start
+    if at(level):
+        while True:
+            if level - step < lowest - 1e-9:
+                raise MeasureError(f"the largest VCE is already {points[level]:.3f} V at {level:g} dBm")
+            if not at(level - step):
+                break
+            level -= step
+        low, high = level - step, level
     else:
-        return None, points
-    if level == start:
-        raise MeasureError(f"the largest VCE is already {points[start]:.3f} V at {start:g} dBm")
-    low, high = level - step, level
+        while level + step <= highest + 1e-9 and not at(level + step):
+            level += step
+        if level + step > highest + 1e-9:
+            return None, points
+        low, high = level, level + step
     for _ in range(bisections):
         middle = (low + high) / 2
-        points[middle] = vce_at(middle)
-        if points[middle] >= limit:
+        if at(middle):
             high = middle
         else:
             low = middle
     below, above = points[low], points[high]
     return low + (limit - below) / (above - below) * (high - low), points
+
+
+def next_start(found, start=START, step=STEP, highest=HIGHEST):
+    """The first level for the next, lower gain: one step under the last setting's crossing."""
+    if found is None:
+        return max(start, highest - step)
+    return max(start, found - step)
 
 
 # ----------------------------------------------------------------------------
@@ -67,13 +84,16 @@ def measure(bench, vdd):
 
     # A setting still safe at the search's top prints safe_N_above_dbm, the
     # top itself, in place of a crossing it never reached.
-    runs, safe, figures = [], [], {}
+    # Less gain never lowers the safe input much, so each setting starts one
+    # step under the last one's crossing and steps down if that is unsafe.
+    runs, safe, figures, level = [], [], {}, START
     for index, (below, vgc) in enumerate(settings_below(settings, gains)):
         def vce_at(level, vgc=vgc):
             path = bench.transients([level], pair=True, vgc=vgc)[0]
             return lnap1db.pair_figures(lnap1db.read_run(path, bench.devices))["vce_max"]
 
-        found, points = largest_safe(vce_at)
+        found, points = largest_safe(vce_at, start=level)
+        level = next_start(found)
         runs += [(vgc, below, level, points[level]) for level in sorted(points)]
         safe.append((vgc, below, HIGHEST if found is None else found, 0 if found is None else 1))
         figures[f"vgc_{index}_v"] = vgc
