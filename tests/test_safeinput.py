@@ -59,6 +59,17 @@ def test_seeded_start_steps_up_or_down_to_the_crossing():
         assert len(calls) <= 4 + safeinput.BISECTIONS
 
 
+def test_seeded_start_off_the_grid_still_runs_the_top():
+    # from -18.3 the grid reaches -13.3, and the top itself closes the search
+    vce_at, calls = linear_vce(-11.0)
+    found, _ = safeinput.largest_safe(vce_at, start=-18.3)
+    assert found == pytest.approx(-11.0, abs=1e-9)
+    assert safeinput.HIGHEST in calls
+    vce_at, calls = linear_vce(-9.0)
+    assert safeinput.largest_safe(vce_at, start=-18.3)[0] is None
+    assert max(calls) == pytest.approx(safeinput.HIGHEST)
+
+
 def test_seeded_start_unsafe_down_to_the_lowest_fails():
     vce_at, calls = linear_vce(-50.0)
     with pytest.raises(MeasureError):

@@ -33,9 +33,10 @@ def largest_safe(vce_at, start=START, step=STEP, highest=HIGHEST, bisections=BIS
                  lowest=START):
     """The input at which vce_at(dBm) first reaches limit, linear in dBm, or None up to highest.
 
-    vce_at is called on a grid of step from start, upward while safe or downward
-    to lowest while not, then within the step that crosses the limit, so the
-    number of runs is bounded by the grid and bisections.
+    vce_at is called on a grid of step from start, upward while safe up to
+    highest itself, or downward to lowest while not, then within the step that
+    crosses the limit, so the number of runs is bounded by the grid and
+    bisections.
     """
     points = {}
 
@@ -53,11 +54,14 @@ def largest_safe(vce_at, start=START, step=STEP, highest=HIGHEST, bisections=BIS
             level -= step
         low, high = level - step, level
     else:
-        while level + step <= highest + 1e-9 and not at(level + step):
-            level += step
-        if level + step > highest + 1e-9:
-            return None, points
-        low, high = level, level + step
+        while True:
+            if level >= highest - 1e-9:
+                return None, points
+            upper = min(level + step, highest)
+            if at(upper):
+                break
+            level = upper
+        low, high = level, upper
     for _ in range(bisections):
         middle = (low + high) / 2
         if at(middle):
