@@ -565,19 +565,21 @@ settings, and at fast_hot 0.32, 0.35 and 0.51 dB (doc/lna_band.csv).
 Driven hard, the LNA's upper devices take more VCE than at idle, most at
 fast_hot, where the gain is highest. The table below gives the largest
 input per tone that keeps every LNA VCE within 1.5 V against the gain
-setting (``make safeinput`` at commit edad546, fast_hot, two tones
-at 60 and 60.5 GHz into the receiver, core extracted). The search steps
-the input in 5 dB from -45 dBm and bisects twice, up to -10 dBm.
+setting (``make safeinput`` at commit dfdbfb9, fast_hot, two tones
+at 60 and 60.5 GHz into the receiver, core extracted). At full gain the
+search steps the input in 5 dB from -45 dBm, each lower gain starts 5 dB
+under the last crossing, and every crossing is bisected twice, up to
+-10 dBm.
 
 ====================== ============ ==========================
 Under full gain        vgc          Largest input per tone
 ====================== ============ ==========================
 0 dB (full gain)       1.575 V      -32.12 dBm
-5 dB                   1.056 V      -27.14 dBm
-10 dB                  0.968 V      -22.45 dBm
-15 dB                  0.838 V      -18.05 dBm
-20 dB                  0.641 V      -13.27 dBm
-25 dB                  0.564 V      -10.85 dBm
+5 dB                   1.056 V      -27.12 dBm
+10 dB                  0.968 V      -22.60 dBm
+15 dB                  0.838 V      -18.06 dBm
+20 dB                  0.641 V      -13.29 dBm
+25 dB                  0.564 V      -10.80 dBm
 30 dB                  0.505 V      above -10 dBm
 38.9 dB (vgc = 0)      0.000 V      above -10 dBm
 ====================== ============ ==========================
@@ -585,11 +587,11 @@ Under full gain        vgc          Largest input per tone
 .. image:: safe_input.png
 
 At full gain two tones of -32.1 dBm each take an LNA VCE to 1.5 V, and
-each 5 dB of gain taken off raises that level by 2.4 to 5.0 dB, up to
--10.85 dBm at 25 dB under full gain. At 30 dB under full gain and at
-vgc = 0 no level up to -10 dBm reaches 1.5 V. A gain loop must therefore start from vgc = 0 and raise the
-gain until the output reaches its level, and never start at full gain
-with an unknown input. The lna_vce_overdrive row holds two tones of
+each 5 dB of gain taken off raises that level by 2.5 to 5.0 dB, up to
+-10.80 dBm at 25 dB under full gain. At 30 dB under full gain and at
+vgc = 0 no level up to -10 dBm reaches 1.5 V. A gain loop must therefore
+start from vgc = 0 and raise the gain until the output reaches its level,
+and never start at full gain with an unknown input. The lna_vce_overdrive row holds two tones of
 -20 dBm at vgc = 0 and at the vgc 15 dB under full gain at fast_hot.
 
 10.5 Input range

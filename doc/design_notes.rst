@@ -1899,3 +1899,21 @@ rule of note 43 and its slack in the reading window, so a window that the
 written points do not cover fails its reading again, and a bench whose runs
 have no tail (the converter's p1db and model benches) fails on any lost
 step.
+
+46 Run time of the safe-input search
+====================================
+
+``make safeinput`` searched each of its eight gain settings from -45 dBm
+per tone in 5 dB steps, so the settings at low gain spent most of their
+runs far below their crossing. It took 66 two-tone transients and 53
+minutes at commit edad546 with other simulations on the machine, close to
+the bench's 60-minute time-out. Each lower gain now starts 5 dB under the
+last setting's crossing and steps down if that level is already unsafe,
+since taking gain away does not lower the safe input in the table of the
+datasheet, section 10.4. The first version of that search stepped past
+the top of -10 dBm without running it, so the setting 25 dB under full
+gain read "above -10 dBm" where the full search had found -10.85 dBm
+(commit d40d45a). The top level is now run whenever the grid would step
+past it. At commit dfdbfb9 the search took 37 transients and 33 minutes
+alone on the machine, and its figures lie within 0.15 dB of the full
+search's.

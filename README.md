@@ -123,7 +123,7 @@ tools/setup.sh && make check
 
 `make` draws the core and runs the main job, the beat bench at typical with the core extracted, and prints the recovered beat, the IF power and the conversion gain. `make check` runs the project's tests, with the real-number model's tests in Icarus Verilog and Verilator, and then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make test` runs the tests alone and `make test-model` the model's tests alone. `make pairlaw` runs the squaring pair alone against square law at every corner. `make layout` draws the core and `make layout-png` draws its picture. Every target that simulates the core draws it first. `make crossings` runs each block's shortest bench and the receiver's lna and rx benches at the four crossing corners (doc/crossings.rst); it is not part of CI. CI (.ci/run) calls tools/setup.sh, runs `make` and then `make check`.
 
-The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make rxcurve` writes the receiver's S11, the LNA's gain against frequency and its gain against vgc from the lna bench of the last `signoff run`. `make safeinput` runs the receiver at fast_hot and writes the largest input per tone that keeps every LNA VCE within 1.5 V at each vgc. `make range` runs the rx bench at vgc = 0 at the four corners, for the SNR edge of the input range at least gain. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
+The datasheet's records are made outside CI. `make sweep` and `make ifresponse` read the last `signoff run` in build/signoff/verity_beat, so that run must exist, and run the model beside its transistor figures. `make s11curve` runs the s11 bench at the four corners. `make rxcurve` writes the receiver's S11, the LNA's gain against frequency and its gain against vgc from the lna bench of the last `signoff run`. `make safeinput` runs the receiver at fast_hot and writes the largest input per tone that keeps every LNA VCE within 1.5 V at each vgc. It runs 37 two-tone transients of the whole receiver and took 33 minutes at commit dfdbfb9, so it stays out of CI. `make range` runs the rx bench at vgc = 0 at the four corners, for the SNR edge of the input range at least gain. `make leak` runs the beat bench over 32 mismatch samples at typical, writes each sample's LO leak to doc/lo_leak.csv and prints their median, worst, best and count. Each writes its CSV under doc/. `make plots` draws the datasheet's PNGs from those CSVs with tools/plots.py.
 
 The project needs these tools on the PATH:
 
@@ -245,4 +245,4 @@ rx_flatness_corners is a stretch row, printed and gating nothing. It misses at s
 
 The SNR is an estimate. ngspice has no periodic noise analysis, so the rx bench adds the idle output noise from .noise to the front end's noise at the pads beaten against both tones through the squaring coefficient measured in the same run, and leaves out the converter's noise under drive, noise folded from harmonics and the noise-by-noise term (tools/rxmeas.py). At typical the front end's beaten noise (-32.3 dBm from 0.1 to 2 GHz) exceeds the converter's idle output noise (-48.7 dBm, both from the rx bench of run D), so at full gain the LNA's noise figure, not the converter's noise, sets the SNR. rx_sensitivity scales the -55 dBm estimate to -58 dBm, and the SNR edge is the level where the same scaling reaches 10 dB.
 
-At one setting the receiver works between its SNR edge and its 1 dB departure from square law, and vgc moves that window. At full gain it runs from -60.86 to -56.33 dBm per tone at typical and from -53.93 to -43.47 dBm at slow_hot (rx and lnap1db benches of run D). At vgc = 0 the SNR edge is -28.20 dBm at typical and -17.10 dBm at slow_hot (`make range` at commit edad546), and no run of the mingain bench departs up to its highest level of -25.5 dBm per tone at any corner. Taking gain away raises the departure by the same amount while the LNA stays linear, and the SNR edge by no more, so every window is at least as wide as the full-gain one and the settings in between carry the span from the full-gain SNR edge up past -30 dBm. That is argued from the two ends, and no bench runs the settings in between one by one. At slow_hot the full-gain edge lies 6.1 dB above -60 dBm. The datasheet, section 10.5, gives the range per corner. Driven hard at full gain the LNA's upper devices pass 1.5 V of VCE at fast_hot from -32.1 dBm per tone (`make safeinput` at commit edad546), so a gain loop must start from vgc = 0 and raise the gain (datasheet, section 10.4). The full datasheet section is doc/datasheet.rst, section 10.
+At one setting the receiver works between its SNR edge and its 1 dB departure from square law, and vgc moves that window. At full gain it runs from -60.86 to -56.33 dBm per tone at typical and from -53.93 to -43.47 dBm at slow_hot (rx and lnap1db benches of run D). At vgc = 0 the SNR edge is -28.20 dBm at typical and -17.10 dBm at slow_hot (`make range` at commit edad546), and no run of the mingain bench departs up to its highest level of -25.5 dBm per tone at any corner. Taking gain away raises the departure by the same amount while the LNA stays linear, and the SNR edge by no more, so every window is at least as wide as the full-gain one and the settings in between carry the span from the full-gain SNR edge up past -30 dBm. That is argued from the two ends, and no bench runs the settings in between one by one. At slow_hot the full-gain edge lies 6.1 dB above -60 dBm. The datasheet, section 10.5, gives the range per corner. Driven hard at full gain the LNA's upper devices pass 1.5 V of VCE at fast_hot from -32.1 dBm per tone (`make safeinput` at commit dfdbfb9), so a gain loop must start from vgc = 0 and raise the gain (datasheet, section 10.4). The full datasheet section is doc/datasheet.rst, section 10.
