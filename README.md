@@ -136,7 +136,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog and Verilator | the real-number model, its tests and the model bench |
 | Python 3 with numpy, pytest, klayout and matplotlib | measurement scripts, the layout script, the plots and their tests (requirements.txt) |
 
-The last CI run of `.ci/run` on a clean clone (run D, commit c5c2448, with the gain-control benches) spent 1363 s in `make check` on 8 cores, inside the 30-minute aim, with both configurations at SIGNOFF PASS. Its longest benches took 300 s (slope, at typical only), 213 to 289 s a corner (p1db), 214 to 257 s (mingain) and at most 206 s (model), read from the times of the files in each run folder. The p1db and model benches had taken 548 to 660 s and 390 to 539 s a corner in the clean-clone run of commit e2ae0cf, and were shortened without moving a row's figure (commit b7178b5, doc/design_notes.rst, note 33). Earlier clean-clone runs spent 1183 s (commit b6627b0, with the receiver's benches) and, before the receiver, 836 s (commit 72a0f52). The wall time counts `make check` alone, not the set-up or the main job before it.
+The last CI run of `.ci/run` on a clean clone (commit 600db33) spent 1306 s in `make check` on 8 cores, inside the 30-minute aim, with both configurations at SIGNOFF PASS and every row figure equal to run D's. Run D (commit c5c2448, with the gain-control benches) spent 1363 s. Its longest benches took 300 s (slope, at typical only), 213 to 289 s a corner (p1db), 214 to 257 s (mingain) and at most 206 s (model), read from the times of the files in each run folder. The p1db and model benches had taken 548 to 660 s and 390 to 539 s a corner in the clean-clone run of commit e2ae0cf, and were shortened without moving a row's figure (commit b7178b5, doc/design_notes.rst, note 33). Earlier clean-clone runs spent 1183 s (commit b6627b0, with the receiver's benches) and, before the receiver, 836 s (commit 72a0f52). The wall time counts `make check` alone, not the set-up or the main job before it.
 
 ## 5 Layout
 
