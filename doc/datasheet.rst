@@ -43,16 +43,16 @@ flow (no OpenROAD run) and no logic fault.
 The top level ``verity_beat`` (cells/verity_beat.sp) has the pins listed in
 the table below.
 
-============== ========= ==========================================================
+============== ========= ============================================================================
 Pin            Direction Function
-============== ========= ==========================================================
+============== ========= ============================================================================
 pad_p, pad_n   input     60 GHz input, 100 ohm differential, AC coupled by the match
 iref           input     reference current, 150 uA from vcc
 pd             input     power-down, CMOS level from gnd to vcc, high for off
-out_p, out_n   output    IF output into 100 ohm differential, idle near 0.26 V
+out_p, out_n   output    IF output, DC coupled near 0.26 V, into a floating 100 ohm differential load
 vcc            supply    1.425 to 1.575 V
 gnd            supply    ground and substrate
-============== ========= ==========================================================
+============== ========= ============================================================================
 
 The drawn core also brings out x_sq, x_ref, e_sq and e_ref as test pins,
 and its TIA loops are closed in the top level (tia_p to fb_p, tia_n to
@@ -63,17 +63,17 @@ fb_n).
 
 The IP is specified over the range in the table below.
 
-=========================== ======================== ===========================================
-Quantity                    Range                    Note
-=========================== ======================== ===========================================
+=========================== ================================================== ===================================================
+Quantity                    Range                                              Note
+=========================== ================================================== ===================================================
 Supply vcc                  1.425 to 1.575 V
 Temperature                 0 to 85 C
 Reference current iref      150 uA
-LO and RF frequency         58 to 64 GHz             band of the S11 row
-Input power per tone        -45 dBm to P1dB          square law, P1dB at least -23.7 dBm
-Beat frequency              0.1 to 2 GHz             IF -3 dB bandwidth at least 3.3 GHz
-Load                        100 ohm differential     with 50 fF a side
-=========================== ======================== ===========================================
+LO and RF frequency         58 to 64 GHz                                       band of the S11 row
+Input power per tone        -45 dBm to P1dB                                    square law, P1dB at least -23.7 dBm
+Beat frequency              0.1 to 2 GHz                                       IF -3 dB bandwidth at least 3.3 GHz
+Load                        100 ohm differential, floating (no DC path to gnd) with 50 fF a side, AC couple a load returned to gnd
+=========================== ================================================== ===================================================
 
 The corners of every run are listed in the table below. Resistor,
 capacitor and HBT columns name the kit's corner libraries.
@@ -393,18 +393,18 @@ s, d, turns, current-sheet estimate) is given beside it.
 The receiver's top level ``verity_beat_rx`` has the pins in the table
 below.
 
-============== ========= ==========================================================
+============== ========= ============================================================================
 Pin            Direction Function
-============== ========= ==========================================================
+============== ========= ============================================================================
 rf_in          input     60 GHz input, 50 ohm single-ended, AC coupled
 iref           input     converter reference current, 150 uA from vcc
 iref_lna       input     LNA reference from vcc, 150 uA at 27 C, proportional to T
 vgc            input     gain control, analog from gnd (least gain) to vcc (full gain)
 pd             input     power-down, CMOS level from gnd to vcc, high for off
-out_p, out_n   output    IF output into 100 ohm differential
+out_p, out_n   output    IF output, DC coupled near 0.26 V, into a floating 100 ohm differential load
 vcc            supply    1.425 to 1.575 V
 gnd            supply    ground and substrate
-============== ========= ==========================================================
+============== ========= ============================================================================
 
 The receiver has two modes. With pd low it runs with its gain set by vgc.
 With pd high it is off (section 10.6). vgc may sit anywhere from gnd to

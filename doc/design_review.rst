@@ -402,9 +402,10 @@ Findings D1 to D6 come from a reading of the receiver as built (LNA,
 balun and power-down, run C): its netlists, benches, measurement scripts
 and S-parameter curves, and a clean-clone run of commit 089f6b5. The
 gain-control plan written from them was then reviewed by reading and hand
-calculation, with no simulation, which gave E1 to E5. The table below
-gives each finding, the fix taken and the row or run that covers it, from
-run D (see README, section 6) unless it names another.
+calculation, with no simulation, which gave E1 to E5. F1 is a gap in how
+the documents name the IF load. The table below gives each finding, the fix
+taken and the row or run that covers it, from run D (see README, section 6)
+unless it names another.
 
 .. list-table::
    :header-rows: 1
@@ -513,3 +514,9 @@ run D (see README, section 6) unless it names another.
        p1db and model benches shortened first (design note 33).
      - the README's clean-clone wall time, 1363 s of ``make check`` in
        run D
+   * - F1
+     - minor
+     - Pin tables and Load row never said the DC-coupled 100 ohm IF load
+       floats; one returned to gnd draws DC from the followers.
+     - Both now name a floating load.
+     - datasheet sections 2, 3, 10.2; README sections 3, 6

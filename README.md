@@ -108,7 +108,7 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 | pad_p, pad_n | input | 60 GHz input, 100 ohm differential, AC coupled by the match |
 | iref | input | reference current, 150 uA from vcc |
 | pd | input | power-down, CMOS level from gnd to vcc, high for off |
-| out_p, out_n | output | IF output into 100 ohm differential, idle near 0.26 V |
+| out_p, out_n | output | IF output, DC coupled near 0.26 V, into a floating 100 ohm differential load |
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
 
@@ -207,7 +207,7 @@ The receiver's top level `verity_beat_rx` has the pins below.
 | iref_lna | input | LNA reference current from vcc, 150 uA at 27 C, proportional to absolute temperature |
 | vgc | input | gain control, analog from gnd (least gain) to vcc (full gain) |
 | pd | input | power-down, CMOS level from gnd to vcc, high for off |
-| out_p, out_n | output | IF output into 100 ohm differential |
+| out_p, out_n | output | IF output, DC coupled near 0.26 V, into a floating 100 ohm differential load |
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
 
