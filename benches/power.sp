@@ -24,6 +24,10 @@ meas tran power_mw avg supply_mw from=150n to=200n
 * idle output offset with no mismatch, from the replica's and the feed's scaling
 let out_mv = (v(out_p) - v(out_n))*1e3
 meas tran offset_mv avg out_mv from=150n to=200n
+
+* idle output level, the DC that the pin tables give for out_p and out_n
+let cm_mv = (v(out_p) + v(out_n))*0.5e3
+meas tran out_cm_mv avg cm_mv from=150n to=200n
 .endc
 
 .end
