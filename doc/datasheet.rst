@@ -58,6 +58,11 @@ The drawn core also brings out x_sq, x_ref, e_sq and e_ref as test pins,
 and its TIA loops are closed in the top level (tia_p to fb_p, tia_n to
 fb_n).
 
+The outputs idle at 255 mV into the floating load with 50 fF a side
+(power bench at typical, ``signoff sim signoff/verity_beat.toml power
+--corner typical`` on commit 917e35e, core extracted, match, pdctl and
+buffer as schematics).
+
 3 Operating range
 =================
 
@@ -405,6 +410,9 @@ out_p, out_n   output    IF output, DC coupled near 0.26 V, into a floating 100 
 vcc            supply    1.425 to 1.575 V
 gnd            supply    ground and substrate
 ============== ========= ============================================================================
+
+out_p and out_n are the converter's own outputs, at the idle level of
+section 2.
 
 The receiver has two modes. With pd low it runs with its gain set by vgc.
 With pd high it is off (section 10.6). vgc may sit anywhere from gnd to

@@ -112,6 +112,8 @@ The top level `verity_beat` has the pins below. Inside, the core brings x_sq, x_
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
 
+The outputs idle at 255 mV into the floating load with 50 fF a side (power bench at typical, `signoff sim signoff/verity_beat.toml power --corner typical` on commit 917e35e, core extracted, match, pdctl and buffer as schematics).
+
 ## 4 Use
 
 The two commands below set up a fresh clone and run the main job or the tests and sign-off that CI runs. tools/setup.sh installs make and the Python packages of requirements.txt, as .ci/run does, and stops with the name of any tool or kit in the table below that is missing. It calls apt-get through sudo unless it runs as root.
@@ -210,6 +212,8 @@ The receiver's top level `verity_beat_rx` has the pins below.
 | out_p, out_n | output | IF output, DC coupled near 0.26 V, into a floating 100 ohm differential load |
 | vcc | supply | 1.425 to 1.575 V |
 | gnd | supply | ground and substrate |
+
+out_p and out_n are the converter's own outputs, at the idle level of section 3.
 
 The receiver has two modes. With pd low it runs with its gain set by vgc. Stages 1 and 2 of the LNA each steer their current between the load cascodes and a group of dump units into vcc and one floor unit into the load, so at vgc = 0 the floor units' shares (1 of 6 and 1 of 14) set the least gain at every corner (note 39). Stage 1 steers first as vgc falls, and stage 2 below it (note 40). At vgc = 0 about 13 uA flows from vcc out of the vgc pin, from the 0.020 mW rise of the LNA's supply power at typical (lna bench of run D), and with pd high the pin draws at most 0.1 nA at every corner (pd bench of run D, vgc at vcc and at gnd). With pd high the header opens the core's supply, the foot switches open the followers, a PMOS switch in the LNA cuts its cascode bias and the gain-control divider, and the references must stop at their source, so the receiver draws at most 0.87 uA (pd bench of run D, the clean-clone `make check` of commit c5c2448 with both configurations at SIGNOFF PASS, with vgc at vcc and at gnd and with iref and iref_lna from thick-oxide PMOS mirrors that power down, at every corner). 200 ns after pd falls the beat equals that of a copy awake throughout (pdwake bench of run D). Both benches hold the core extracted and the LNA, balun and switches as schematics.
 
